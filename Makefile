@@ -1,0 +1,41 @@
+# sousplit build
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIG := signoff/sousplit.toml
+
+.PHONY: all netlists sim signoff test gm buffer-admittance coil clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a settings folder in HOME, and undo in memory when many runs start at once
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+sim: netlists
+	signoff sim $(CONFIG) vco --corner tt
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+buffer-admittance: build/sousplit_buffer.spice
+	python3 model/buffer_admittance.py
+
+gm: build/sousplit_core.spice
+	python3 model/gm.py
+
+test:
+	python3 -m pytest -q tests
+
+coil:
+	cd benches && ngspice -b coil_ac.sp

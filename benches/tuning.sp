@@ -1,0 +1,70 @@
+* sousplit tuning ends of both ranges
+.include harness.sp
+
+.param kick_amp=200u
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save outp outn xdut.vreg
+let freq = vector(4)
+let swing = vector(4)
+let drift = vector(4)
+let point = 0
+
+* range 0 and 1, each at vtune_min and vtune_max
+foreach range 0 1
+  foreach tune 0 1
+    alterparam range_pick=$range
+    alterparam tune_pick=$tune
+    reset
+    tran 0.5p 15n 0 0.5p
+    let vout = v(outp)-v(outn)
+    meas tran period20 trig vout val=0 rise=1 td=10n targ vout val=0 rise=21 td=10n
+    meas tran vout_max max vout from=10n to=15n
+    meas tran vout_min min vout from=10n to=15n
+    meas tran vreg_early avg xdut.vreg from=10n to=12.5n
+    meas tran vreg_late avg xdut.vreg from=12.5n to=15n
+    let freq[point] = 20/period20/1e9
+    let swing[point] = 500*(vout_max-vout_min)
+    let drift[point] = 1000*abs(vreg_late-vreg_early)
+    let f_point = freq[point]
+    let s_point = swing[point]
+    let d_point = drift[point]
+    echo "range $range tune $tune: f_ghz_end = $&f_point, vout_pk_mv_end = $&s_point, vreg_drift_mv = $&d_point"
+    let point = point+1
+  end
+end
+
+* union, overlap and spans
+let bottoms = vector(2)
+let bottoms[0] = freq[0]
+let bottoms[1] = freq[2]
+let tops = vector(2)
+let tops[0] = freq[1]
+let tops[1] = freq[3]
+let fmin = vecmin(bottoms)
+let fmax = vecmax(tops)
+let overlap = 1000*(freq[1]-freq[2])
+let span0 = freq[1]-freq[0]
+let span1 = freq[3]-freq[2]
+let vout_least = vecmin(swing)
+if vecmax(drift) <= 1
+  echo "fmin_ghz = $&fmin"
+  echo "fmax_ghz = $&fmax"
+  echo "overlap_mhz = $&overlap"
+  echo "span0_ghz = $&span0"
+  echo "span1_ghz = $&span1"
+  echo "vout_min_mv = $&vout_least"
+else
+  echo "tuning: VREG not settled in a read window, figures void"
+  echo "fmin_ghz = failed"
+  echo "fmax_ghz = failed"
+  echo "overlap_mhz = failed"
+  echo "span0_ghz = failed"
+  echo "span1_ghz = failed"
+  echo "vout_min_mv = failed"
+end
+rusage totalcputime
+.endc
+.end

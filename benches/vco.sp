@@ -1,0 +1,56 @@
+* sousplit steady-state oscillation
+.include harness.sp
+
+.param kick_amp=200u
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save vdd_src outp outn vref xdut.vref_f xdut.vreg xdut.gp xdut.gn vsup#branch
+tran 0.5p 30n 0 0.5p
+
+* read the last 5 ns
+let vout = v(outp)-v(outn)
+meas tran vout_max max vout from=25n to=30n
+meas tran vout_min min vout from=25n to=30n
+meas tran vreg_avg avg xdut.vreg from=25n to=30n
+meas tran vreg_early avg xdut.vreg from=25n to=27.5n
+meas tran vreg_late avg xdut.vreg from=27.5n to=30n
+meas tran vref_f_avg avg xdut.vref_f from=25n to=30n
+meas tran isup avg vsup#branch from=25n to=30n
+meas tran vsup_avg avg vdd_src from=25n to=30n
+meas tran gp_max max xdut.gp from=25n to=30n
+meas tran gn_max max xdut.gn from=25n to=30n
+meas tran period20 trig vout val=0 rise=1 td=25n targ vout val=0 rise=21 td=25n
+meas tran vref_f_start find xdut.vref_f at=0
+meas tran vref_start find vref at=0
+
+* judge the run itself before the figures
+let drift_mv = 1000*(vreg_late-vreg_early)
+let ref_err_mv = 1000*(vref_f_start-vref_start)
+let settled = abs(drift_mv) <= 1 & abs(ref_err_mv) <= 1
+echo "vreg_drift_mv = $&drift_mv"
+echo "vref_f_offset_mv = $&ref_err_mv"
+if settled
+  let vout_pk = 500*(vout_max-vout_min)
+  let power = -1000*isup*vsup_avg
+  let f_osc = 20/period20/1e9
+  let gate_ends = vector(2)
+  let gate_ends[0] = gp_max
+  let gate_ends[1] = gn_max
+  let gate_pk = vecmax(gate_ends)
+  echo "vout_pk_mv = $&vout_pk"
+  echo "vreg_v = $&vreg_avg"
+  echo "power_mw = $&power"
+  echo "f_ghz = $&f_osc"
+  echo "vref_f_v = $&vref_f_avg"
+  echo "gate_pk_v = $&gate_pk"
+else
+  echo "vco: VREG or VREF_F not settled, figures void"
+  echo "vout_pk_mv = failed"
+  echo "vreg_v = failed"
+  echo "power_mw = failed"
+end
+rusage totalcputime
+.endc
+.end

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Negative conductance of the split core and its start-up margin"""
+
+import sys
+
+import numpy as np
+
+from spicerun import CORNERS, ROOT, RunError, simulate
+
+DECK = ROOT / "benches" / "gm.sp"
+RUNS = ROOT / "build" / "gm"
+RECORD = ROOT / "doc" / "gm.md"
+TUNE_POINTS = (0.1, 0.325, 0.55, 0.775, 1.0)
+CURVE_GHZ = (5, 10, 15, 20, 22, 24, 26, 30, 35, 40)
+
+
+def read_table(path):
+    """Frequency and the on and off admittance columns (mS) from ngspice's wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RunError(f"{path.name} unreadable: {error}") from None
+    if data.shape[1] != 6 or len(data) < 2:
+        raise RunError(f"{path.name} has {data.shape} entries, expected rows of 6")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def resonance(freq, susceptance):
+    """First frequency where the susceptance rises through zero, linearly interpolated."""
+    rising = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if not len(rising):
+        raise RunError("no resonance in the swept band")
+    k = rising[0]
+    return freq[k] - susceptance[k] * (freq[k + 1] - freq[k]) / (susceptance[k + 1] - susceptance[k])
+
+
+def margin(freq, g_on, b_on, g_off):
+    """Resonance, negative conductance and loop gain Gm/Gtank at resonance."""
+    f0 = resonance(freq, b_on)
+    gm = np.interp(f0, freq, g_off - g_on)
+    g_tank = np.interp(f0, freq, g_off)
+    if g_tank <= 0:
+        raise RunError(f"tank conductance {g_tank:.3g} mS is not positive")
+    return f0, gm, gm / g_tank
+
+
+def least(settings):
+    """The setting with the least loop gain, each given as (gain, ...)."""
+    if not settings:
+        raise RunError("no setting to compare")
+    return min(settings, key=lambda setting: setting[0])
+
+
+def sweep(corner):
+    rows, settings = [], []
+    for range_level, range_name in ((0.0, 0), (1.2, 1)):
+        for vtune in TUNE_POINTS:
+            folder = RUNS / corner / f"range{range_name}_{vtune:.3f}"
+            levels = {"range_level": range_level, "vtune_level": vtune, "vdd": CORNERS[corner][4]}
+            simulate(DECK, corner, folder, ["gm_points"], levels)
+            freq, g_on, b_on, g_off = read_table(folder / "gm.txt")
+            f0, gm, gain = margin(freq, g_on, b_on, g_off)
+            rows.append((range_name, vtune, f0 / 1e9, gm, gain))
+            settings.append((gain, range_name, vtune, freq, g_off - g_on))
+    return rows, least(settings)
+
+
+def write_record(results, failures):
+    lines = [
+        "# Start-up margin of the split core",
+        "",
+        "The core, its tank coil and the LO buffer are run in .ac with an ideal 0.9 V regulator, once with",
+        "EN high and once with EN low. The differential admittance at the drain taps gives the tank's own",
+        "conductance (EN low) and the pair's negative conductance Gm (the difference). The loop gain is",
+        "Gm over the tank conductance at the resonance, where the susceptance with EN high crosses zero.",
+        "It is a small-signal figure at the non-oscillating operating point.",
+        "The figures come from the schematic, made by `make gm`.",
+        "",
+        "## Loop gain over the tuning range",
+        "",
+        "| Corner | Range | VTUNE (V) | f0 (GHz) | Gm (mS) | Loop gain |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, (rows, _) in results.items():
+        for range_name, vtune, f0, gm, gain in rows:
+            lines.append(f"| {corner} | {range_name} | {vtune:.3f} | {f0:.2f} | {gm:.1f} | {gain:.2f} |")
+    lines += ["", "## Least loop gain at each corner", "", "| Corner | Range | VTUNE (V) | Loop gain |", "|---|---|---|---|"]
+    for corner, (rows, curve) in results.items():
+        lines.append(f"| {corner} | {curve[1]} | {curve[2]:.3f} | {curve[0]:.2f} |")
+    lines += ["", "## Negative conductance against frequency at that setting", "",
+              "| Corner | " + " | ".join(f"{ghz} GHz" for ghz in CURVE_GHZ) + " |",
+              "|---|" + "---|" * len(CURVE_GHZ)]
+    for corner, (_, curve) in results.items():
+        freq, gm = curve[3], curve[4]
+        cells = [f"{np.interp(ghz * 1e9, freq, gm):.1f}" for ghz in CURVE_GHZ]
+        lines.append(f"| {corner} (mS) | " + " | ".join(cells) + " |")
+    lines.append("")
+    if failures:
+        lines += ["These corners failed and have no figure:", ""] + [f"- {failure}" for failure in failures] + [""]
+    RECORD.write_text("\n".join(lines))
+
+
+def main():
+    results, failures = {}, []
+    for corner in CORNERS:
+        print(f"running {corner}", flush=True)
+        try:
+            results[corner] = sweep(corner)
+        except RunError as error:
+            print(f"  {corner}: failed, {error}", flush=True)
+            failures.append(f"{corner}: {error}")
+            continue
+        gain, range_name, vtune = results[corner][1][:3]
+        print(f"  {corner}: least loop gain {gain:.2f} in range {range_name} at VTUNE {vtune} V", flush=True)
+    write_record(results, failures)
+    print(f"wrote {RECORD.relative_to(ROOT)}")
+    if failures:
+        sys.exit(f"error: {len(failures)} corners failed")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+* sousplit tank coil
+* Lumped model of the center-tapped tank coil with a drain tap in each half. The winding runs
+* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.184 nH seen from its gate
+* end with both halves carrying the differential current, and the tap sits where the open-circuit
+* voltage from the center tap to the gate end is twice that to the drain tap. Series resistance is
+* split in proportion to each segment's inductance for a differential Q of 15 at 24 GHz.
+
+.subckt sousplit_coil GP DP CT DN GN
+
+* center tap to drain tap
+Lcp dp_r CT 30.18p
+Rcp DP dp_r 0.682
+Lcn CT dn_r 30.18p
+Rcn dn_r DN 0.682
+
+* drain tap to gate end
+Lgp gp_r DP 51.01p
+Rgp GP gp_r 1.152
+Lgn DN gn_r 51.01p
+Rgn gn_r GN 1.152
+
+* coupling within a half and across halves
+Kpp Lcp Lgp 0.7
+Knn Lcn Lgn 0.7
+Kcc Lcp Lcn 0.3
+Kgg Lgp Lgn 0.3
+Kcg Lcp Lgn 0.3
+Kgc Lgp Lcn 0.3
+
+* winding capacitance
+Cwgp GP 0 2f
+Cwdp DP 0 1f
+Cwdn DN 0 1f
+Cwgn GN 0 2f
+
+.ends sousplit_coil

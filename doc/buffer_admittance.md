@@ -1,0 +1,21 @@
+# Buffer input capacitance
+
+The LO buffer sits on the oscillator's drain taps, so its input capacitance is part of the tank.
+Cross-coupled MOS capacitors neutralize the input devices' gate-drain capacitance, and the cascode gates
+are on VREG, so this capacitance should barely move with the external supply.
+Its change from 1.08 V to 1.32 V must stay within 0.2 fF per side,
+which is about 3 MHz of pushing.
+
+The table gives the capacitance per side seen at INP at 24 GHz under a differential drive at 0.9 V DC,
+with the load coil and the mixer-gate load on both outputs.
+The figures come from the schematic with its estimated wire loads, made by `make buffer-admittance`.
+
+| Corner | Cin at 1.08 V (fF) | Cin at 1.32 V (fF) | Change (fF) |
+|---|---|---|---|
+| tt | 50.35 | 50.36 | +0.007 |
+| ss_cold | 52.66 | 52.65 | -0.007 |
+| ss_hot | 51.34 | 51.34 | -0.001 |
+| ff_cold | 49.26 | 49.27 | +0.013 |
+| ff_hot | 48.07 | 48.09 | +0.016 |
+
+The largest change is 0.016 fF, within the 0.2 fF limit.
