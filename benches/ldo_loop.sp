@@ -33,6 +33,8 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
+* disable ngspice's transient fallback, so that an unconverged operating point fails the run
+optran 1 1 1 0 1n 0
 save reg_light fb_light reg_nominal fb_nominal reg_heavy fb_heavy
 ac dec 50 10k 3g
 

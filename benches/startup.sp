@@ -7,6 +7,8 @@
 
 .control
 set num_threads=1
+* disable ngspice's transient fallback, so that an unconverged operating point fails the run
+optran 1 1 1 0 1n 0
 save outp outn vref xdut.dp xdut.dn xdut.vref_f xdut.vreg vdd_src
 
 * size the kick with EN held low
@@ -15,7 +17,10 @@ reset
 tran 0.5p 1.5n 0 0.5p
 let vtap = v(xdut.dp)-v(xdut.dn)
 meas tran tap_peak max vtap from=0 to=1.5n
-meas tran vreg_idle find xdut.vreg at=1.5n
+meas tran vreg_idle find xdut.vreg at=1.4n
+meas tran vref_f_idle find xdut.vref_f at=1.4n
+set vreg_idle = $&vreg_idle
+set vref_f_idle = $&vref_f_idle
 let kick_new = 100u*1m/tap_peak
 alterparam kick_amp=$&kick_new
 reset
@@ -23,7 +28,8 @@ tran 0.5p 1.5n 0 0.5p
 let vtap = v(xdut.dp)-v(xdut.dn)
 meas tran kick_peak max vtap from=0 to=1.5n
 let kick_mv = 1000*kick_peak
-echo "kick_mv = $&kick_mv"
+set kick_mv = $&kick_mv
+echo "kick_mv = $kick_mv"
 
 * start the core from the settled point
 alterparam enable_on=1
@@ -35,16 +41,15 @@ meas tran vout_min min vout from=9n to=10n
 let target = 0.45*(vout_max-vout_min)
 meas tran t90 when vout=target rise=1
 meas tran vref_f_start find xdut.vref_f at=0
-meas tran vref_start find vref at=0
 meas tran vreg_start find xdut.vreg at=0
-let ref_err_mv = 1000*(vref_f_start-vref_start)
-let vreg_err_mv = 1000*(vreg_start-vreg_idle)
-echo "vref_f_offset_mv = $&ref_err_mv"
-echo "vreg_start_offset_mv = $&vreg_err_mv"
+let ref_err_mv = 1000*(vref_f_start-$vref_f_idle)
+let vreg_err_mv = 1000*(vreg_start-$vreg_idle)
+echo "vref_f_settle_mv = $&ref_err_mv"
+echo "vreg_settle_mv = $&vreg_err_mv"
 
 * time runs from EN's 50% point, 16 ps after the edge starts
 let t_start = 1e9*(t90-16p)
-let settled = abs(ref_err_mv) <= 1 & abs(vreg_err_mv) <= 1 & abs(kick_mv-1) <= 0.05
+let settled = abs(ref_err_mv) <= 1 & abs(vreg_err_mv) <= 1 & abs($kick_mv - 1) <= 0.05
 if settled
   echo "startup_ns = $&t_start"
 else

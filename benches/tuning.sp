@@ -6,6 +6,8 @@
 
 .control
 set num_threads=1
+* disable ngspice's transient fallback, so that an unconverged operating point fails the run
+optran 1 1 1 0 1n 0
 save outp outn xdut.vreg
 let freq = vector(4)
 let swing = vector(4)

@@ -6,7 +6,9 @@
 
 .control
 set num_threads=1
-save vdd_src outp outn vref xdut.vref_f xdut.vreg xdut.gp xdut.gn vsup#branch
+* disable ngspice's transient fallback, so that an unconverged operating point fails the run
+optran 1 1 1 0 1n 0
+save vdd_src outp outn xdut.vref_f xdut.vreg xdut.gp xdut.gn vsup#branch
 tran 0.5p 30n 0 0.5p
 
 * read the last 5 ns
@@ -23,14 +25,13 @@ meas tran gp_max max xdut.gp from=25n to=30n
 meas tran gn_max max xdut.gn from=25n to=30n
 meas tran period20 trig vout val=0 rise=1 td=25n targ vout val=0 rise=21 td=25n
 meas tran vref_f_start find xdut.vref_f at=0
-meas tran vref_start find vref at=0
 
 * judge the run itself before the figures
 let drift_mv = 1000*(vreg_late-vreg_early)
-let ref_err_mv = 1000*(vref_f_start-vref_start)
+let ref_err_mv = 1000*(vref_f_start-vref_f_avg)
 let settled = abs(drift_mv) <= 1 & abs(ref_err_mv) <= 1
 echo "vreg_drift_mv = $&drift_mv"
-echo "vref_f_offset_mv = $&ref_err_mv"
+echo "vref_f_settle_mv = $&ref_err_mv"
 if settled
   let vout_pk = 500*(vout_max-vout_min)
   let power = -1000*isup*vsup_avg
