@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists sim signoff test gm buffer-admittance coil clean
+.PHONY: all netlists sim signoff test gm buffer-admittance coil plots clean
 
 all: netlists
 
@@ -35,7 +35,11 @@ gm: build/sousplit_core.spice
 	python3 model/gm.py
 
 test:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 
 coil:
 	cd benches && ngspice -b coil_ac.sp
+
+plots: netlists
+	python3 model/plots.py

@@ -8,7 +8,7 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save outp outn xdut.vreg
+save outp outn xdut.dp xdut.dn xdut.vreg
 let freq = vector(4)
 let swing = vector(4)
 let drift = vector(4)
@@ -25,6 +25,9 @@ foreach range 0 1
     meas tran period20 trig vout val=0 rise=1 td=10n targ vout val=0 rise=21 td=10n
     meas tran vout_max max vout from=10n to=15n
     meas tran vout_min min vout from=10n to=15n
+    let vtap = v(xdut.dp)-v(xdut.dn)
+    meas tran vtap_max max vtap from=10n to=15n
+    meas tran vtap_min min vtap from=10n to=15n
     meas tran vreg_early avg xdut.vreg from=10n to=12.5n
     meas tran vreg_late avg xdut.vreg from=12.5n to=15n
     let freq[point] = 20/period20/1e9
@@ -33,7 +36,8 @@ foreach range 0 1
     let f_point = freq[point]
     let s_point = swing[point]
     let d_point = drift[point]
-    echo "range $range tune $tune: f_ghz_end = $&f_point, vout_pk_mv_end = $&s_point, vreg_drift_mv = $&d_point"
+    let t_point = 500*(vtap_max-vtap_min)
+    echo "range $range tune $tune: f_ghz_end = $&f_point, vout_pk_mv_end = $&s_point, vtap_pk_mv_end = $&t_point, vreg_drift_mv = $&d_point"
     let point = point+1
   end
 end

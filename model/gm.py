@@ -3,9 +3,13 @@
 
 import sys
 
+import matplotlib
 import numpy as np
 
 from spicerun import CORNERS, ROOT, RunError, simulate
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 DECK = ROOT / "benches" / "gm.sp"
 RUNS = ROOT / "build" / "gm"
@@ -16,6 +20,8 @@ CURVE_GHZ = (5, 10, 15, 20, 22, 24, 26, 30, 35, 40)
 
 def read_table(path):
     """Frequency and the on and off admittance columns (mS) from ngspice's wrdata file."""
+    if not path.exists() or not path.read_text().strip():
+        raise RunError(f"{path.name} is missing or empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -100,6 +106,19 @@ def write_record(results, failures):
     RECORD.write_text("\n".join(lines))
 
 
+def write_plot(results):
+    figure, axes = plt.subplots(figsize=(5.5, 3.2))
+    for corner, (_, curve) in results.items():
+        axes.plot(curve[3] / 1e9, curve[4], label=f"{corner} (range {curve[1]}, {curve[2]:.2f} V)")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("negative Gm (mS, differential)")
+    axes.set_title("Split core at its least loop gain (schematic)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "gm.png", dpi=80)
+
+
 def main():
     results, failures = {}, []
     for corner in CORNERS:
@@ -113,7 +132,8 @@ def main():
         gain, range_name, vtune = results[corner][1][:3]
         print(f"  {corner}: least loop gain {gain:.2f} in range {range_name} at VTUNE {vtune} V", flush=True)
     write_record(results, failures)
-    print(f"wrote {RECORD.relative_to(ROOT)}")
+    write_plot(results)
+    print(f"wrote {RECORD.relative_to(ROOT)} and doc/gm.png")
     if failures:
         sys.exit(f"error: {len(failures)} corners failed")
 

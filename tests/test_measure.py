@@ -67,3 +67,17 @@ def test_values_missing_or_garbled_fails():
         values("gin_us = 1\n", ["cin_ff"])
     with pytest.raises(RunError):
         values("cin_ff = failed\n", ["cin_ff"])
+
+
+def test_bench_times_reads_each_run(tmp_path):
+    import bench_times
+
+    for point, text in (("tt", "x\nTotal elapsed time (seconds) = 12.5 \n"), ("ss_hot", "Total elapsed time (seconds) = 30.0\n"),
+                        ("ff_cold", "Error: run stopped\n")):
+        folder = tmp_path / "spec" / "vco" / point
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    timed, untimed = bench_times.collect(tmp_path)["vco"]
+    assert sorted(timed) == [12.5, 30.0]
+    assert untimed == ["ff_cold"]
+    assert bench_times.run_seconds("Total elapsed time (seconds) = nan?") is None

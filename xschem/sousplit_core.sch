@@ -95,13 +95,13 @@ T {1 kOhm gate bias: noise and Q budget} 800 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1140 660 0 0 {name=R2 w=0.5u l=1.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 630 0 1 {name=l53 lab=VGN}
 C {lab_pin.sym} 1140 690 0 1 {name=l54 lab=VREF_F}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M12 l=0.5u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M12 l=0.5u w=46u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l55 lab=VTUNE}
 C {lab_pin.sym} -20 880 0 0 {name=l56 lab=VGP}
 C {lab_pin.sym} 20 910 0 1 {name=l57 lab=VTUNE}
 C {lab_pin.sym} 20 880 0 1 {name=l58 lab=VSS}
-T {varactor 52u x 0.5u: 1.5 GHz span per range} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 880 0 0 {name=M13 l=0.5u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {varactor 46u x 0.5u: 1.4 GHz span per range} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 880 0 0 {name=M13 l=0.5u w=46u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 850 0 1 {name=l59 lab=VTUNE}
 C {lab_pin.sym} 360 880 0 0 {name=l60 lab=VGN}
 C {lab_pin.sym} 400 910 0 1 {name=l61 lab=VTUNE}
