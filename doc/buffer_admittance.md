@@ -12,10 +12,10 @@ The figures come from the schematic with its estimated wire loads, made by `make
 
 | Corner | Cin at 1.08 V (fF) | Cin at 1.32 V (fF) | Change (fF) |
 |---|---|---|---|
-| tt | 50.35 | 50.36 | +0.007 |
-| ss_cold | 52.66 | 52.65 | -0.007 |
-| ss_hot | 51.34 | 51.34 | -0.001 |
-| ff_cold | 49.26 | 49.27 | +0.013 |
-| ff_hot | 48.07 | 48.09 | +0.016 |
+| tt | 53.10 | 53.07 | -0.035 |
+| ss_cold | 55.29 | 55.26 | -0.030 |
+| ss_hot | 52.92 | 52.89 | -0.030 |
+| ff_cold | 53.18 | 53.15 | -0.031 |
+| ff_hot | 50.93 | 50.91 | -0.013 |
 
-The largest change is 0.016 fF, within the 0.2 fF limit.
+The largest change is 0.035 fF, within the 0.2 fF limit.
