@@ -39,7 +39,11 @@ test:
 	python3 -m pytest -q tests
 
 coil:
-	cd benches && ngspice -b coil_ac.sp
+	@mkdir -p build
+	cd benches && ngspice -b coil_ac.sp > ../build/coil_ac.log 2>&1
+	{ echo "# Tank coil alone"; echo; echo "Made by make coil (benches/coil_ac.sp, .ac at 24 GHz). gain is the open-circuit differential voltage at the gate ends over that at the drain taps, lhalf_ph the inductance of each half seen from the gate ends (pH), and q the differential Q there."; echo; \
+	  grep -E '^(gain|lhalf_ph|q) =' build/coil_ac.log | sed 's/^/    /'; } > doc/coil.md
+	@test $$(grep -c ' = ' doc/coil.md) -eq 3 || { echo "coil run printed no figures"; exit 1; }
 
 plots: netlists
 	python3 model/plots.py

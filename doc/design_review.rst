@@ -63,10 +63,11 @@ netlists with estimated wire loads. No layout has been drawn yet.
      - The buffer couples VDD into the tank through its bias mirror, the Miller path and a mixer-gate model whose
        Vgs crossed Vth.
      - likely breaks pushing
-     - The buffer sits on DP and DN, is neutralized by cross-coupled MOS capacitors and has its cascode gates on
-       VREG. The mixer-gate model is AC coupled and biased at 0.6 V.
-     - ``make buffer-admittance``: input capacitance moves by at most 0.016 fF. Row pushing met on the
-       schematic, 1.41 MHz worst.
+     - The buffer sits on DP and DN with its cascode gates on VREG, and the mixer-gate model is AC coupled and
+       biased at 0.6 V. The planned cross-coupled neutralizing capacitors were built and then left out: the
+       cascode alone holds the input capacitance within 0.035 fF over the supply range, and the neutralizers
+       cost 10 to 16% of the buffer's gain at the band's top edge.
+     - ``make buffer-admittance``: input capacitance moves by at most 0.035 fF per side. Row pushing.
    * - DR8
      - The core's sensitivity to VREG is 0.7 to 1.4 GHz/V, so 5 mV of line regulation gives 10 MHz of pushing.
      - margin risk on pushing and phase_noise
@@ -75,9 +76,9 @@ netlists with estimated wire loads. No layout has been drawn yet.
    * - DR9
      - A Q = 15 tuned load gives only 0.4 to 0.51 of its mid-band swing at the band edges.
      - breaks buffer_swing
-     - The load's loss is set by the mixer-gate model and cascode, which give a loaded Q near 10. The row reads
-       the least swing of the four tuning ends.
-     - Row buffer_swing, tuning bench. See the README's results for where it stands.
+     - A 1.08 kOhm rsil resistor from each output to VDD lowers the load's Q. Its corner spread works against
+       the buffer's gm spread. The load is centred near 24.5 GHz, the middle of the band over all corners.
+     - Row buffer_swing on the tuning bench, which reads the least swing of the four tuning ends.
    * - DR10
      - Honest run lengths made CI 490 to 560 CPU-minutes.
      - breaks CI

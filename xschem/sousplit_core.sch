@@ -109,7 +109,7 @@ C {lab_pin.sym} 400 880 0 1 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 760 880 0 0 {name=C4 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 850 0 1 {name=l63 lab=DP}
 C {lab_pin.sym} 760 910 0 1 {name=l64 lab=BA}
-T {bank 120 fF: 1 GHz step, 0.5 GHz overlap} 800 820 0 0 0.2 0.2 {}
+T {bank 120 fF: 0.75 GHz step, ranges overlap 0.6 GHz} 800 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 880 0 0 {name=C5 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 850 0 1 {name=l65 lab=DN}
 C {lab_pin.sym} 1140 910 0 1 {name=l66 lab=BB}

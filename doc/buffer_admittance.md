@@ -1,8 +1,8 @@
 # Buffer input capacitance
 
 The LO buffer sits on the oscillator's drain taps, so its input capacitance is part of the tank.
-Cross-coupled MOS capacitors neutralize the input devices' gate-drain capacitance, and the cascode gates
-are on VREG, so this capacitance should barely move with the external supply.
+The cascode, with its gates on VREG, keeps the input devices' drains still as the external supply moves,
+so this capacitance should barely move with it.
 Its change from 1.08 V to 1.32 V must stay within 0.2 fF per side,
 which is about 3 MHz of pushing.
 

@@ -14,7 +14,7 @@ the design sweeps ran each point in its own ngspice process.
 gate ends peaked at 1.62 V at ff_cold. The loosely coupled gate segment resonated with the gate capacitance,
 so the loaded tap-to-gate gain rose to 2.7 against 2.0 unloaded. The coupling within a half was raised to 0.7,
 and the pair was widened to 110 um while the enable device shrank to 28 um, which lowers the current and
-raises gm per milliampere. The gate ends now peak at 1.39 V at ff_cold.
+raises gm per milliampere. In the whole circuit the gate ends now peak at 1.38 V (ff_hot).
 
 **Band too low with the real buffer.** The tank was first tuned with 15 fF of buffer input per tap, but the
 neutralized buffer presents about 50 fF and 0.33 mS per side. The band fell by about 0.7 GHz. The coil was
@@ -27,7 +27,7 @@ the threshold voltage. The varactors were narrowed from 52 um to 46 um, which ra
 than the top of range 1.
 
 **Steep tuning curve (open).** One group of inversion-mode varactors with its gates on VREF_F changes from
-inversion to depletion over about 0.3 V of VTUNE (0.4 to 0.7 V). Kvco there reaches about 4.6 GHz/V in range 1
+inversion to depletion over about 0.3 V of VTUNE (0.4 to 0.7 V). Kvco there reaches about 4.8 GHz/V in range 1
 at tt (`make plots`), against the plan's 2 GHz/V at the steepest. The varactor bias resistors and VREF_F reach
 the phase noise through Kvco, so this must be fixed before the phase-noise model is trusted. Splitting the
 varactors into groups whose gates sit at different bias voltages would spread the transition.
@@ -63,10 +63,36 @@ margin 68 degrees at worst). A thin-oxide MOS capacitor there leaked 45 to 200 n
 
 ## LO buffer
 
+**Swing too low at the band's top.** The first buffer gave 212 mV at ss_hot at 25.7 GHz in the whole circuit,
+because its load was centred near 23.9 GHz and the band over all corners runs from 22.7 to 25.9 GHz. Its gain
+was capped by about 50 fF of input capacitance and about 120 fF per side of output load, most of it the mixer
+model. The input devices were given denser fingers and a 21:1 mirror, the coupling capacitors grew from 150 fF
+to 408 fF so that the gate keeps 0.87 of the tap swing, the cascode was narrowed, and the load was re-centred
+near 24.5 GHz.
+
+**Neutralizers cost gain.** The cross-coupled MOS neutralizers cost 10 to 16% of the gain through their gate and
+junction capacitance. The cascode alone holds the input capacitance within 0.035 fF from 1.08 V to 1.32 V, so
+they were left out. The input conductance rose from 0.33 mS to 1.15 mS per side at tt, which loads the tank
+about 5% more.
+
+**Q-lowering resistor spread the wrong way.** An rppd resistor across the load barely tracks temperature, while
+the buffer's gm falls when hot. An rsil resistor (1.08 kOhm from each output to VDD) was used instead, whose
+corner spread and temperature coefficient work against the gm spread. At 1 um width its area capacitance
+added up to 36 fF and bent the response, so it is 0.5 um wide.
+
+**Mirror error after resizing the cascode.** The reference cascode no longer matched the main cascode's current
+density, so the input devices got about 4% less current than the mirror ratio. The reference cascode is now
+scaled by the same 21:1 ratio.
+
+**Supply current at fast corners.** The buffer draws 2.4 mA at tt, within the 2.5 mA budget, but up to 3.0 mA at
+ff corners, where the bias block delivers 19% more current. Only the tt figure is a row.
+
 **Output above 1.5 V (open).** The tuned load centres OUTP and OUTN on VDD, so at 1.32 V any swing above
-180 mV per side puts the cascode drain more than 1.5 V above its bulk. At ff_cold the outputs swing up to
-500 mV per side. The 250 mV differential minimum at ss_hot and the band's width leave no room for a swing
-that also stays under this ceiling at ff corners, so the ceiling stands as an open item.
+180 mV per side puts the cascode drain more than 1.5 V above its bulk. The largest swing is 2.4 times the
+smallest, because the tap amplitude is 1.8 times larger at ff_cold than at ss_hot and the buffer's gain is
+1.4 times larger. With at least 250 mV needed at ss corners, the outputs reach 1.66 to 1.71 V at ff corners
+and 1.32 V. The cascode's drain-source and drain-gate voltages stay below 1.34 V and 0.8 V. A bounded
+amplitude in the core or the buffer would be needed to meet the ceiling, so it stands as an open item.
 
 ## Testbenches
 
