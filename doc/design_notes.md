@@ -90,8 +90,8 @@ ff corners, where the bias block delivers 19% more current. Only the tt figure i
 **Output above 1.5 V (open).** The tuned load centres OUTP and OUTN on VDD, so at 1.32 V any swing above
 180 mV per side puts the cascode drain more than 1.5 V above its bulk. The largest swing is 2.4 times the
 smallest, because the tap amplitude is 1.8 times larger at ff_cold than at ss_hot and the buffer's gain is
-1.4 times larger. With at least 250 mV needed at ss corners, the outputs reach 1.66 to 1.71 V at ff corners
-and 1.32 V. The cascode's drain-source and drain-gate voltages stay below 1.34 V and 0.8 V. A bounded
+1.4 times larger. With at least 250 mV needed at ss corners, the outputs reach 1.74 V at ff_cold and 1.52 V at
+ss_cold with VDD at 1.32 V (pushing bench, output_peak_v). The cascode's drain-source and drain-gate voltages stay below 1.34 V and 0.8 V. A bounded
 amplitude in the core or the buffer would be needed to meet the ceiling, so it stands as an open item.
 
 ## Testbenches
