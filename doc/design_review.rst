@@ -92,3 +92,18 @@ netlists with estimated wire loads. No layout has been drawn yet.
      - The start-up bench runs range 0 at vtune_min. ``make gm`` sweeps both ranges at five VTUNE points at every
        corner and finds the least loop gain there at every corner.
      - Row startup (8 samples at each corner) and ``make gm``.
+
+Changes to the plan made during design
+--------------------------------------
+
+These changes were made while the blocks were designed, each for a failure recorded in the design notes. They
+have not yet had an independent review of their own.
+
+- The LDO has a lead network (1.1 kOhm of rppd and a 480 um by 10 um NMOS capacitor from the pass-device
+  gate to VSS) that the plan did not list. Without it the phase margin was 32 degrees at light load.
+- The bias block drives its reference PMOS gate from a source follower, which closes a local loop with its own
+  compensation, because a plain PMOS diode leaves the reference NMOS in triode at 1.08 V.
+- The LO buffer has no neutralizing capacitors (see DR7) and its load has a parallel rsil resistor on each
+  output (see DR9).
+- The pair's common source settles near 0.4 V rather than 0.25 V, so the pair runs at about 4 mA rather than
+  5.5 mA. The small-signal loop gain still reaches 1.59 at its least (DR1).
