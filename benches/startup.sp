@@ -9,7 +9,7 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save outp outn vref xdut.dp xdut.dn xdut.vref_f xdut.vreg vdd_src
+save outp outn en xdut.dp xdut.dn xdut.vref_f xdut.vreg vdd_src
 
 * size the kick with EN held low
 alterparam enable_on=0
@@ -47,8 +47,11 @@ let vreg_err_mv = 1000*(vreg_start-$vreg_idle)
 echo "vref_f_settle_mv = $&ref_err_mv"
 echo "vreg_settle_mv = $&vreg_err_mv"
 
-* time runs from EN's 50% point, 16 ps after the edge starts
-let t_start = 1e9*(t90-16p)
+* time runs from EN's 50% point
+meas tran vsup_start find vdd_src at=0
+let en_half = vsup_start/2
+meas tran t_en50 when en=en_half rise=1
+let t_start = 1e9*(t90-t_en50)
 let settled = abs(ref_err_mv) <= 1 & abs(vreg_err_mv) <= 1 & abs($kick_mv - 1) <= 0.05
 if settled
   echo "startup_ns = $&t_start"

@@ -29,28 +29,29 @@ load drives the mixer's LO port.
 
 ## Results
 
-Every figure below comes from the last whole sign-off run, `signoff run signoff/sousplit.toml`, on the
-schematic (the leaf cells' xschem netlists with estimated wire loads). No block is drawn yet, so no figure is
-extracted, and the Python model is not built yet, so the model rows have no figure. The typical corner is
+Every figure below comes from the last whole sign-off run, `signoff run signoff/sousplit.toml`, through
+the bench named in its line, on the schematic (the leaf cells' xschem netlists with estimated wire loads).
+No block is drawn yet, so no figure is extracted, and the Python model is not built yet, so the model rows
+have no figure. The typical corner is
 1.2 V and 27 C unless the row sets the supply.
 
-| Row | Limit | tt | Worst corner | View |
-|---|---|---|---|---|
-| lo_typ, LO output | at least 250 mV | 595 mV | tt only | schematic |
-| buffer_swing, least of the four tuning ends | at least 250 mV | 476 mV | 287 mV (ss_cold) | schematic |
-| startup, 1.08 V, 8 mismatch samples | at most 5 ns | 1.82 ns | 2.88 ns (ss_hot, sample 8) | schematic |
-| ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.904 V | 0.908 V (ff_hot) | schematic |
-| ldo_stability, phase margin at 10% and 150% load | at least 45 deg | 55.7 deg | 53.4 deg (ff_cold) | schematic |
-| coverage_low, bottom of the union | at most 23.4 GHz | 22.94 GHz | 23.17 GHz (ss_hot) | schematic |
-| coverage_high, top of the union | at least 24.6 GHz | 25.40 GHz | 24.80 GHz (ff_cold) | schematic |
-| coverage_overlap | at least 0 MHz | 723 MHz | 617 MHz (ss_cold) | schematic |
-| span_range0 | at least 1.1 GHz | 1.47 GHz | 1.38 GHz (ff_cold) | schematic |
-| span_range1 | at least 1.1 GHz | 1.72 GHz | 1.54 GHz (ff_cold) | schematic |
-| pushing, 1.08 V to 1.32 V | at most 12 MHz | 0.83 MHz | 2.27 MHz (ss_cold) | schematic |
-| power at 1.2 V | at most 12 mW | 8.21 mW | tt only | schematic |
-| phase_noise at 1 MHz | at most -95 dBc/Hz | not built | | model |
-| phase_noise_stretch | at most -100 dBc/Hz | not built | | model |
-| model_agreement | at most 1% | not built | | model |
+| Row | Limit | tt | Worst corner | Bench | View |
+|---|---|---|---|---|---|
+| lo_typ, LO output | at least 250 mV | 595 mV | tt only | vco | schematic |
+| buffer_swing, least of the four tuning ends | at least 250 mV | 476 mV | 287 mV (ss_cold) | tuning | schematic |
+| startup, 1.08 V, 8 mismatch samples | at most 5 ns | 1.82 ns | 2.88 ns (ss_hot, sample 8) | startup | schematic |
+| ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.904 V | 0.908 V (ff_hot) | vco | schematic |
+| ldo_stability, phase margin at 10% and 150% load | at least 45 deg | 55.7 deg | 53.4 deg (ff_cold) | ldo_loop | schematic |
+| coverage_low, bottom of the union | at most 23.4 GHz | 22.94 GHz | 23.17 GHz (ss_hot) | tuning | schematic |
+| coverage_high, top of the union | at least 24.6 GHz | 25.40 GHz | 24.80 GHz (ff_cold) | tuning | schematic |
+| coverage_overlap | at least 0 MHz | 723 MHz | 617 MHz (ss_cold) | tuning | schematic |
+| span_range0 | at least 1.1 GHz | 1.47 GHz | 1.38 GHz (ff_cold) | tuning | schematic |
+| span_range1 | at least 1.1 GHz | 1.72 GHz | 1.54 GHz (ff_cold) | tuning | schematic |
+| pushing, 1.08 V to 1.32 V | at most 12 MHz | 0.83 MHz | 2.27 MHz (ss_cold) | pushing | schematic |
+| power at 1.2 V | at most 12 mW | 8.21 mW | tt only | vco | schematic |
+| phase_noise at 1 MHz | at most -95 dBc/Hz | not built | | model (not built) | model |
+| phase_noise_stretch | at most -100 dBc/Hz | not built | | model (not built) | model |
+| model_agreement | at most 1% | not built | | model (not built) | model |
 
 The coverage and span rows are meant for the extracted core. They are met here on the schematic only, and
 signoff/pending lists the drawn core as open. Every item not met yet is in signoff/pending, which CI prints.

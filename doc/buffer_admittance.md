@@ -7,7 +7,8 @@ Its change from 1.08 V to 1.32 V must stay within 0.2 fF per side,
 which is about 3 MHz of pushing.
 
 The table gives the capacitance per side seen at INP at 24 GHz under a differential drive at 0.9 V DC,
-with the load coil and the mixer-gate load on both outputs.
+with the load coil and the mixer-gate load on both outputs, VREG at an ideal 0.9 V and an ideal 50 uA
+into IB_BUF at every corner (the bias block gives 44 uA at ss and 59 uA at ff).
 The figures come from the schematic with its estimated wire loads, made by `make buffer-admittance`.
 
 | Corner | Cin at 1.08 V (fF) | Cin at 1.32 V (fF) | Change (fF) |

@@ -1,6 +1,7 @@
 # Start-up margin of the split core
 
-The core, its tank coil and the LO buffer are run in .ac with an ideal 0.9 V regulator, once with
+The core, its tank coil and the LO buffer are run in .ac with an ideal 0.9 V regulator and an ideal
+50 uA into the buffer's IB_BUF at every corner, once with
 EN high and once with EN low. The differential admittance at the drain taps gives the tank's own
 conductance (EN low) and the pair's negative conductance Gm (the difference). The loop gain is
 Gm over the tank conductance at the resonance, where the susceptance with EN high crosses zero.
