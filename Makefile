@@ -7,9 +7,13 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists sim signoff test gm buffer-admittance coil plots clean
+.PHONY: all netlists layout layout-png sim signoff test gm buffer-admittance coil plots clean
 
-all: netlists
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/sousplit_core.gds
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +22,20 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Magic draws the core with the kit's generators; the resistor marker layers are added afterwards
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sousplit_core.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sousplit_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $@
+
+# picture of the drawn core for the datasheet, made from the GDS by layout/plot_layout.py
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/core_layout.png
 
 sim: netlists
 	signoff sim $(CONFIG) vco --corner tt

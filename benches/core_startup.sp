@@ -1,0 +1,85 @@
+* sousplit core start-up on its tank coil
+.include ../spice/sousplit_coil.sp
+.include ../spice/sousplit_load_coil.sp
+.include lo_load.sp
+.include ../build/sousplit_core.spice
+.include ../build/sousplit_buffer.spice
+
+.param vdd=1.08 vtune_min=0.1 vtune_max=1.0 vdd_min=1.08 vdd_max=1.32
+.param enable_on=1 en_at=1p en_edge=30p kick_amp=100u
+.option method=gear reltol=1e-4
+
+* regulated core supply from a settled bench source, with the regulator's decoupling
+vreg_src vreg_src 0 0.9
+rreg vreg_src vreg 0.5
+creg vreg 0 1n
+
+* buffer supply and its bias current
+vsup vdd 0 {vdd}
+ibias vdd ib_buf 50u
+
+* controls through their source impedance, range 0 at the lowest tuning voltage
+vtune vtune_src 0 {vtune_min}
+rtune vtune_src vtune 1k
+vrange range_src 0 0
+rrange range_src range 1k
+ven en_src 0 pwl(0 0 {en_at} 0 {en_at+en_edge} {enable_on*vdd})
+ren en_src en 100
+
+* core on its coil, loaded by the LO buffer and the mixer port
+xcore vreg 0 dp dn gp gn en range vtune sousplit_core
+xtank gp dp vreg dn gn sousplit_coil
+xbuf vdd vreg ib_buf dp dn outp outn 0 sousplit_buffer
+xload outp outn vdd sousplit_load_coil
+xloadp outp lo_load
+xloadn outn lo_load
+
+* differential kick into the drain taps at EN's 50% point
+ikick dn dp pulse(0 {kick_amp} {en_at+en_edge/2} 2p 2p 4p 1)
+
+.control
+set num_threads=1
+* disable ngspice's transient fallback, so that an unconverged operating point fails the run
+optran 1 1 1 0 1n 0
+save dp dn en vreg
+
+* size the kick with EN held low
+alterparam enable_on=0
+reset
+tran 0.5p 1.5n 0 0.5p
+let vtap = v(dp)-v(dn)
+meas tran tap_peak max vtap from=0 to=1.5n
+let kick_new = 100u*1m/tap_peak
+alterparam kick_amp=$&kick_new
+reset
+tran 0.5p 1.5n 0 0.5p
+let vtap = v(dp)-v(dn)
+meas tran kick_peak max vtap from=0 to=1.5n
+let kick_mv = 1000*kick_peak
+set kick_mv = $&kick_mv
+echo "kick_mv = $kick_mv"
+
+* start the core and read the drain taps' envelope
+alterparam enable_on=1
+reset
+tran 0.5p 10n 0 0.5p
+let vtap = v(dp)-v(dn)
+meas tran vtap_max max vtap from=9n to=10n
+meas tran vtap_min min vtap from=9n to=10n
+let target = 0.45*(vtap_max-vtap_min)
+meas tran t90 when vtap=target rise=1
+meas tran vdd_start find v(en) at=10n
+let en_half = vdd_start/2
+meas tran t_en50 when v(en)=en_half rise=1
+let t_start = 1e9*(t90-t_en50)
+let tap_pk = 500*(vtap_max-vtap_min)
+echo "tap_pk_mv = $&tap_pk"
+if abs($kick_mv - 1) <= 0.05
+  echo "startup_ns = $&t_start"
+else
+  echo "core_startup: kick not sized to 1 mV, figure void"
+  echo "startup_ns = failed"
+end
+rusage totalcputime
+.endc
+.end
