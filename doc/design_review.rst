@@ -99,8 +99,10 @@ Changes to the plan made during design
 These changes were made while the blocks were designed, each for a failure recorded in the design notes. They
 have not yet had an independent review of their own.
 
-- The LDO has a lead network (1.1 kOhm of rppd and a 480 um by 10 um NMOS capacitor from the pass-device
-  gate to VSS) that the plan did not list. Without it the phase margin was 32 degrees at light load.
+- The LDO has a lead network that the plan did not list: a 204 pF MIM on the pass-device gate, returned to VDD
+  through 580 Ohm of rppd, beside a 3.8 pF MIM from the gate to VDD. Without a lead network the phase margin
+  was 32 degrees at light load, and the first one (returned to VSS) let a supply edge reach the pass device's
+  Vsg (DR11).
 - The bias block drives its reference PMOS gate from a source follower, which closes a local loop with its own
   compensation, because a plain PMOS diode leaves the reference NMOS in triode at 1.08 V.
 - The LO buffer has no neutralizing capacitors (see DR7) and its load has a parallel rsil resistor on each

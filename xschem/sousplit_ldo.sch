@@ -15,10 +15,10 @@ C {sg13g2_pr/rhigh.sym} 0 -600 0 0 {name=R1 w=0.5e-6 l=32e-6 model=rhigh body=VS
 C {lab_pin.sym} 0 -630 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} 0 -570 0 1 {name=l2 lab=VREF_F}
 T {rhigh 425 kohm: corner 11 kHz tt, 19 kHz ff_hot} 40 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1 model=cap_cmim w=75e-6 l=75e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1 model=cap_cmim w=75e-6 l=75e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 300 -630 0 1 {name=l3 lab=VREF_F}
 C {lab_pin.sym} 300 -570 0 1 {name=l4 lab=VSS}
-T {4 x 75u MIM, 34 pF: no gate leakage into R1} 340 -610 0 0 0.2 0.2 {}
+T {6 x 75u MIM, 51 pF: 7 kHz, no gate leakage into R1} 340 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=IB_OTA}
 C {lab_pin.sym} 20 0 0 1 {name=l6 lab=VSS}
@@ -31,52 +31,54 @@ C {lab_pin.sym} 320 0 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 320 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 320 30 0 1 {name=l12 lab=VSS}
 T {8x M5: 320 uA tail, 0.31 V at ss_cold} 340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=VFB}
 C {lab_pin.sym} 20 -200 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 -230 0 1 {name=l15 lab=MIRROR}
 C {lab_pin.sym} 20 -170 0 1 {name=l16 lab=TAIL}
-T {12u/0.5u: strong inversion keeps the tail low} 40 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {96u/2u: gm near weak inversion and flicker area, VREG noise} 40 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l17 lab=VREF_F}
 C {lab_pin.sym} 320 -200 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 320 -230 0 1 {name=l19 lab=GATE}
 C {lab_pin.sym} 320 -170 0 1 {name=l20 lab=TAIL}
 T {matches M1} 340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=1u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l21 lab=MIRROR}
 C {lab_pin.sym} 20 -400 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 20 -430 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l24 lab=MIRROR}
-T {100u/0.5u: low Vsg keeps M1 saturated at 1.08 V} 40 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M4 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {400u/1u: low Vsg keeps M1 saturated at 1.08 V} 40 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M4 l=1u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l25 lab=MIRROR}
 C {lab_pin.sym} 320 -400 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 320 -370 0 1 {name=l28 lab=GATE}
 T {matches M3} 340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R2 w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -430 0 1 {name=l29 lab=GATE}
-C {lab_pin.sym} 600 -370 0 1 {name=l30 lab=LEAD}
-T {1.1 kohm: sets OTA gain at crossover} 640 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M8 l=10u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 -400 0 0 {name=l31 lab=LEAD}
-C {lab_pin.sym} 920 -400 0 1 {name=l32 lab=VSS}
-C {lab_pin.sym} 920 -430 0 1 {name=l33 lab=VSS}
-C {lab_pin.sym} 920 -370 0 1 {name=l34 lab=VSS}
-T {4800 um2: lead zero below light-load crossover} 940 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M7 l=0.13u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -430 0 1 {name=l29 lab=LEAD}
+C {lab_pin.sym} 600 -370 0 1 {name=l30 lab=VDD}
+T {580 ohm: sets OTA gain near crossover} 640 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=C2 model=cap_cmim w=75e-6 l=75e-6 m=24 spiceprefix=X}
+C {lab_pin.sym} 900 -430 0 1 {name=l31 lab=GATE}
+C {lab_pin.sym} 900 -370 0 1 {name=l32 lab=LEAD}
+T {24 x 75u MIM, 204 pF: lead zero below light-load crossover} 940 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -400 0 0 {name=C3 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -430 0 1 {name=l33 lab=GATE}
+C {lab_pin.sym} 1200 -370 0 1 {name=l34 lab=VDD}
+T {3.8 pF, gate to VDD: holds Vsg at a supply edge} 1240 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M7 l=0.13u w=6000u ng=600 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l35 lab=GATE}
 C {lab_pin.sym} 620 -200 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 620 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 620 -170 0 1 {name=l38 lab=VREG}
-T {3000u: gate 0.48 V at 8.25 mA ss_cold 1.08 V} 640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=M9 l=10u w=3000u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6000u: gate above the OTA floor at 8.25 mA ss_cold 1.08 V} 640 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=M9 l=10u w=8000u ng=800 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -200 0 0 {name=l39 lab=VREG}
 C {lab_pin.sym} 920 -200 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 920 -230 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 920 -170 0 1 {name=l42 lab=VSS}
-T {370 pF for the enable step, L 10u} 940 -210 0 0 0.2 0.2 {}
+T {1 nF: supply and enable steps, L 10u} 940 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C10 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l43 lab=GATE}
 C {lab_pin.sym} 1200 30 0 1 {name=l44 lab=VSS}

@@ -40,15 +40,43 @@ at 0.35 V and M1 in triode, because 0.9 V was at the OTA's upper input limit. Th
 
 **Phase margin 32 degrees at light load.** The output pole of 370 pF on VREG dominates, and the OTA's gain at
 crossover was too high. A lead network (1.1 kOhm of rppd and a 480 um by 10 um NMOS capacitor from the pass
-gate to VSS) sets the OTA's gain near crossover. The margin is now 53 to 69 degrees from 10% to 150% load.
+gate to VSS) sets the OTA's gain near crossover. The margin was then 53 to 69 degrees from 10% to 150% load.
 
 **Regulation error at 1.08 V.** The input pair fell into triode because the pass gate and the mirror node sat
 below VREF_F minus a threshold, leaving an OTA gain of 4 to 7. The pass device was widened from 960 um to
 3000 um, so its gate sits near the mirror voltage at nominal load.
 
-**LDO noise (open).** VREG carries 13.8 nV/sqrt(Hz) at 1 MHz at tt, against the plan's 5 nV/sqrt(Hz). The wide
-mirror loads run in weak inversion with four to five times the input pair's gm, and a wider input pair breaks
-line regulation at ss_cold. The model will show whether this term matters against -95 dBc/Hz.
+**VREG rose with a supply edge.** With the whole circuit oscillating at tt in range 0, a supply step from
+1.08 V to 1.32 V in 1 ns lifted VREG by 158 mV, and a 100 ns ramp lifted it by 84 mV. The lead capacitor went
+to VSS through 1.1 kOhm, so it held the pass-device gate still while the source moved with VDD. The lead
+capacitor is now a 204 pF MIM placed directly on the gate and returned to VDD through 580 Ohm of rppd, a
+3.8 pF MIM joins the gate to VDD, and the VREG decoupling grew from 370 pF to about 1 nF. The 1 ns step now
+gives 30.3 mV at tt (supply_step bench), against 25 mV. What is left is the pass device's gate-drain
+capacitance, which drags the gate toward VREG at the edge until the lead resistor recharges it.
+
+**LDO noise (partly fixed).** VREG carried 14.0 nV/sqrt(Hz) at 1 MHz at tt with the whole circuit as its load,
+most of it flicker noise of the 12 um by 0.5 um input pair and the mirror loads. The pair is now 96 um by
+2 um, the mirror 400 um by 1 um and the VREF filter capacitor 51 pF, which gives 7.1 nV/sqrt(Hz) at tt
+(ldo_noise bench). The mirror loads' thermal noise is now the largest term (3.3 nV/sqrt(Hz) each), since
+they run in weak inversion at the pair's current. A wider pair in deeper weak inversion lowered the noise
+further but lost regulation at 1.08 V (next note).
+
+**OTA out of regulation at 1.08 V.** A 192 um by 1 um input pair lifted the tail to 0.56 V, and with
+200 um mirror loads M1's drain sat only 40 mV above it at tt and 1.08 V, so VREG rose to 0.928 V (hand DC
+sweep of the LDO at 5.5 mA). The mirror loads were widened to 400 um to lower their Vsg, the pair was held
+at 96 um by 2 um, and the pass device was widened from 3000 um to 6000 um so that its gate stays above the
+OTA's output floor at ss_cold, 1.08 V and 8.25 mA.
+
+**Mirror pole cost phase margin.** Mirror loads of 800 um by 2 um put a pole-zero pair near the crossover,
+and the margin at 150% load fell to 49 degrees at tt (hand loop run). At 400 um by 1 um it is 58 degrees.
+
+**Supply rejection at 1.08 V (open).** The rejection at 1 MHz is 29.1 dB at tt but 19.2 dB at ss_cold
+(ldo_noise bench). At 1.08 V the OTA's output device M2 runs close to triode, so the gate follows the tail
+rather than VDD. A pass device wide enough to lift the gate further, or a lower tail, would be needed.
+
+**Loop phase read on the wrong branch.** With the whole circuit as the load, the ldo_loop bench read
+-275 degrees of margin at ss_cold and ss_hot, because the unwrapped phase started on the other branch.
+The bench now reads the principal value of the phase.
 
 **Varactor gate leakage moves VREF_F.** At VTUNE = 0.1 V the varactor gates draw about 2.7 nA through the
 425 kOhm filter resistor, so VREF_F sits 1.2 mV below VREF. The start-up bench first compared VREF_F with VREF
