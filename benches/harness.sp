@@ -10,6 +10,7 @@
 .param vdd=1.2 vdd_min=1.08 vdd_max=1.32 vtune_min=0.1 vtune_max=1.0
 .param supply_pick=0 tune_pick=2 range_pick=0 enable_on=1
 .param en_at=100p en_edge=30p kick_amp=0
+.param step_at=1 step_edge=1n step_size=0
 
 * supply, tuning, range and enable levels picked by number
 .param vsup={supply_pick==1 ? vdd_min : (supply_pick==2 ? vdd_max : vdd)}
@@ -18,8 +19,11 @@
 .param en_end={enable_on*vsup}
 
 * supply with its package resistance, written out so that it visibly follows the corner's vdd
-vsup vdd_src 0 {supply_pick==1 ? vdd_min : (supply_pick==2 ? vdd_max : vdd)}
+vsup vdd_dc 0 {supply_pick==1 ? vdd_min : (supply_pick==2 ? vdd_max : vdd)}
 rsup vdd_src vdd 0.2
+
+* supply edge of step_size volts over step_edge, starting at step_at (none by default)
+vstep vdd_src vdd_dc pwl(0 0 {step_at} 0 {step_at+step_edge} {step_size})
 
 * reference and control inputs through their source impedance
 vref vref_src 0 0.9
