@@ -74,6 +74,11 @@ and the margin at 150% load fell to 49 degrees at tt (hand loop run). At 400 um 
 (ldo_noise bench). At 1.08 V the OTA's output device M2 runs close to triode, so the gate follows the tail
 rather than VDD. A pass device wide enough to lift the gate further, or a lower tail, would be needed.
 
+**OTA floor at ss_cold and 150% load (open).** The quieter input pair lifts the tail to 0.44 V at ss_cold
+and 1.08 V, and at 8.25 mA the pass-device gate sits at 0.52 V, so M2 is at the edge of saturation. VREG is
+15 mV low there and moves by 13 mV between 1.08 V and 1.32 V (hand operating point of the LDO alone). At the
+nominal load the vco bench reads 0.898 V at ss_cold and 1.08 V.
+
 **Loop phase read on the wrong branch.** With the whole circuit as the load, the ldo_loop bench read
 -275 degrees of margin at ss_cold and ss_hot, because the unwrapped phase started on the other branch.
 The bench now reads the principal value of the phase.
