@@ -132,80 +132,85 @@ proc guard {info side x} {
 # varactor and capacitor wings, the P side to the left and its N twin mirrored to the right
 
 proc wing {s gate taps} {
-    global var_l y_floor x_end x_track x_tap_pin y_lead var_w var_nf cap_size bank_size gate_res_l bank_res_l rows bank_y wing_edge
+    global var_l y_floor x_end x_track x_tap_pin y_lead var_w var_nf cap_size bank_size gate_res_l bank_res_l rows bank_y
+    global wing_x
     set side [expr {$s < 0 ? "p" : "n"}]
     set var_x [expr {$var_nf*0.51+2.6}]
     set var_half [expr {$var_w/2.0+1.05}]
-    set x_tune [expr {$x_track+2.2}]
-    set x_var [expr {$x_tune+1.0+$var_x/2.0}]
-    set x_gate [expr {$x_var+$var_x/2.0+0.8}]
-    set x_res [expr {$x_gate+4.2}]
-    set x_cap [expr {$x_res+3.4+$cap_size/2.0}]
-    set x_tap [expr {$x_cap+$cap_size/2.0-1.0}]
-    set wing_edge [expr {$x_cap+$cap_size/2.0+0.6}]
+    set x_cap [expr {$x_track+2.6+$cap_size/2.0}]
+    set x_plate [expr {$x_cap+$cap_size/2.0+1.2}]
+    set x_res [expr {$x_plate+2.0}]
+    set x_rail_res [expr {$x_res+1.6}]
+    set x_f0 [expr {$x_res+2.4}]
+    set x_var [expr {$x_f0+3.4+$var_x/2.0}]
+    set x_gate [expr {$x_var-$var_x/2.0-0.8}]
+    set x_tune [expr {$x_var+$var_x/2.0+1.0}]
+    set x_rail_var [expr {$x_tune+0.8}]
+    array set wing_x [list tune $x_tune f0 $x_f0 rail $x_rail_res edge [expr {$x_rail_var+1.0}]]
 
-    # tap lead from the pin's column out to the capacitors on TopMetal1
-    rect metal6 [expr {$s*($x_tap_pin-1.0)}] [expr {$y_lead-1.5}] [expr {$s*($x_tap+0.82)}] [expr {$y_lead+1.5}]
+    # tap lead from the pin's column to a TopMetal1 sheet over the coupling capacitors' top plates
+    set plate [expr {$cap_size/2.0-0.2}]
+    set y_sheet [expr {[lindex $rows end]-$cap_size/2.0}]
+    rect metal6 [expr {$s*($x_tap_pin-1.0)}] [expr {$y_lead-1.5}] [expr {$s*($x_cap+$plate)}] [expr {$y_lead+1.5}]
+    rect metal6 [expr {$s*($x_cap-$plate)}] $y_sheet [expr {$s*($x_cap+$plate)}] [expr {$y_lead+1.5}]
 
-    foreach y $rows net $gate f $taps index {0 1 2} {
+    foreach y $rows net $gate f $taps {
+        set index [lsearch $rows $y]
+
+        # coupling capacitor, its bottom plate out to the gate line
+        mim c$side$index [expr {$s*$x_cap}] $y $cap_size
+        rect metal5 [expr {$s*($x_cap+$cap_size/2.0-0.2)}] [expr {$y-0.25}] [expr {$s*($x_plate+0.25)}] [expr {$y+0.25}]
+        cut via4 [expr {$s*$x_plate}] $y 0.4
+
+        # varactor group: source and drain strips to VTUNE on the outer bus, gate inward to the gate line
         set info [rfnmos v$side$index [expr {$s*$x_var}] $y $var_w $var_nf $var_l]
         set y_up [expr {$y+$var_half+0.5}]
         set y_down [expr {$y-$var_half-0.5}]
         strips $info $var_nf $y_up $y_down
         foreach yt [list $y_up $y_down] {
-            rect metal4 [expr {$s*($x_tune-0.2)}] [expr {$yt-0.2}] [expr {$s*($x_var+$var_x/2.0-1.0)}] [expr {$yt+0.2}]
+            rect metal4 [expr {$s*($x_var-$var_x/2.0+1.0)}] [expr {$yt-0.2}] [expr {$s*($x_tune+0.2)}] [expr {$yt+0.2}]
             cut via4 [expr {$s*$x_tune}] $yt 0.4
         }
         gate $info $var_nf $var_w 1 [expr {$s*$x_gate}] $y
+        rect metal4 [expr {$s*($x_plate-0.2)}] [expr {$y-0.2}] [expr {$s*$x_gate}] [expr {$y+0.2}]
 
-        # gate line to the bias resistor and the coupling capacitor's bottom plate
+        # gate bias resistor from the gate line down to its ladder tap's bus
         lassign [poly rppd r$side$index [expr {$s*$x_res}] $y $gate_res_l] xb yb
         up [expr {$s*$x_res}] $y 2 4
-        set x_plate [expr {$x_cap-$cap_size/2.0-1.2}]
-        rect metal4 [expr {$s*$x_gate}] [expr {$y-0.2}] [expr {$s*($x_plate+0.2)}] [expr {$y+0.2}]
-        mim c$side$index [expr {$s*$x_cap}] $y $cap_size
-        rect metal5 [expr {$s*($x_plate-0.25)}] [expr {$y-0.25}] [expr {$s*($x_cap-$cap_size/2.0+0.2)}] [expr {$y+0.25}]
-        cut via4 [expr {$s*$x_plate}] $y 0.4
-
-        # resistor foot to its ladder tap
-        set x_f [expr {$x_gate+1.0+0.8*[string range $f 2 end]}]
+        set x_f [expr {$x_f0+0.8*[string range $f 2 end]}]
         up [expr {$s*$x_res}] $yb 2 4
-        rect metal4 [expr {$s*($x_f-0.2)}] [expr {$yb-0.2}] [expr {$s*$x_res}] [expr {$yb+0.2}]
+        rect metal4 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_f+0.2)}] [expr {$yb+0.2}]
         cut via4 [expr {$s*$x_f}] $yb 0.4
         rect metal5 [expr {$s*($x_f-0.2)}] [expr {$yb+0.2}] [expr {$s*($x_f+0.2)}] $y_floor
 
-        # substrate ties: varactor ring inward, resistor ring outward, both to metal2 rails
-        guard $info [expr {-$s}] [expr {$s*($x_var-$var_x/2.0-0.6)}]
-        up [expr {$s*($x_var-$var_x/2.0-0.6)}] $y 1 2
-        rect metal1 [expr {$s*($x_res+0.75)}] [expr {$yb-0.3}] [expr {$s*($x_res+1.9)}] [expr {$yb+0.3}]
-        up [expr {$s*($x_res+1.9)}] $yb 1 2
+        # substrate ties to the metal2 rails
+        guard $info $s [expr {$s*$x_rail_var}]
+        up [expr {$s*$x_rail_var}] $y 1 2
+        rect metal1 [expr {$s*($x_res+0.75)}] [expr {$yb-0.3}] [expr {$s*$x_rail_res}] [expr {$yb+0.3}]
+        up [expr {$s*$x_rail_res}] $yb 1 2
     }
 
-    # bank capacitor, its bottom plate inward to the switch and down through its resistor
-    set x_bank [expr {$x_cap+($cap_size-$bank_size)/2.0}]
-    mim k$side [expr {$s*$x_bank}] $bank_y $bank_size
-    set x_plate [expr {$x_bank-$bank_size/2.0-1.2}]
-    rect metal5 [expr {$s*($x_plate-0.25)}] [expr {$bank_y-0.25}] [expr {$s*($x_bank-$bank_size/2.0+0.2)}] [expr {$bank_y+0.25}]
-    cut via4 [expr {$s*$x_plate}] $bank_y 0.4
-    rect metal4 [expr {$s*($x_end-1.0)}] [expr {$bank_y-0.2}] [expr {$s*($x_plate+0.2)}] [expr {$bank_y+0.2}]
+    # bank capacitor under the column: top plate on the sheet, bottom plate out and back under it to the switch
+    mim k$side [expr {$s*$x_cap}] $bank_y $bank_size
+    set bank_plate [expr {$bank_size/2.0-0.2}]
+    rect metal6 [expr {$s*($x_cap-$bank_plate)}] $bank_y [expr {$s*($x_cap+$bank_plate)}] $y_sheet
+    set x_bank_plate [expr {$x_cap+$bank_size/2.0+1.2}]
+    rect metal5 [expr {$s*($x_cap+$bank_size/2.0-0.2)}] [expr {$bank_y-0.25}] [expr {$s*($x_bank_plate+0.25)}] [expr {$bank_y+0.25}]
+    cut via4 [expr {$s*$x_bank_plate}] $bank_y 0.4
+    rect metal4 [expr {$s*($x_end-1.0)}] [expr {$bank_y-0.2}] [expr {$s*$x_res}] [expr {$bank_y+0.2}]
     lassign [poly rhigh q$side [expr {$s*$x_res}] $bank_y $bank_res_l] xb yb
     up [expr {$s*$x_res}] $bank_y 2 4
-    rect metal2 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_res+2.1)}] [expr {$yb+0.2}]
-    rect metal1 [expr {$s*($x_res+0.75)}] [expr {$bank_y-0.3}] [expr {$s*($x_res+1.9)}] [expr {$bank_y+0.3}]
-    up [expr {$s*($x_res+1.9)}] $bank_y 1 2
-
-    # pair's outer dummy ring to the inner rail
-    global d1 d2
-    guard [expr {$s < 0 ? "$d1" : "$d2"}] $s [expr {$s*($x_var-$var_x/2.0-0.6)}]
-    up [expr {$s*($x_var-$var_x/2.0-0.6)}] 0 1 2
+    rect metal2 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_rail_res+0.2)}] [expr {$yb+0.2}]
+    rect metal1 [expr {$s*($x_res+0.75)}] [expr {$bank_y-0.3}] [expr {$s*$x_rail_res}] [expr {$bank_y+0.3}]
+    up [expr {$s*$x_rail_res}] $bank_y 1 2
 
     # rails and buses down to the floor of the core
     set y_top [expr {[lindex $rows 0]+$var_half+0.7}]
     rect metal5 [expr {$s*($x_tune-0.2)}] $y_top [expr {$s*($x_tune+0.2)}] $y_floor
-    rect metal2 [expr {$s*($x_var-$var_x/2.0-0.8)}] $y_top [expr {$s*($x_var-$var_x/2.0-0.4)}] $y_floor
-    rect metal2 [expr {$s*($x_res+1.7)}] $y_top [expr {$s*($x_res+2.1)}] $y_floor
-    rect metal2 [expr {$s*($x_var-$var_x/2.0-0.8)}] [expr {$y_floor-0.4}] [expr {$s*($x_res+2.1)}] $y_floor
-    rect metal6 [expr {$s*($x_tap-0.82)}] $y_lead [expr {$s*($x_tap+0.82)}] [expr {$bank_y-$bank_size/2.0}]
+    foreach x [list $x_rail_res $x_rail_var] {
+        rect metal2 [expr {$s*($x-0.2)}] $y_top [expr {$s*($x+0.2)}] $y_floor
+    }
+    rect metal2 [expr {$s*($x_rail_res-0.2)}] [expr {$y_floor-0.4}] [expr {$s*($x_rail_var+0.2)}] $y_floor
 }
 
 # sizes, as in the schematic
@@ -324,8 +329,8 @@ foreach s {-1 1} tap {DP DN} end {GP GN} {
 set y_floor [expr {$bank_y-max([half $sw_w]+0.5, $bank_res_l+2.5, $bank_size/2.0+0.6)-1.5}]
 wing -1 {VGP0 VGP1 VGP2} {VB0 VB1 VB2}
 wing 1 {VGN0 VGN1 VGN2} {VB0 VB1 VB2}
-set x_tune [expr {$x_track+2.2}]
-set x_rail [expr {$x_tune+0.4}]
+set x_tune $wing_x(tune)
+set x_rail $wing_x(rail)
 
 # enable device under the pair: drains up to the common source, sources down, gate out to the right
 set h [half $en_w]
@@ -344,12 +349,14 @@ foreach x [list -$xb $xb] {
     cut via4 $x $y_cs 0.4
 }
 
-# sources and the gate's inverter run out beside the bypass capacitor below
+# sources and the gate's inverter run out beside the bypass capacitor below; the source vertical
+# also takes the pair's joined guard rings from the bar between D1 and A1
 track $en $en_nf $y_en_vss -$x_side
 cut via4 -$x_side $y_en_vss 0.4
 guard $en -1 -$x_side
 up -$x_side $y_en 1 5
-rect metal5 [expr {-$x_side-0.2}] $y_en_vss [expr {-$x_side+0.2}] $y_en
+up -$x_side 0 1 5
+rect metal5 [expr {-$x_side-0.2}] $y_en_vss [expr {-$x_side+0.2}] 0
 set x_en_on [expr {$en_right+0.6}]
 gate $en $en_nf $en_w -1 $x_en_on $y_en_on
 rect metal4 [expr {$x_en_on-0.2}] [expr {$y_en_on-0.2}] [expr {$x_side+0.2}] [expr {$y_en_on+0.2}]
@@ -388,14 +395,14 @@ guard $sw 1 $x_vss_sw
 up $x_vss_sw $bank_y 1 5
 
 # lanes under the floor, joined across the axis and run out to pins on the left edge
-set x_edge [expr {$wing_edge+3.0}]
+set x_edge [expr {$wing_x(edge)+2.0}]
 set lanes {VTUNE VB0 VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE}
 set index 0
 foreach net $lanes {
     set lane($net) [expr {$y_floor-1.0-0.8*$index}]
     incr index
 }
-set x_f0 [expr {$x_tune+1.0+($var_nf*0.51+2.6)+0.8+1.0}]
+set x_f0 $wing_x(f0)
 foreach s {-1 1} {
     foreach net {VTUNE VB0 VB1 VB2} x [list $x_tune $x_f0 [expr {$x_f0+0.8}] [expr {$x_f0+1.6}]] {
         rect metal5 [expr {$s*$x-0.2}] $lane($net) [expr {$s*$x+0.2}] $y_floor
@@ -421,9 +428,8 @@ drop $x_side $y_en_on EN_ON
 drop $x_range_b [expr {$bank_y+[half $sw_w]+1.3}] RANGE_B
 drop $x_vss_sw $bank_y VSS
 foreach s {-1 1} {
-    rect metal2 [expr {$s*($x_track+0.8)}] [expr {$y_floor-0.4}] [expr {$s*$x_rail}] $y_floor
-    up [expr {$s*($x_track+1.0)}] [expr {$y_floor-0.2}] 2 5
-    drop [expr {$s*($x_track+1.0)}] [expr {$y_floor-0.2}] VSS
+    up [expr {$s*$x_rail}] [expr {$y_floor-0.2}] 2 5
+    drop [expr {$s*$x_rail}] [expr {$y_floor-0.2}] VSS
 }
 
 # inverters and replica load in a row under the lanes: name, type, finger width, fingers, upper strips,
