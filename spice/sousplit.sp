@@ -5,7 +5,7 @@
 .subckt sousplit VDD VSS VREF VTUNE RANGE EN OUTP OUTN
 
 * bias and regulator
-xbias VDD VREF ib_ota ib_buf VSS sousplit_bias
+xbias VDD VREF ib_ota ib_buf VSS nref nref sousplit_bias
 xldo VDD VREF ib_ota VREG VREF_F VREG VSS sousplit_ldo
 
 * oscillator core on the tapped tank coil

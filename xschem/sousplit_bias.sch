@@ -10,6 +10,9 @@ C {ipin.sym} -200 -450 0 0 {name=p2 lab=VREF}
 C {opin.sym} -200 -420 0 0 {name=p3 lab=IB_OTA}
 C {opin.sym} -200 -390 0 0 {name=p4 lab=IB_BUF}
 C {iopin.sym} -200 -360 0 0 {name=p5 lab=VSS}
+C {opin.sym} -200 -330 0 0 {name=p6 lab=NREF}
+C {ipin.sym} -200 -300 0 0 {name=p7 lab=NFB}
+T {NREF and NFB break the follower loop for its loop-gain bench. The level above must join them.} -200 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=8u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=VREF}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=NREF}
@@ -28,7 +31,7 @@ C {lab_pin.sym} 120 -300 0 1 {name=l10 lab=VDD}
 T {one unit of 10 uA} 170 -320 0 0 0.2 0.2 {}
 T {The follower holds the M0 gate 0.2 to 0.3 V below NREF, so M1 and M0 both stay saturated at 1.08 V.} 400 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -300 0 0 {name=l11 lab=NREF}
+C {lab_pin.sym} 380 -300 0 0 {name=l11 lab=NFB}
 C {lab_pin.sym} 420 -330 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} 420 -270 0 1 {name=l13 lab=G}
 C {lab_pin.sym} 420 -300 0 1 {name=l14 lab=VSS}
