@@ -8,10 +8,20 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save outp outn xdut.vreg
+save outp outn xdut.vreg xdut.dp xdut.dn xdut.gp xdut.gn xdut.xcore.cs xdut.xbuf.xp xdut.xbuf.xn xdut.xbuf.gp xdut.xbuf.gn
 let freq = vector(4)
 let drift = vector(4)
 let out_peaks = vector(4)
+let cascode_vds = vector(4)
+let cascode_vgd = vector(4)
+let cascode_vgs = vector(4)
+let input_vds = vector(4)
+let input_vgd = vector(4)
+let input_vgs = vector(4)
+let pair_vds = vector(4)
+let pair_vgd = vector(4)
+let pair_vgs = vector(4)
+let pair_vgb = vector(4)
 let point = 0
 
 * each range at vdd_min and then vdd_max, mid-tune
@@ -31,6 +41,58 @@ foreach range 0 1
     let drift[point] = 1000*abs(vreg_late-vreg_early)
     * keep the higher of the two outputs
     let out_peaks[point] = (outp_max+outn_max+abs(outp_max-outn_max))/2
+
+    * take device peaks on both sides as node differences
+    let side_p = abs(v(outp)-v(xdut.xbuf.xp))
+    let side_n = abs(v(outn)-v(xdut.xbuf.xn))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let cascode_vds[point] = peak
+    let side_p = abs(v(xdut.vreg)-v(outp))
+    let side_n = abs(v(xdut.vreg)-v(outn))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let cascode_vgd[point] = peak
+    let side_p = abs(v(xdut.vreg)-v(xdut.xbuf.xp))
+    let side_n = abs(v(xdut.vreg)-v(xdut.xbuf.xn))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let cascode_vgs[point] = peak
+    let side_p = abs(v(xdut.xbuf.xp))
+    let side_n = abs(v(xdut.xbuf.xn))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let input_vds[point] = peak
+    let side_p = abs(v(xdut.xbuf.gp)-v(xdut.xbuf.xp))
+    let side_n = abs(v(xdut.xbuf.gn)-v(xdut.xbuf.xn))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let input_vgd[point] = peak
+    let side_p = abs(v(xdut.xbuf.gp))
+    let side_n = abs(v(xdut.xbuf.gn))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let input_vgs[point] = peak
+    let side_p = abs(v(xdut.dp)-v(xdut.xcore.cs))
+    let side_n = abs(v(xdut.dn)-v(xdut.xcore.cs))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let pair_vds[point] = peak
+    let side_p = abs(v(xdut.gn)-v(xdut.dp))
+    let side_n = abs(v(xdut.gp)-v(xdut.dn))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let pair_vgd[point] = peak
+    let side_p = abs(v(xdut.gn)-v(xdut.xcore.cs))
+    let side_n = abs(v(xdut.gp)-v(xdut.xcore.cs))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let pair_vgs[point] = peak
+    let side_p = abs(v(xdut.gn))
+    let side_n = abs(v(xdut.gp))
+    let both = (side_p+side_n+abs(side_p-side_n))/2
+    meas tran peak max both from=20n to=25n
+    let pair_vgb[point] = peak
     let f_point = freq[point]
     let d_point = drift[point]
     echo "range $range supply $supply: f_mhz = $&f_point, vreg_drift_mv = $&d_point"
@@ -49,6 +111,28 @@ echo "df0_mhz = $&push0"
 echo "df1_mhz = $&push1"
 let out_peak = vecmax(out_peaks)
 echo "output_peak_v = $&out_peak"
+
+* print device peaks over all four runs
+let figure = vecmax(cascode_vds)
+echo "buffer_cascode_vds_v = $&figure"
+let figure = vecmax(cascode_vgd)
+echo "buffer_cascode_vgd_v = $&figure"
+let figure = vecmax(cascode_vgs)
+echo "buffer_cascode_vgs_v = $&figure"
+let figure = vecmax(input_vds)
+echo "buffer_input_vds_v = $&figure"
+let figure = vecmax(input_vgd)
+echo "buffer_input_vgd_v = $&figure"
+let figure = vecmax(input_vgs)
+echo "buffer_input_vgs_v = $&figure"
+let figure = vecmax(pair_vds)
+echo "core_pair_vds_v = $&figure"
+let figure = vecmax(pair_vgd)
+echo "core_pair_vgd_v = $&figure"
+let figure = vecmax(pair_vgs)
+echo "core_pair_vgs_v = $&figure"
+let figure = vecmax(pair_vgb)
+echo "core_pair_vgb_v = $&figure"
 if vecmax(drift) <= 1
   echo "df_mhz = $&push"
 else
