@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists sim signoff test gm buffer-admittance coil plots clean
+.PHONY: all netlists sim signoff test gm buffer-admittance coil plots crossings clean
 
 all: netlists
 
@@ -47,3 +47,7 @@ coil:
 
 plots: netlists
 	python3 model/plots.py
+
+# Slow: each block's shortest bench at the crossed corners, outside CI
+crossings: netlists
+	python3 model/crossings.py

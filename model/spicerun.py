@@ -19,6 +19,14 @@ CORNERS = {
     "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 85, 1.32),
 }
 
+# crossed corners, run outside sign-off: passives against transistors, fast and hot at the low supply
+CROSSINGS = {
+    "ss_cold_bcs": ("mos_ss", "res_bcs", "cap_bcs", -20, 1.08),
+    "ff_hot_low_bcs": ("mos_ff", "res_bcs", "cap_bcs", 85, 1.08),
+    "ff_hot_low_wcs": ("mos_ff", "res_wcs", "cap_wcs", 85, 1.08),
+}
+SETTINGS = {**CORNERS, **CROSSINGS}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -33,16 +41,46 @@ def _substitute(text, pattern, replacement, deck):
     return text
 
 
+def _set_line(text, pattern, line, deck):
+    """Replace the deck's own line, or add it under the title when the deck leaves it to sign-off."""
+    if re.search(pattern, text, flags=re.MULTILINE):
+        return _substitute(text, pattern, line, deck)
+    title, _, rest = text.partition("\n")
+    return f"{title}\n{line}\n{rest}"
+
+
+def _source(deck):
+    """The deck's text with the text of every project file that it includes."""
+    text = deck.read_text()
+    parts = [text]
+    for name in re.findall(r"^\.include (\S+)$", text, flags=re.MULTILINE):
+        path = (deck.parent / name).resolve()
+        if path.is_file() and ROOT in path.parents:
+            parts.append(_source(path))
+    return "\n".join(parts)
+
+
 def corner_deck(deck, corner, params=None):
     """The deck's text with the corner's model sections, temperature and parameters."""
-    mos, res, cap, temp, _ = CORNERS[corner]
+    mos, res, cap, temp, _ = SETTINGS[corner]
     text = deck.read_text()
-    text = _substitute(text, r"^\.lib cornerMOSlv\.lib \w+$", f".lib cornerMOSlv.lib {mos}", deck)
-    text = _substitute(text, r"^\.lib cornerRES\.lib \w+$", f".lib cornerRES.lib {res}", deck)
-    text = _substitute(text, r"^\.lib cornerCAP\.lib \w+$", f".lib cornerCAP.lib {cap}", deck)
-    text = _substitute(text, r"^\.temp \S+$", f".temp {temp}", deck)
+    text = _set_line(text, r"^\.lib cornerMOSlv\.lib \w+$", f".lib cornerMOSlv.lib {mos}", deck)
+    text = _set_line(text, r"^\.lib cornerRES\.lib \w+$", f".lib cornerRES.lib {res}", deck)
+    text = _set_line(text, r"^\.lib cornerCAP\.lib \w+$", f".lib cornerCAP.lib {cap}", deck)
+    text = _set_line(text, r"^\.temp \S+$", f".temp {temp}", deck)
+
+    # Parameters on a shared line are set again at the end, because ngspice keeps the last value.
+    source = _source(deck)
+    overrides = []
     for name, value in (params or {}).items():
-        text = _substitute(text, rf"^\.param {name}=\S+$", f".param {name}={value}", deck)
+        if re.search(rf"^\.param {name}=\S+$", text, flags=re.MULTILINE):
+            text = _substitute(text, rf"^\.param {name}=\S+$", f".param {name}={value}", deck)
+        elif re.search(rf"^\.param\b.*\b{name}=", source, flags=re.MULTILINE):
+            overrides.append(f".param {name}={value}")
+        else:
+            raise RunError(f"parameter {name} is not set in {deck.name} or its includes")
+    if overrides:
+        text = _substitute(text, r"^\.end\s*\Z", "\n".join(overrides) + "\n.end\n", deck)
 
     # Make the includes absolute, because the run folder is not beside the deck.
     def absolute(match):
@@ -64,11 +102,32 @@ def values(log, names):
     return found
 
 
-def simulate(deck, corner, folder, names, params=None):
+def every_value(log, name):
+    """Every figure printed under one name by echo or meas, in order; none, or a garbled one, is an error."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.MULTILINE)
+    if not found:
+        raise RunError(f"no {name} in the log")
+    for text in found:
+        if not re.fullmatch(NUMBER, text):
+            raise RunError(f"{name} = {text} is no number")
+    return [float(text) for text in found]
+
+
+def add_probes(text, lines):
+    """Insert control lines at the end of the deck's last control block."""
+    if not lines:
+        return text
+    head, separator, tail = text.rpartition("\n.endc")
+    if not separator:
+        raise RunError("the deck has no .endc to add probes to")
+    return head + "\n" + "\n".join(lines) + separator + tail
+
+
+def simulate(deck, corner, folder, names, params=None, probes=None):
     """Run the deck at a corner in its own folder and return the named figures."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(corner_deck(deck, corner, params))
+    (folder / "deck.sp").write_text(add_probes(corner_deck(deck, corner, params), probes))
     environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)

@@ -89,6 +89,7 @@ scipy for measurement scripts, but no script needs it yet.
 | `make buffer-admittance` | the buffer's input capacitance at 1.08 V and 1.32 V at every corner (doc/buffer_admittance.md) |
 | `make coil` | the tank coil alone in .ac: gain from tap to gate end, inductance and Q |
 | `make plots` | the datasheet's tuning curve and start-up waveform at tt (doc/tuning.png, doc/startup.png) |
+| `make crossings` | each block's shortest bench at the crossed corners, outside CI (doc/crossings.md) |
 
 ## Files
 
@@ -96,8 +97,8 @@ scipy for measurement scripts, but no script needs it yet.
 |---|---|
 | xschem/ | the leaf cells: sousplit_core, sousplit_ldo, sousplit_buffer, sousplit_bias |
 | spice/ | the top level sousplit, the tank coil and the buffer's load coil |
-| benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop), their shared harness and the record decks |
+| benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop, bias_loop), their shared harness and the record decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| model/ | the record scripts (gm, buffer admittance, plots, bench run times) |
+| model/ | the record scripts (gm, buffer admittance, plots, crossings, bench run times) |
 | tests/ | the Python tests and the planted faults |
 | doc/ | the datasheet, the design review, the design notes and the records |

@@ -61,6 +61,12 @@ is now driven by a wide NMOS source follower from the reference drain, which kee
 The follower closes a local loop, which needed a 3.75 pF MIM capacitor with a 5 kOhm zero resistor (phase
 margin 68 degrees at worst). A thin-oxide MOS capacitor there leaked 45 to 200 nA and was replaced by MIM.
 
+**Bias loop with no place to break it.** The follower loop closed inside the cell, so its margin could only be
+read by hand. The follower's gate now comes out as NFB beside the reference drain NREF, and the top level joins
+the two. The bias_loop bench breaks the loop there, because NREF is driven by two long-channel drains and the
+follower's gate loads it only lightly. With the LDO's and the buffer's own bias inputs as loads the margin is
+71.7 degrees at worst (ss_cold), with crossover between 2.4 and 5.2 MHz (bias_loop at every corner, schematic).
+
 ## LO buffer
 
 **Swing too low at the band's top.** The first buffer gave 212 mV at ss_hot at 25.7 GHz in the whole circuit,
@@ -102,3 +108,13 @@ control-language variables.
 
 **Supply that did not follow the corner.** The harness picks vdd, vdd_min or vdd_max by number, and the sign-off
 tool could not see {vdd} in a parameter expression. The supply source now carries the expression itself.
+
+**Crossing runs read no loop margin.** The first `make crossings` found no pm_deg in the LDO and bias loop
+logs, because ngspice pads a measure's name with spaces before the equals sign and the reader expected the
+single spaces of an echo line. The reader now takes both forms, and a test holds it to a measure line.
+
+**LDO crossover read at the wrong load.** The crossing record first held the least crossover of the LDO's
+loads to the 20 MHz budget and reported 4.8 MHz at ff_hot_low_bcs. That is the 10% load, where the crossover
+is meant to be low. The record now reads the crossover at the nominal load (24.3 MHz there). VREG at the 10%
+load sits at 0.921 V at ff_hot_low_bcs and at ff_hot (ldo_loop operating point, schematic), above the window
+that ldo_regulation sets at the nominal load. No row reads it there, so it is recorded only.
