@@ -31,7 +31,7 @@ BENCHES = {
     "bias_loop": ("benches/bias_loop.sp", None, "bias"),
 }
 
-# bench, printed name, worst of several (min or max), what it is, locked row, or plan budget (min, max, unit)
+# bench, printed name, worst of several (min or max), what it is, locked row, or design budget (min, max, unit)
 FIGURES = [
     ("ldo_loop", "pm_deg", min, "LDO phase margin, least of its loads", "ldo_stability", None),
     ("ldo_loop", "ugf_nominal_mhz", min, "LDO crossover, nominal load", None, (20, None, "MHz")),

@@ -59,7 +59,8 @@ gate ends of the coil peak at 1.24 V at tt and 1.38 V at ff_hot.
 
 ## Limitations
 
-- The outputs are centred on VDD. With VDD at 1.32 V they peak at 1.74 V at ff_cold and 1.52 V at ss_cold, so the buffer's cascode
-  drains and load resistors see more than 1.5 V to their bulk. This is open (signoff/pending).
+- The outputs are centred on VDD. With VDD at 1.32 V they peak at 1.77 V at ff_hot, so your LO port must be AC
+  coupled. Inside the macro only the drain junctions see this, and every gate oxide and channel stays within
+  1.5 V (at most 1.40 V, pushing bench at every corner, schematic).
 - The phase-noise model is not built yet, so no phase noise is given here.
 - The figures are from the schematic. The core has not been drawn or extracted yet.

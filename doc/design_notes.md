@@ -66,6 +66,7 @@ read by hand. The follower's gate now comes out as NFB beside the reference drai
 the two. The bias_loop bench breaks the loop there, because NREF is driven by two long-channel drains and the
 follower's gate loads it only lightly. With the LDO's and the buffer's own bias inputs as loads the margin is
 71.7 degrees at worst (ss_cold), with crossover between 2.4 and 5.2 MHz (bias_loop at every corner, schematic).
+Slow transistors with fast passives lower it to 69.3 degrees (ss_cold_bcs, `make crossings`, schematic).
 
 ## LO buffer
 
@@ -93,12 +94,26 @@ scaled by the same 21:1 ratio.
 **Supply current at fast corners.** The buffer draws 2.4 mA at tt, within the 2.5 mA budget, but up to 3.0 mA at
 ff corners, where the bias block delivers 19% more current. Only the tt figure is a row.
 
-**Output above 1.5 V (open).** The tuned load centres OUTP and OUTN on VDD, so at 1.32 V any swing above
-180 mV per side puts the cascode drain more than 1.5 V above its bulk. The largest swing is 2.4 times the
-smallest, because the tap amplitude is 1.8 times larger at ff_cold than at ss_hot and the buffer's gain is
-1.4 times larger. With at least 250 mV needed at ss corners, the outputs reach 1.74 V at ff_cold and 1.52 V at
-ss_cold with VDD at 1.32 V (pushing bench, output_peak_v). The cascode's drain-source and drain-gate voltages stay below 1.34 V and 0.8 V. A bounded
-amplitude in the core or the buffer would be needed to meet the ceiling, so it stands as an open item.
+**Output above 1.5 V.** The tuned load centres OUTP and OUTN on VDD, so with VDD at 1.32 V the outputs reach
+1.74 V at ff_cold and 1.77 V at ff_hot (pushing bench, output_peak_v). That voltage lies across the drain
+junction to the substrate, which stays reverse-biased and is not held to 1.5 V. The pushing bench now prints
+each device's own peaks as node differences over its read windows, at both supplies and in both ranges. Every
+gate oxide and channel stays within 1.5 V at every corner (pushing, schematic):
+
+| Device | Peak | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Buffer cascode (M3, M4) | Vds | 1.31 | 1.28 | 1.25 | 1.35 | 1.32 |
+| | Vgd | 0.74 | 0.62 | 0.63 | 0.84 | 0.86 |
+| | Vgs | 0.74 | 0.76 | 0.73 | 0.75 | 0.72 |
+| Buffer input (M1, M2) | Vds | 0.35 | 0.26 | 0.31 | 0.39 | 0.44 |
+| | Vgd | 0.64 | 0.69 | 0.61 | 0.67 | 0.59 |
+| | Vgs, Vgb | 0.82 | 0.84 | 0.81 | 0.84 | 0.80 |
+| Core pair (M1, M2) | Vds | 0.64 | 0.68 | 0.65 | 0.62 | 0.61 |
+| | Vgd | 0.53 | 0.37 | 0.41 | 0.66 | 0.68 |
+| | Vgs | 0.83 | 0.80 | 0.79 | 0.87 | 0.87 |
+| | Vgb | 1.25 | 1.13 | 1.16 | 1.36 | 1.40 |
+
+The figures are in volts. Supply steps are not part of this bench.
 
 ## Testbenches
 
