@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists layout layout-png sim signoff test gm buffer-admittance coil plots clean
+.PHONY: all netlists layout layout-png sim signoff test gm buffer-admittance coil plots crossings clean
 
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -65,3 +65,7 @@ coil:
 
 plots: netlists
 	python3 model/plots.py
+
+# Slow: each block's shortest bench at the crossed corners, outside CI
+crossings: netlists
+	python3 model/crossings.py
