@@ -19,60 +19,56 @@ C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1 model=cap_cmim w=75e-6 l=75e-6 
 C {lab_pin.sym} 300 -630 0 1 {name=l3 lab=VREF_F}
 C {lab_pin.sym} 300 -570 0 1 {name=l4 lab=VSS}
 T {6 x 75u MIM, 51 pF: 7 kHz, no gate leakage into R1} 340 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=IB_OTA}
 C {lab_pin.sym} 20 0 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=IB_OTA}
 C {lab_pin.sym} 20 30 0 1 {name=l8 lab=VSS}
-T {takes IB_OTA, L 1u for mirror accuracy} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M6 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes IB_OTA, wide for a low tail Vdsat, L 1u for mirror accuracy} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M6 l=1u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l9 lab=IB_OTA}
 C {lab_pin.sym} 320 0 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 320 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 320 30 0 1 {name=l12 lab=VSS}
-T {8x M5: 320 uA tail, 0.31 V at ss_cold} 340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {9x M5: 340 uA tail, LDO at 0.4 mA with M5} 340 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=VFB}
 C {lab_pin.sym} 20 -200 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 -230 0 1 {name=l15 lab=MIRROR}
 C {lab_pin.sym} 20 -170 0 1 {name=l16 lab=TAIL}
-T {96u/2u: gm near weak inversion and flicker area, VREG noise} 40 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {thick oxide 800u/0.45u: weak inversion for noise, its Vth holds the tail near 0.16 V at ss_cold} 40 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M2 l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l17 lab=VREF_F}
 C {lab_pin.sym} 320 -200 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 320 -230 0 1 {name=l19 lab=GATE}
 C {lab_pin.sym} 320 -170 0 1 {name=l20 lab=TAIL}
 T {matches M1} 340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=1u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l21 lab=MIRROR}
 C {lab_pin.sym} 20 -400 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 20 -430 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l24 lab=MIRROR}
-T {400u/1u: low Vsg keeps M1 saturated at 1.08 V} 40 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M4 l=1u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {100u/2u: strong inversion, gm 0.3 of the pair's for VREG noise} 40 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M4 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l25 lab=MIRROR}
 C {lab_pin.sym} 320 -400 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 320 -370 0 1 {name=l28 lab=GATE}
 T {matches M3} 340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R2 w=1.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 1 {name=l29 lab=LEAD}
 C {lab_pin.sym} 600 -370 0 1 {name=l30 lab=VDD}
-T {580 ohm: sets OTA gain near crossover} 640 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=C2 model=cap_cmim w=75e-6 l=75e-6 m=24 spiceprefix=X}
+T {390 ohm: sets OTA gain near crossover, scaled to the pair gm} 640 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=C2 model=cap_cmim w=75e-6 l=75e-6 m=28 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 1 {name=l31 lab=GATE}
 C {lab_pin.sym} 900 -370 0 1 {name=l32 lab=LEAD}
-T {24 x 75u MIM, 204 pF: lead zero below light-load crossover} 940 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -400 0 0 {name=C3 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -430 0 1 {name=l33 lab=GATE}
-C {lab_pin.sym} 1200 -370 0 1 {name=l34 lab=VDD}
-T {3.8 pF, gate to VDD: holds Vsg at a supply edge} 1240 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M7 l=0.13u w=6000u ng=600 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {28 x 75u MIM, 238 pF: lead zero below light-load crossover} 940 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M7 l=0.2u w=4500u ng=450 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l35 lab=GATE}
 C {lab_pin.sym} 620 -200 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 620 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 620 -170 0 1 {name=l38 lab=VREG}
-T {6000u: gate above the OTA floor at 8.25 mA ss_cold 1.08 V} 640 -210 0 0 0.2 0.2 {}
+T {4500u/0.2u: gm/gds for supply rejection, small Cgd for the 1 ns step} 640 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=M9 l=10u w=8000u ng=800 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -200 0 0 {name=l39 lab=VREG}
 C {lab_pin.sym} 920 -200 0 1 {name=l40 lab=VSS}
