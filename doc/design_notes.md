@@ -54,12 +54,12 @@ capacitor is now a 204 pF MIM placed directly on the gate and returned to VDD th
 gives 30.3 mV at tt (supply_step bench), against 25 mV. What is left is the pass device's gate-drain
 capacitance, which drags the gate toward VREG at the edge until the lead resistor recharges it.
 
-**LDO noise (partly fixed).** VREG carried 14.0 nV/sqrt(Hz) at 1 MHz at tt with the whole circuit as its load,
+**LDO noise.** VREG carried 14.0 nV/sqrt(Hz) at 1 MHz at tt with the whole circuit as its load,
 most of it flicker noise of the 12 um by 0.5 um input pair and the mirror loads. The pair is now 96 um by
 2 um, the mirror 400 um by 1 um and the VREF filter capacitor 51 pF, which gives 7.1 nV/sqrt(Hz) at tt
 (ldo_noise bench). The mirror loads' thermal noise is now the largest term (3.3 nV/sqrt(Hz) each), since
 they run in weak inversion at the pair's current. A wider pair in deeper weak inversion lowered the noise
-further but lost regulation at 1.08 V (next note).
+further but lost regulation at 1.08 V (next note). The second attempt below brought it to 3.9 nV/sqrt(Hz).
 
 **OTA out of regulation at 1.08 V.** A 192 um by 1 um input pair lifted the tail to 0.56 V, and with
 200 um mirror loads M1's drain sat only 40 mV above it at tt and 1.08 V, so VREG rose to 0.928 V (hand DC
@@ -70,14 +70,65 @@ OTA's output floor at ss_cold, 1.08 V and 8.25 mA.
 **Mirror pole cost phase margin.** Mirror loads of 800 um by 2 um put a pole-zero pair near the crossover,
 and the margin at 150% load fell to 49 degrees at tt (hand loop run). At 400 um by 1 um it is 58 degrees.
 
-**Supply rejection at 1.08 V (open).** The rejection at 1 MHz is 29.1 dB at tt but 19.2 dB at ss_cold
+**Supply rejection at 1.08 V.** The rejection at 1 MHz is 29.1 dB at tt but 19.2 dB at ss_cold
 (ldo_noise bench). At 1.08 V the OTA's output device M2 runs close to triode, so the gate follows the tail
-rather than VDD. A pass device wide enough to lift the gate further, or a lower tail, would be needed.
+rather than VDD. The second attempt below lowered the tail.
 
-**OTA floor at ss_cold and 150% load (open).** The quieter input pair lifts the tail to 0.44 V at ss_cold
+**OTA floor at ss_cold and 150% load.** The quieter input pair lifts the tail to 0.44 V at ss_cold
 and 1.08 V, and at 8.25 mA the pass-device gate sits at 0.52 V, so M2 is at the edge of saturation. VREG is
 15 mV low there and moves by 13 mV between 1.08 V and 1.32 V (hand operating point of the LDO alone). At the
-nominal load the vco bench reads 0.898 V at ss_cold and 1.08 V.
+nominal load the vco bench reads 0.898 V at ss_cold and 1.08 V. The second attempt below fixed this.
+
+**Second attempt on the LDO's open figures.** The thin-oxide input pair could not be both quiet and low. At
+96 um by 2 um it ran at a gm/Id of only 12 V^-1 (1.97 mS at 161 uA, tt) and still put the tail at 0.44 V at
+ss_cold, while the mirror loads had more gm (2.54 mS) than the pair. The pair is now a thick-oxide sg13_hv_nmos
+of 800 um by 0.45 um. Its threshold near 0.65 V holds the tail at 0.16 V at ss_cold and 1.08 V, and at that width
+it runs near weak inversion with 4.1 mS at tt. The low tail leaves room for mirror loads of 100 um by 2 um in strong
+inversion, with about 0.3 of the pair's gm. The pass device is 4500 um by 0.2 um, whose gm/gds raises the supply
+rejection and whose smaller gate-drain capacitance halves the 1 ns step. The lead resistor is 390 Ohm and the lead
+capacitor 238 pF, and the 3.8 pF direct gate capacitor was removed. The tail is 9 times IB_OTA, so the LDO draws
+0.4 mA. All figures are schematic, with the whole circuit as the load.
+
+| Figure | Bench | First attempt | Second attempt |
+|---|---|---|---|
+| VREG rise, 1 ns supply step | supply_step, tt | 30.3 mV | 16.2 mV |
+| VREG rise, 100 ns supply ramp | supply_step, tt | 9.62 mV | 4.75 mV |
+| Supply rejection at 1 MHz, worst corner | ldo_noise | 19.2 dB (ss_cold) | 31.6 dB (ss_hot) |
+| Supply rejection at 1 MHz, tt | ldo_noise | 29.1 dB | 36.4 dB |
+| VREG noise at 1 MHz, tt | ldo_noise | 7.10 nV/sqrt(Hz) | 3.89 nV/sqrt(Hz) |
+| Phase margin, every load and corner | ldo_loop | 51.1 to 90.4 deg | 50.6 to 81.3 deg |
+| VREG at 1.08 V, ss_cold | vco | 0.898 V | 0.905 V |
+| Pass gate less tail, ss_cold, 1.08 V, 150% load | hand operating point of the LDO alone | 0.08 V | 0.37 V |
+
+The rejection is 33.5, 31.6, 38.8 and 37.6 dB at ss_cold, ss_hot, ff_cold and ff_hot. Over the five corners the
+1 ns step gives 14.0 to 18.4 mV (ff_cold worst), the 100 ns ramp 4.2 to 5.3 mV, and the least output swing
+through either edge is 372 mV (supply_step bench). VREG moves by less than 1 mV from 1.08 V to 1.32 V at ss_cold
+and 150% load (hand operating point). Note that VREG now sits 4 to 7.6 mV above 0.9 V (vco and ldo_noise
+benches, 0.905 V at tt and 0.907 V at ff_hot), because the mirror node runs 0.1 to 0.25 V below the pass gate
+and the loads' channel-length modulation no longer cancels. The supply current at ff_hot rose by 0.18 mA (vco
+bench, power 11.81 mW against 11.57 mW), from the larger tail and the higher VREG. The planted lead-capacitor
+fault gives 20 to 39 degrees of margin at tt, ss_cold and ff_hot (ldo_loop bench).
+
+**First thick-oxide pair starved the tail.** A 96 um by 1 um sg13_hv_nmos pair needed so much gate voltage that
+the tail sat at 0.11 V at tt, the tail device fell into triode at 110 uA per side, and the noise rose to
+10.4 nV/sqrt(Hz) (hand .noise run of the LDO alone at 5.5 mA). The pair was widened to 800 um by 0.45 um and the
+tail mirror to 16 um and 144 um. At ss_cold, 1.08 V and 150% load the tail device then sits 25 mV above its
+saturation voltage and carries 305 uA against 338 uA at tt (hand operating point).
+
+**Phase margin 31 degrees at heavy load.** Doubling the pair's gm doubled the OTA's gain near crossover, which
+moved the heavy-load crossover to 30 MHz, onto the pole of the lead resistor and the pass gate. Halving the lead
+resistor restored it but moved the lead zero up, so the light-load margin fell to 45 degrees at ff_cold. A larger
+lead capacitor recovers the light load but lowers the OTA's impedance at 1 MHz, and 272 pF cost 1.6 dB of
+rejection at ss_hot. These came from hand runs of the LDO alone with an ideal load. The 390 Ohm and 238 pF pair,
+with the direct gate capacitor removed to raise the gate pole, gives at least 50.6 degrees (ldo_loop bench,
+ss_cold, 150% load).
+
+**Supply rejection limited by the pass device.** With the new pair and the 0.13 um pass device, the rejection at
+ss_hot was 27.7 dB in a hand run of the LDO alone at 5.5 mA, because the pass device's gm/gds is only about 18.
+A 0.2 um channel raised the rejection by 2.5 to 3.3 dB at every corner of that run. At 9000 um its gate
+capacitance cost heavy-load margin (46 degrees at ss_cold in the same run), and 4500 um is enough now that the
+OTA has headroom. With the whole circuit as the load the rejection at ss_hot was then 30.1 dB (ldo_noise bench),
+and the larger tail and the removed gate capacitor took it to 31.6 dB.
 
 **Loop phase read on the wrong branch.** With the whole circuit as the load, the ldo_loop bench read
 -275 degrees of margin at ss_cold and ss_hot, because the unwrapped phase started on the other branch.
