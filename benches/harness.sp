@@ -42,4 +42,4 @@ xloadp outp lo_load
 xloadn outn lo_load
 
 * differential kick into the drain taps at EN's 50% point
-ikick xdut.dn xdut.dp pulse(0 {kick_amp} {en_at+en_edge/2} 2p 2p 4p 1)
+ikick xdut.xopen.dn xdut.xopen.dp pulse(0 {kick_amp} {en_at+en_edge/2} 2p 2p 4p 1)

@@ -6,7 +6,7 @@ LDO loop gain at light and heavy load and with the whole circuit
 .include ../build/sousplit_core.spice
 .include ../build/sousplit_buffer.spice
 .include ../build/sousplit_bias.spice
-.include ../spice/sousplit_open.sp
+.include ../spice/sousplit.sp
 .include lo_load.sp
 .param vdd=1.2 vtune_min=0.1 vtune_max=1.0
 .option method=gear reltol=1e-4
@@ -36,10 +36,10 @@ ven_on en_on_src 0 {vdd}
 ren_on en_on_src en_on 100
 ven_off en_off_src 0 0
 ren_off en_off_src en_off 100
-xon vdd 0 vref vtune range en_on outp_on outn_on fb_on sousplit_open
+xon vdd 0 vref vtune range en_on outp_on outn_on fb_on reg_on sousplit_open
 xloadp_on outp_on lo_load
 xloadn_on outn_on lo_load
-xoff vdd 0 vref vtune range en_off outp_off outn_off fb_off sousplit_open
+xoff vdd 0 vref vtune range en_off outp_off outn_off fb_off reg_off sousplit_open
 xloadp_off outp_off lo_load
 xloadn_off outn_off lo_load
 
@@ -50,9 +50,9 @@ lbreak_nominal reg_nominal fb_nominal 1e6
 cinject_nominal inject fb_nominal 1
 lbreak_heavy reg_heavy fb_heavy 1e6
 cinject_heavy inject fb_heavy 1
-lbreak_on xon.vreg fb_on 1e6
+lbreak_on reg_on fb_on 1e6
 cinject_on inject fb_on 1
-lbreak_off xoff.vreg fb_off 1e6
+lbreak_off reg_off fb_off 1e6
 cinject_off inject fb_off 1
 vinject inject 0 dc 0 ac 1
 
@@ -60,7 +60,7 @@ vinject inject 0 dc 0 ac 1
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save reg_light fb_light reg_nominal fb_nominal reg_heavy fb_heavy xon.vreg fb_on xoff.vreg fb_off
+save reg_light fb_light reg_nominal fb_nominal reg_heavy fb_heavy reg_on fb_on reg_off fb_off
 ac dec 50 1k 3g
 
 * form the returned loop gains, phase 180 at low frequency, principal value so that a margin reads directly
@@ -71,10 +71,10 @@ let gain_nominal = db(v(reg_nominal)/v(fb_nominal))
 let phase_nominal = 180/pi*ph(v(reg_nominal)/v(fb_nominal))
 let gain_heavy = db(v(reg_heavy)/v(fb_heavy))
 let phase_heavy = 180/pi*ph(v(reg_heavy)/v(fb_heavy))
-let gain_on = db(v(xon.vreg)/v(fb_on))
-let phase_on = 180/pi*ph(v(xon.vreg)/v(fb_on))
-let gain_off = db(v(xoff.vreg)/v(fb_off))
-let phase_off = 180/pi*ph(v(xoff.vreg)/v(fb_off))
+let gain_on = db(v(reg_on)/v(fb_on))
+let phase_on = 180/pi*ph(v(reg_on)/v(fb_on))
+let gain_off = db(v(reg_off)/v(fb_off))
+let phase_off = 180/pi*ph(v(reg_off)/v(fb_off))
 
 * read crossover and margin at each load
 meas ac ugf_mhz find fmhz when gain_light=0

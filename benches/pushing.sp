@@ -8,7 +8,7 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save outp outn xdut.vreg xdut.dp xdut.dn xdut.gp xdut.gn xdut.xcore.cs xdut.xbuf.xp xdut.xbuf.xn xdut.xbuf.gp xdut.xbuf.gn
+save outp outn xdut.vreg xdut.xopen.dp xdut.xopen.dn xdut.xopen.gp xdut.xopen.gn xdut.xopen.xcore.cs xdut.xopen.xbuf.xp xdut.xopen.xbuf.xn xdut.xopen.xbuf.gp xdut.xopen.xbuf.gn
 let freq = vector(4)
 let drift = vector(4)
 let out_peaks = vector(4)
@@ -43,8 +43,8 @@ foreach range 0 1
     let out_peaks[point] = (outp_max+outn_max+abs(outp_max-outn_max))/2
 
     * take device peaks on both sides as node differences
-    let side_p = abs(v(outp)-v(xdut.xbuf.xp))
-    let side_n = abs(v(outn)-v(xdut.xbuf.xn))
+    let side_p = abs(v(outp)-v(xdut.xopen.xbuf.xp))
+    let side_n = abs(v(outn)-v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let cascode_vds[point] = peak
@@ -53,43 +53,43 @@ foreach range 0 1
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let cascode_vgd[point] = peak
-    let side_p = abs(v(xdut.vreg)-v(xdut.xbuf.xp))
-    let side_n = abs(v(xdut.vreg)-v(xdut.xbuf.xn))
+    let side_p = abs(v(xdut.vreg)-v(xdut.xopen.xbuf.xp))
+    let side_n = abs(v(xdut.vreg)-v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let cascode_vgs[point] = peak
-    let side_p = abs(v(xdut.xbuf.xp))
-    let side_n = abs(v(xdut.xbuf.xn))
+    let side_p = abs(v(xdut.xopen.xbuf.xp))
+    let side_n = abs(v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let input_vds[point] = peak
-    let side_p = abs(v(xdut.xbuf.gp)-v(xdut.xbuf.xp))
-    let side_n = abs(v(xdut.xbuf.gn)-v(xdut.xbuf.xn))
+    let side_p = abs(v(xdut.xopen.xbuf.gp)-v(xdut.xopen.xbuf.xp))
+    let side_n = abs(v(xdut.xopen.xbuf.gn)-v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let input_vgd[point] = peak
-    let side_p = abs(v(xdut.xbuf.gp))
-    let side_n = abs(v(xdut.xbuf.gn))
+    let side_p = abs(v(xdut.xopen.xbuf.gp))
+    let side_n = abs(v(xdut.xopen.xbuf.gn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let input_vgs[point] = peak
-    let side_p = abs(v(xdut.dp)-v(xdut.xcore.cs))
-    let side_n = abs(v(xdut.dn)-v(xdut.xcore.cs))
+    let side_p = abs(v(xdut.xopen.dp)-v(xdut.xopen.xcore.cs))
+    let side_n = abs(v(xdut.xopen.dn)-v(xdut.xopen.xcore.cs))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let pair_vds[point] = peak
-    let side_p = abs(v(xdut.gn)-v(xdut.dp))
-    let side_n = abs(v(xdut.gp)-v(xdut.dn))
+    let side_p = abs(v(xdut.xopen.gn)-v(xdut.xopen.dp))
+    let side_n = abs(v(xdut.xopen.gp)-v(xdut.xopen.dn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let pair_vgd[point] = peak
-    let side_p = abs(v(xdut.gn)-v(xdut.xcore.cs))
-    let side_n = abs(v(xdut.gp)-v(xdut.xcore.cs))
+    let side_p = abs(v(xdut.xopen.gn)-v(xdut.xopen.xcore.cs))
+    let side_n = abs(v(xdut.xopen.gp)-v(xdut.xopen.xcore.cs))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let pair_vgs[point] = peak
-    let side_p = abs(v(xdut.gn))
-    let side_n = abs(v(xdut.gp))
+    let side_p = abs(v(xdut.xopen.gn))
+    let side_n = abs(v(xdut.xopen.gp))
     let both = (side_p+side_n+abs(side_p-side_n))/2
     meas tran peak max both from=20n to=25n
     let pair_vgb[point] = peak

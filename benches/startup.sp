@@ -9,23 +9,23 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save outp outn en xdut.dp xdut.dn xdut.vref_f xdut.vreg vdd_src
+save outp outn en xdut.xopen.dp xdut.xopen.dn xdut.xopen.vref_f xdut.vreg vdd_src
 
 * size the kick with EN held low
 alterparam enable_on=0
 reset
 tran 0.5p 1.5n 0 0.5p
-let vtap = v(xdut.dp)-v(xdut.dn)
+let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
 meas tran tap_peak max vtap from=0 to=1.5n
 meas tran vreg_idle find xdut.vreg at=1.4n
-meas tran vref_f_idle find xdut.vref_f at=1.4n
+meas tran vref_f_idle find xdut.xopen.vref_f at=1.4n
 set vreg_idle = $&vreg_idle
 set vref_f_idle = $&vref_f_idle
 let kick_new = 100u*1m/tap_peak
 alterparam kick_amp=$&kick_new
 reset
 tran 0.5p 1.5n 0 0.5p
-let vtap = v(xdut.dp)-v(xdut.dn)
+let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
 meas tran kick_peak max vtap from=0 to=1.5n
 let kick_mv = 1000*kick_peak
 set kick_mv = $&kick_mv
@@ -40,7 +40,7 @@ meas tran vout_max max vout from=9n to=10n
 meas tran vout_min min vout from=9n to=10n
 let target = 0.45*(vout_max-vout_min)
 meas tran t90 when vout=target rise=1
-meas tran vref_f_start find xdut.vref_f at=0
+meas tran vref_f_start find xdut.xopen.vref_f at=0
 meas tran vreg_start find xdut.vreg at=0
 let ref_err_mv = 1000*(vref_f_start-$vref_f_idle)
 let vreg_err_mv = 1000*(vreg_start-$vreg_idle)

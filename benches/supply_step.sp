@@ -9,8 +9,8 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save vdd_src outp outn xdut.vreg xdut.dp xdut.dn xdut.gp xdut.gn xdut.xcore.cs
-+ xdut.xbuf.xp xdut.xbuf.xn xdut.xbuf.gp xdut.xbuf.gn
+save vdd_src outp outn xdut.vreg xdut.xopen.dp xdut.xopen.dn xdut.xopen.gp xdut.xopen.gn xdut.xopen.xcore.cs
++ xdut.xopen.xbuf.xp xdut.xopen.xbuf.xn xdut.xopen.xbuf.gp xdut.xopen.xbuf.gn
 
 * edge lengths of the two runs and what they leave
 let edges = vector(2)
@@ -59,18 +59,18 @@ foreach edge 1n 100n
   let swing_least[run] = 1000*least
 
   * device peaks over the whole run
-  let cascode_vds = vecmax(abs(v(outp)-v(xdut.xbuf.xp)))
-  let cascode_vds_n = vecmax(abs(v(outn)-v(xdut.xbuf.xn)))
+  let cascode_vds = vecmax(abs(v(outp)-v(xdut.xopen.xbuf.xp)))
+  let cascode_vds_n = vecmax(abs(v(outn)-v(xdut.xopen.xbuf.xn)))
   let cascode_vgd = vecmax(abs(v(xdut.vreg)-v(outp)))
   let cascode_vgd_n = vecmax(abs(v(xdut.vreg)-v(outn)))
-  let input_vds = vecmax(abs(v(xdut.xbuf.xp)))
-  let input_vds_n = vecmax(abs(v(xdut.xbuf.xn)))
-  let input_vgd = vecmax(abs(v(xdut.xbuf.gp)-v(xdut.xbuf.xp)))
-  let input_vgd_n = vecmax(abs(v(xdut.xbuf.gn)-v(xdut.xbuf.xn)))
-  let pair_vds = vecmax(abs(v(xdut.dp)-v(xdut.xcore.cs)))
-  let pair_vds_n = vecmax(abs(v(xdut.dn)-v(xdut.xcore.cs)))
-  let pair_vgd = vecmax(abs(v(xdut.gn)-v(xdut.dp)))
-  let pair_vgd_n = vecmax(abs(v(xdut.gp)-v(xdut.dn)))
+  let input_vds = vecmax(abs(v(xdut.xopen.xbuf.xp)))
+  let input_vds_n = vecmax(abs(v(xdut.xopen.xbuf.xn)))
+  let input_vgd = vecmax(abs(v(xdut.xopen.xbuf.gp)-v(xdut.xopen.xbuf.xp)))
+  let input_vgd_n = vecmax(abs(v(xdut.xopen.xbuf.gn)-v(xdut.xopen.xbuf.xn)))
+  let pair_vds = vecmax(abs(v(xdut.xopen.dp)-v(xdut.xopen.xcore.cs)))
+  let pair_vds_n = vecmax(abs(v(xdut.xopen.dn)-v(xdut.xopen.xcore.cs)))
+  let pair_vgd = vecmax(abs(v(xdut.xopen.gn)-v(xdut.xopen.dp)))
+  let pair_vgd_n = vecmax(abs(v(xdut.xopen.gp)-v(xdut.xopen.dn)))
   let run_peaks = vector(6)
   let run_peaks[0] = (cascode_vds+cascode_vds_n+abs(cascode_vds-cascode_vds_n))/2
   let run_peaks[1] = (cascode_vgd+cascode_vgd_n+abs(cascode_vgd-cascode_vgd_n))/2

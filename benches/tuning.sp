@@ -8,7 +8,7 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save outp outn xdut.dp xdut.dn xdut.vreg
+save outp outn xdut.xopen.dp xdut.xopen.dn xdut.vreg
 let freq = vector(4)
 let swing = vector(4)
 let drift = vector(4)
@@ -25,7 +25,7 @@ foreach range 0 1
     meas tran period20 trig vout val=0 rise=1 td=10n targ vout val=0 rise=21 td=10n
     meas tran vout_max max vout from=10n to=15n
     meas tran vout_min min vout from=10n to=15n
-    let vtap = v(xdut.dp)-v(xdut.dn)
+    let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
     meas tran vtap_max max vtap from=10n to=15n
     meas tran vtap_min min vtap from=10n to=15n
     meas tran vreg_early avg xdut.vreg from=10n to=12.5n

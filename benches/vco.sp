@@ -8,7 +8,7 @@
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save vdd_src outp outn xdut.vref_f xdut.vreg xdut.gp xdut.gn vsup#branch
+save vdd_src outp outn xdut.xopen.vref_f xdut.vreg xdut.xopen.gp xdut.xopen.gn vsup#branch
 tran 0.5p 30n 0 0.5p
 
 * read the last 5 ns
@@ -18,13 +18,13 @@ meas tran vout_min min vout from=25n to=30n
 meas tran vreg_avg avg xdut.vreg from=25n to=30n
 meas tran vreg_early avg xdut.vreg from=25n to=27.5n
 meas tran vreg_late avg xdut.vreg from=27.5n to=30n
-meas tran vref_f_avg avg xdut.vref_f from=25n to=30n
+meas tran vref_f_avg avg xdut.xopen.vref_f from=25n to=30n
 meas tran isup avg vsup#branch from=25n to=30n
 meas tran vsup_avg avg vdd_src from=25n to=30n
-meas tran gp_max max xdut.gp from=25n to=30n
-meas tran gn_max max xdut.gn from=25n to=30n
+meas tran gp_max max xdut.xopen.gp from=25n to=30n
+meas tran gn_max max xdut.xopen.gn from=25n to=30n
 meas tran period20 trig vout val=0 rise=1 td=25n targ vout val=0 rise=21 td=25n
-meas tran vref_f_start find xdut.vref_f at=0
+meas tran vref_f_start find xdut.xopen.vref_f at=0
 
 * judge the run itself before the figures
 let drift_mv = 1000*(vreg_late-vreg_early)

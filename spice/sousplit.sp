@@ -2,11 +2,13 @@
 .include sousplit_coil.sp
 .include sousplit_load_coil.sp
 
-.subckt sousplit VDD VSS VREF VTUNE RANGE EN OUTP OUTN
+* The regulator's sense input VFB is a port here, so that a testbench can open its loop with the whole
+* circuit as the load. sousplit below closes it on VREG.
+.subckt sousplit_open VDD VSS VREF VTUNE RANGE EN OUTP OUTN VFB VREG
 
 * bias and regulator
 xbias VDD VREF ib_ota ib_buf VSS nref nref sousplit_bias
-xldo VDD VREF ib_ota VREG VREF_F VREG VSS sousplit_ldo
+xldo VDD VREF ib_ota VFB VREF_F VREG VSS sousplit_ldo
 
 * oscillator core on the tapped tank coil
 xcore VREG VSS DP DN GP GN EN RANGE VTUNE VREF_F sousplit_core
@@ -23,4 +25,8 @@ xwop OUTP VSS cparasitic c=4f
 xwon OUTN VSS cparasitic c=4f
 xwreg VREG VSS cparasitic c=20f
 
+.ends sousplit_open
+
+.subckt sousplit VDD VSS VREF VTUNE RANGE EN OUTP OUTN
+xopen VDD VSS VREF VTUNE RANGE EN OUTP OUTN vreg vreg sousplit_open
 .ends sousplit
