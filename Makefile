@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists sim signoff test gm buffer-admittance coil plots clean
+.PHONY: all netlists sim signoff test gm kvco buffer-admittance coil plots clean
 
 all: netlists
 
@@ -31,8 +31,11 @@ clean:
 buffer-admittance: build/sousplit_buffer.spice
 	python3 model/buffer_admittance.py
 
-gm: build/sousplit_core.spice
+gm: build/sousplit_core.spice build/sousplit_buffer.spice
 	python3 model/gm.py
+
+kvco: netlists
+	python3 model/kvco.py
 
 test:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -13,9 +13,8 @@
 .param vtune_level=0.1
 .temp 27
 
-* ideal regulator, reference and buffer bias
+* ideal regulator and buffer bias
 vreg vreg 0 0.9
-vref vref_f 0 0.9
 vsup vdd 0 {vdd}
 ibias vdd ib 50u
 
@@ -25,7 +24,7 @@ vrange range 0 {range_level}
 vtune vtune 0 {vtune_level}
 
 * core on its tank, with the buffer on the taps
-xcore vreg 0 dp dn gp gn en range vtune vref_f sousplit_core
+xcore vreg 0 dp dn gp gn en range vtune sousplit_core
 xtank gp dp vreg dn gn sousplit_coil
 xbuf vdd vreg ib dp dn outp outn 0 sousplit_buffer
 xload outp outn vdd sousplit_load_coil
@@ -39,15 +38,15 @@ idrive dn dp dc 0 ac 1
 set num_threads=1
 
 * admittance with the pair enabled, then disabled
-ac lin 351 5e9 40e9
+ac lin 141 5e9 40e9
 let y_on = 1/(v(dp)-v(dn))
 alter ven dc=0
-ac lin 351 5e9 40e9
+ac lin 141 5e9 40e9
 let y_off = 1/(v(dp)-v(dn))
 let g_on_ms = 1000*real(ac1.y_on)
 let b_on_ms = 1000*imag(ac1.y_on)
 let g_off_ms = 1000*real(y_off)
 wrdata gm.txt g_on_ms b_on_ms g_off_ms
-echo "gm_points = 351"
+echo "gm_points = 141"
 .endc
 .end

@@ -2,6 +2,7 @@
 """Negative conductance of the split core and its start-up margin"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import matplotlib
 import numpy as np
@@ -16,6 +17,8 @@ RUNS = ROOT / "build" / "gm"
 RECORD = ROOT / "doc" / "gm.md"
 TUNE_POINTS = (0.1, 0.325, 0.55, 0.775, 1.0)
 CURVE_GHZ = (5, 10, 15, 20, 22, 24, 26, 30, 35, 40)
+WORKERS = 2
+GAIN_AIM = 1.5
 
 
 def read_table(path):
@@ -57,18 +60,24 @@ def least(settings):
     return min(settings, key=lambda setting: setting[0])
 
 
+def setting(job):
+    """One range and tuning voltage at a corner: the row and the curve."""
+    corner, range_level, range_name, vtune = job
+    folder = RUNS / corner / f"range{range_name}_{vtune:.3f}"
+    levels = {"range_level": range_level, "vtune_level": vtune, "vdd": CORNERS[corner][4]}
+    simulate(DECK, corner, folder, ["gm_points"], levels)
+    freq, g_on, b_on, g_off = read_table(folder / "gm.txt")
+    f0, gm, gain = margin(freq, g_on, b_on, g_off)
+    return (range_name, vtune, f0 / 1e9, gm, gain), (gain, range_name, vtune, freq, g_off - g_on)
+
+
 def sweep(corner):
-    rows, settings = [], []
-    for range_level, range_name in ((0.0, 0), (1.2, 1)):
-        for vtune in TUNE_POINTS:
-            folder = RUNS / corner / f"range{range_name}_{vtune:.3f}"
-            levels = {"range_level": range_level, "vtune_level": vtune, "vdd": CORNERS[corner][4]}
-            simulate(DECK, corner, folder, ["gm_points"], levels)
-            freq, g_on, b_on, g_off = read_table(folder / "gm.txt")
-            f0, gm, gain = margin(freq, g_on, b_on, g_off)
-            rows.append((range_name, vtune, f0 / 1e9, gm, gain))
-            settings.append((gain, range_name, vtune, freq, g_off - g_on))
-    return rows, least(settings)
+    jobs = [(corner, range_level, range_name, vtune)
+            for range_level, range_name in ((0.0, 0), (1.2, 1)) for vtune in TUNE_POINTS]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outcomes = list(pool.map(setting, jobs))
+    rows = [outcome[0] for outcome in outcomes]
+    return rows, least([outcome[1] for outcome in outcomes])
 
 
 def write_record(results, failures):
@@ -77,7 +86,9 @@ def write_record(results, failures):
         "",
         "The core, its tank coil and the LO buffer are run in .ac with an ideal 0.9 V regulator and an ideal",
         "50 uA into the buffer's IB_BUF at every corner, once with",
-        "EN high and once with EN low. The differential admittance at the drain taps gives the tank's own",
+        "EN high and once with EN low. The pair, the varactors, the bank switch and the buffer's input devices",
+        "use the PDK's RF model (rfmode = 1) as single-finger instances, as in the schematic.",
+        "The differential admittance at the drain taps gives the tank's own",
         "conductance (EN low) and the pair's negative conductance Gm (the difference). The loop gain is",
         "Gm over the tank conductance at the resonance, where the susceptance with EN high crosses zero.",
         "It is a small-signal figure at the non-oscillating operating point.",
@@ -91,7 +102,9 @@ def write_record(results, failures):
     for corner, (rows, _) in results.items():
         for range_name, vtune, f0, gm, gain in rows:
             lines.append(f"| {corner} | {range_name} | {vtune:.3f} | {f0:.2f} | {gm:.1f} | {gain:.2f} |")
-    lines += ["", "## Least loop gain at each corner", "", "| Corner | Range | VTUNE (V) | Loop gain |", "|---|---|---|---|"]
+    lines += ["", "## Least loop gain at each corner", "",
+              f"The design aims at a least loop gain of {GAIN_AIM} at ss_hot.", "",
+              "| Corner | Range | VTUNE (V) | Loop gain |", "|---|---|---|---|"]
     for corner, (rows, curve) in results.items():
         lines.append(f"| {corner} | {curve[1]} | {curve[2]:.3f} | {curve[0]:.2f} |")
     lines += ["", "## Negative conductance against frequency at that setting", "",

@@ -9,7 +9,7 @@ xbias VDD VREF ib_ota ib_buf VSS sousplit_bias
 xldo VDD VREF ib_ota VREG VREF_F VREG VSS sousplit_ldo
 
 * oscillator core on the tapped tank coil
-xcore VREG VSS DP DN GP GN EN RANGE VTUNE VREF_F sousplit_core
+xcore VREG VSS DP DN GP GN EN RANGE VTUNE sousplit_core
 xtank GP DP VREG DN GN sousplit_coil
 
 * LO buffer and its tuned load

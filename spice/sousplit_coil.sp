@@ -1,6 +1,6 @@
 * sousplit tank coil
 * Lumped model of the center-tapped tank coil with a drain tap in each half. The winding runs
-* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.182 nH seen from its gate
+* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.200 nH seen from its gate
 * end with both halves carrying the differential current, and the tap sits where the open-circuit
 * voltage from the center tap to the gate end is twice that to the drain tap. Series resistance is
 * split in proportion to each segment's inductance for a differential Q of 15 at 24 GHz.
@@ -8,16 +8,16 @@
 .subckt sousplit_coil GP DP CT DN GN
 
 * center tap to drain tap
-Lcp dp_r CT 29.82p
-Rcp DP dp_r 0.674
-Lcn CT dn_r 29.82p
-Rcn dn_r DN 0.674
+Lcp dp_r CT 32.5p
+Rcp DP dp_r 0.7347
+Lcn CT dn_r 32.5p
+Rcn dn_r DN 0.7347
 
 * drain tap to gate end
-Lgp gp_r DP 50.40p
-Rgp GP gp_r 1.138
-Lgn DN gn_r 50.40p
-Rgn gn_r GN 1.138
+Lgp gp_r DP 54.94p
+Rgp GP gp_r 1.24
+Lgn DN gn_r 54.94p
+Rgn gn_r GN 1.24
 
 * coupling within a half and across halves
 Kpp Lcp Lgp 0.7

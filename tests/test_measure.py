@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import gm
+import kvco
 from spicerun import RunError, values
 
 
@@ -81,3 +82,23 @@ def test_bench_times_reads_each_run(tmp_path):
     assert sorted(timed) == [12.5, 30.0]
     assert untimed == ["ff_cold"]
     assert bench_times.run_seconds("Total elapsed time (seconds) = nan?") is None
+
+
+def test_steepest_kvco_known_slope():
+    volts = [0.1, 0.2, 0.3, 0.4]
+    slope, low, high = kvco.steepest(volts, [23.0, 23.1, 23.35, 23.45])
+    assert slope == pytest.approx(2.5, rel=1e-6)
+    assert (low, high) == (0.2, 0.3)
+
+
+def test_steepest_kvco_in_both_orders():
+    volts = [0.1, 0.2, 0.3]
+    assert kvco.steepest(volts, [23.0, 23.3, 23.4])[0] == pytest.approx(3.0, rel=1e-6)
+    assert kvco.steepest(volts, [23.0, 23.1, 23.4])[0] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_steepest_kvco_rejects_missing_points():
+    with pytest.raises(RunError):
+        kvco.steepest([0.1, 0.2], [23.0, float("nan")])
+    with pytest.raises(RunError):
+        kvco.steepest([0.1], [23.0])

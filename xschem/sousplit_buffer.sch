@@ -20,12 +20,12 @@ C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=R1 w=0.5e-6 l=8e-6 model=rhigh body=V
 C {lab_pin.sym} 300 -330 0 0 {name=l3 lab=IB_BUF}
 C {lab_pin.sym} 300 -270 0 0 {name=l4 lab=GP}
 T {26 kOhm bias feed: corner near 13 MHz} 340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.13u w=31.5u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 100 0 0 {name=M1[6:0] l=0.13u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=XP}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {w 31.5u in 1.5u fingers: 21 x IB_BUF, 1.08 mA, gm 8.7 mS at tt, dense for gm per fF of Cin} 60 80 0 0 0.2 0.2 {}
+T {7 RF instances of one 4.5u finger: 21 x the 1.5u of M7, 1.08 mA} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=OUTP}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=VREG}
@@ -60,12 +60,12 @@ C {sg13g2_pr/rhigh.sym} 1700 -300 0 0 {name=R2 w=0.5e-6 l=8e-6 model=rhigh body=
 C {lab_pin.sym} 1700 -330 0 0 {name=l25 lab=IB_BUF}
 C {lab_pin.sym} 1700 -270 0 0 {name=l26 lab=GN}
 T {26 kOhm bias feed: corner near 13 MHz} 1740 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M2 l=0.13u w=31.5u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 100 0 0 {name=M2[6:0] l=0.13u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l27 lab=XN}
 C {lab_pin.sym} 1380 100 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 1420 130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1420 100 0 1 {name=l30 lab=VSS}
-T {w 31.5u in 1.5u fingers: 21 x IB_BUF, 1.08 mA, gm 8.7 mS at tt, dense for gm per fF of Cin} 1460 80 0 0 0.2 0.2 {}
+T {7 RF instances of one 4.5u finger: 21 x the 1.5u of M7, 1.08 mA} 1460 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=M4 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 1 {name=l31 lab=OUTN}
 C {lab_pin.sym} 1380 -100 0 0 {name=l32 lab=VREG}
