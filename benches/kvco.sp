@@ -29,6 +29,6 @@ let vout_pk_mv = 500*(vout_max-vout_min)
 echo "f_ghz = $&f_ghz"
 echo "vout_pk_mv = $&vout_pk_mv"
 echo "vreg_v = $&vreg_avg"
-rusage everything
+rusage totalcputime
 .endc
 .end
