@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists layout layout-png sim signoff test gm buffer-admittance coil plots crossings clean
+.PHONY: all netlists layout layout-png sim signoff test gm kvco buffer-admittance coil plots crossings clean
 
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -49,8 +49,11 @@ clean:
 buffer-admittance: build/sousplit_buffer.spice
 	python3 model/buffer_admittance.py
 
-gm: build/sousplit_core.spice
+gm: build/sousplit_core.spice build/sousplit_buffer.spice
 	python3 model/gm.py
+
+kvco: netlists
+	python3 model/kvco.py
 
 test:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
