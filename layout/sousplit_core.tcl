@@ -133,11 +133,11 @@ proc guard {info side x} {
 
 proc wing {s gate taps} {
     global var_l y_floor x_end x_track x_tap_pin y_lead var_w var_nf cap_size bank_size gate_res_l bank_res_l rows bank_y
-    global wing_x
+    global wing_x ladder_taps
     set side [expr {$s < 0 ? "p" : "n"}]
     set var_x [expr {$var_nf*0.51+2.6}]
     set var_half [expr {$var_w/2.0+1.05}]
-    set x_cap [expr {$x_track+2.6+$cap_size/2.0}]
+    set x_cap [expr {$x_track+8.6+$cap_size/2.0}]
     set x_plate [expr {$x_cap+$cap_size/2.0+1.2}]
     set x_res [expr {$x_plate+2.0}]
     set x_rail_res [expr {$x_res+1.6}]
@@ -177,7 +177,7 @@ proc wing {s gate taps} {
         # gate bias resistor from the gate line down to its ladder tap's bus
         lassign [poly rppd r$side$index [expr {$s*$x_res}] $y $gate_res_l] xb yb
         up [expr {$s*$x_res}] $y 2 4
-        set x_f [expr {$x_f0+0.8*[string range $f 2 end]}]
+        set x_f [expr {$x_f0+0.8*[lsearch $ladder_taps $f]}]
         up [expr {$s*$x_res}] $yb 2 4
         rect metal4 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_f+0.2)}] [expr {$yb+0.2}]
         cut via4 [expr {$s*$x_f}] $yb 0.4
@@ -217,26 +217,29 @@ proc wing {s gate taps} {
 set pair_w 5.0
 set pair_nf 12
 set dummy_nf 2
-set var_w 5.0
+set end_var_w 3.0
+set end_var_nf 6
+set var_w 4.5
 set var_l 0.15
-set var_nf 10
+set var_nf 3
 set cap_size 21.0
 set bank_size 11.0
 set gate_res_l 1.8
 set bank_res_l 7.0
 set sw_w 22.0
-set sw_nf 8
+set sw_nf 12
 set en_w 2.0
-set en_nf 32
+set en_nf 26
 set bypass_size 26.0
 set filter_unit 29.0
 set filter_units 3
+set ladder_taps {VB1 VB2}
 
 # placement
 set gap 1.6
 set track 0.8
-set rows {0.0 -25.0 -50.0}
-set bank_y -75.0
+set rows {0.0 -25.0}
+set bank_y -50.0
 
 # pair row, outer to inner on each side: dummy, A (drain on the side's own tap), B (drain on the other tap)
 set half_nf [expr {$pair_nf/2}]
@@ -326,18 +329,20 @@ foreach s {-1 1} tap {DP DN} end {GP GN} {
 }
 
 # wings, with the floor under the bank switch and the bank rows
-set y_floor [expr {$bank_y-max([half $sw_w]+0.5, $bank_res_l+2.5, $bank_size/2.0+0.6)-1.5}]
-wing -1 {VGP0 VGP1 VGP2} {VB0 VB1 VB2}
-wing 1 {VGN0 VGN1 VGN2} {VB0 VB1 VB2}
+set y_en [expr {$y_gate_out-1.8-[half $en_w]}]
+set y_en_on [expr {$y_en-[half $en_w]-1.3}]
+set y_bypass [expr {$y_en_on-3.0-$bypass_size/2.0-0.6}]
+set y_sw [expr {min($bank_y, $y_bypass-$bypass_size/2.0-0.6-2.5-[half $sw_w])}]
+set y_floor [expr {min($bank_y-max($bank_res_l+2.5, $bank_size/2.0+0.6), $y_sw-[half $sw_w]-0.5)-1.5}]
+wing -1 {VGP1 VGP2} {VB1 VB2}
+wing 1 {VGN1 VGN2} {VB1 VB2}
 set x_tune $wing_x(tune)
 set x_rail $wing_x(rail)
 
 # enable device under the pair: drains up to the common source, sources down, gate out to the right
 set h [half $en_w]
-set y_en [expr {$y_gate_out-1.8-$h}]
 set y_en_cs [expr {$y_en+$h+0.5}]
 set y_en_vss [expr {$y_en-$h-0.5}]
-set y_en_on [expr {$y_en-$h-1.3}]
 set en [rfnmos men 0 $y_en $en_w $en_nf]
 set en_right [lindex $en 3 2]
 set x_side [expr {$bypass_size/2.0+1.6}]
@@ -362,8 +367,29 @@ gate $en $en_nf $en_w -1 $x_en_on $y_en_on
 rect metal4 [expr {$x_en_on-0.2}] [expr {$y_en_on-0.2}] [expr {$x_side+0.2}] [expr {$y_en_on+0.2}]
 cut via4 $x_side $y_en_on 0.4
 
+# gate-end varactors beside the pair's ends: gates inward to the outer gate track (GP left, GN right),
+# source and drain strips to two VTUNE tracks underneath, rings tied to the dummy's ring
+set h [half $end_var_w]
+set end_var_x [expr {$end_var_nf*0.51+2.6}]
+set y_end_var [expr {$y_gate_out-1.2-$h}]
+set x_end_var [expr {$x_end+1.2+$end_var_x/2.0}]
+set x_end_tune [expr {$x_end_var+$end_var_x/2.0+0.8}]
+foreach s {-1 1} side {p n} {
+    set info [rfnmos e$side [expr {$s*$x_end_var}] $y_end_var $end_var_w $end_var_nf $var_l]
+    set y_lower [expr {$y_end_var-$h-0.5}]
+    set y_lowest [expr {$y_end_var-$h-1.3}]
+    strips $info $end_var_nf $y_lower $y_lowest
+    foreach y [list $y_lower $y_lowest] {
+        track $info $end_var_nf $y [expr {$s*$x_end_tune}]
+        cut via4 [expr {$s*$x_end_tune}] $y 0.4
+    }
+    rect metal5 [expr {$s*$x_end_tune-0.2}] $y_lowest [expr {$s*$x_end_tune+0.2}] $y_lower
+    gate $info $end_var_nf $end_var_w 1 [expr {$s*($x_end+0.6)}] $y_gate_out
+    guard $info [expr {-$s}] [expr {$s*($x_end-1.46)}]
+    rect metal1 [expr {$s*($x_end-1.46)-0.15}] [expr {$y_end_var-0.3}] [expr {$s*($x_end-1.46)+0.15}] 0
+}
+
 # common-source bypass under the enable device: top plate up to its drains, bottom plate to the sources
-set y_bypass [expr {$y_en_on-3.0-$bypass_size/2.0-0.6}]
 mim cbp 0 $y_bypass $bypass_size
 set y_link [expr {$y_bypass+$bypass_size/2.0+2.2}]
 rect metal5 -0.2 $y_link 0.2 $y_en_cs
@@ -372,31 +398,31 @@ up 0 $y_link 5 6
 rect metal6 -1.0 $y_bypass 1.0 $y_link
 rect metal5 -$x_side [expr {$y_bypass-0.25}] [expr {-$bypass_size/2.0}] [expr {$y_bypass+0.25}]
 
-# bank switch on the axis, level with the bank capacitors: BA strips up, BB strips down
+# bank switch on the axis under the bypass capacitor: BA strips up, BB strips down
 set h [half $sw_w]
-set sw [rfnmos msw 0 $bank_y $sw_w $sw_nf]
+set sw [rfnmos msw 0 $y_sw $sw_w $sw_nf]
 set sw_left [expr {[lindex $sw 3 0]}]
 set sw_right [expr {[lindex $sw 3 2]}]
 set x_bank_link [expr {$x_end-1.0}]
-strips $sw $sw_nf [expr {$bank_y+$h+0.5}] [expr {$bank_y-$h-0.5}]
-track $sw $sw_nf [expr {$bank_y+$h+0.5}] -$x_bank_link
-track $sw $sw_nf [expr {$bank_y-$h-0.5}] $x_bank_link
+strips $sw $sw_nf [expr {$y_sw+$h+0.5}] [expr {$y_sw-$h-0.5}]
+track $sw $sw_nf [expr {$y_sw+$h+0.5}] -$x_bank_link
+track $sw $sw_nf [expr {$y_sw-$h-0.5}] $x_bank_link
 foreach s {-1 1} {
-    set y_link [expr {$bank_y-$s*($h+0.5)}]
-    rect metal5 [expr {$s*$x_bank_link-0.2}] $bank_y [expr {$s*$x_bank_link+0.2}] $y_link
+    set y_link [expr {$y_sw-$s*($h+0.5)}]
+    rect metal5 [expr {$s*$x_bank_link-0.2}] [expr {min($bank_y,$y_link)}] [expr {$s*$x_bank_link+0.2}] [expr {max($bank_y,$y_link)}]
     cut via4 [expr {$s*$x_bank_link}] $bank_y 0.4
     cut via4 [expr {$s*$x_bank_link}] $y_link 0.4
 }
 set x_range_b [expr {$sw_left-0.6}]
-gate $sw $sw_nf $sw_w 1 $x_range_b [expr {$bank_y+$h+1.3}]
-cut via4 $x_range_b [expr {$bank_y+$h+1.3}] 0.4
+gate $sw $sw_nf $sw_w 1 $x_range_b [expr {$y_sw+$h+1.3}]
+cut via4 $x_range_b [expr {$y_sw+$h+1.3}] 0.4
 set x_vss_sw [expr {$sw_right+0.6}]
 guard $sw 1 $x_vss_sw
-up $x_vss_sw $bank_y 1 5
+up $x_vss_sw $y_sw 1 5
 
 # lanes under the floor, joined across the axis and run out to pins on the left edge
 set x_edge [expr {$wing_x(edge)+2.0}]
-set lanes {VTUNE VB0 VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE}
+set lanes {VTUNE VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE}
 set index 0
 foreach net $lanes {
     set lane($net) [expr {$y_floor-1.0-0.8*$index}]
@@ -404,7 +430,7 @@ foreach net $lanes {
 }
 set x_f0 $wing_x(f0)
 foreach s {-1 1} {
-    foreach net {VTUNE VB0 VB1 VB2} x [list $x_tune $x_f0 [expr {$x_f0+0.8}] [expr {$x_f0+1.6}]] {
+    foreach net {VTUNE VB1 VB2} x [list $x_tune $x_f0 [expr {$x_f0+0.8}]] {
         rect metal5 [expr {$s*$x-0.2}] $lane($net) [expr {$s*$x+0.2}] $y_floor
         cut via4 [expr {$s*$x}] $lane($net) 0.4
     }
@@ -424,9 +450,10 @@ proc drop {x y net} {
     cut via4 $x $lane($net) 0.4
 }
 drop -$x_side $y_en VSS
+foreach s {-1 1} { drop [expr {$s*$x_end_tune}] $y_end_var VTUNE }
 drop $x_side $y_en_on EN_ON
-drop $x_range_b [expr {$bank_y+[half $sw_w]+1.3}] RANGE_B
-drop $x_vss_sw $bank_y VSS
+drop $x_range_b [expr {$y_sw+[half $sw_w]+1.3}] RANGE_B
+drop $x_vss_sw $y_sw VSS
 foreach s {-1 1} {
     up [expr {$s*$x_rail}] [expr {$y_floor-0.2}] 2 5
     drop [expr {$s*$x_rail}] [expr {$y_floor-0.2}] VSS
@@ -441,8 +468,8 @@ set logic {
     m8  rfnmos 1.0 2  EN_ON   VSS  EN_B  VSS
     m11 rfpmos 2.0 1  RANGE_B VREG RANGE VREG
     m10 rfnmos 1.0 1  RANGE_B VSS  RANGE VSS
-    m4  rfnmos 2.0 30 VREG    REP  VREG  VSS
-    m5  rfnmos 2.0 28 VSS     REP  EN_B  VSS
+    m4  rfnmos 2.0 40 VREG    REP  VREG  VSS
+    m5  rfnmos 2.0 36 VSS     REP  EN_B  VSS
 }
 set y_row [expr {$lane(RANGE)-4.5}]
 set x [expr {-$x_edge+2.0}]
@@ -481,7 +508,7 @@ foreach xv [list $x4 $x5] {
 }
 
 # local lanes under the logic row, each joined once to its lane near the right edge
-set local {VREG T1 T2 VB0 VB1 VB2 VSS}
+set local {VREG T1 T2 VB1 VB2 VSS}
 set y_local [expr {$y_row-[half 2.0]-2.4}]
 set index 0
 foreach net $local {
@@ -526,12 +553,11 @@ proc chain {name from to total x y} {
 }
 
 set ladder {
-    r13 VREG VB0 368.0
-    r10 VREG T1  14.7
-    r16 T1   VB1 368.0
+    r13 T1   VB1 368.0
+    r10 VREG T1  13.2
+    r16 T2   VB2 368.0
     r11 T1   T2  14.7
-    r19 T2   VB2 368.0
-    r12 T2   VSS 58.8
+    r12 T2   VSS 38.2
 }
 set y_chain [expr {$lane(local_VSS)-2.5}]
 set x_first [expr {-$x_edge+2.0}]
@@ -551,7 +577,7 @@ foreach {name from to total} $ladder {
 # tap filter capacitors as columns of units under their chains, bottom plates joined on VSS
 set y_unit [expr {$y_chain_bottom-3.0-$filter_unit/2.0}]
 set pitch [expr {$filter_unit+1.6}]
-foreach net {VB0 VB1 VB2} {
+foreach net $ladder_taps {
     lassign $chain_end($net) x_last y_last x_centre
     for {set k 0} {$k < $filter_units} {incr k} {
         mim f$net$k $x_centre [expr {$y_unit-$k*$pitch}] $filter_unit
@@ -562,7 +588,7 @@ foreach net {VB0 VB1 VB2} {
     rect metal6 [expr {$x_last-1.0}] [expr {$y_unit-($filter_units-1)*$pitch}] [expr {$x_last+1.0}] $y_link
     rect metal5 [expr {$x_centre-1.0}] [expr {$y_unit-($filter_units-1)*$pitch}] [expr {$x_centre+1.0}] $y_unit
 }
-lassign $chain_end(VB0) x_last y_last x_centre
+lassign $chain_end(VB1) x_last y_last x_centre
 set x_filter_left [expr {$x_centre-$filter_unit/2.0-0.6}]
 lassign $chain_end(VB2) x_last y_last x_centre
 set x_filter_right [expr {$x_centre+$filter_unit/2.0+0.6}]

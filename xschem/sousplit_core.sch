@@ -111,10 +111,10 @@ C {sg13g2_pr/rhigh.sym} 380 880 0 0 {name=R13 w=0.5u l=368u model=rhigh body=VSS
 C {lab_pin.sym} 380 850 0 1 {name=l61 lab=T1}
 C {lab_pin.sym} 380 910 0 1 {name=l62 lab=VB1}
 T {1 MOhm: with 3.7 pF the level carries about 5 nV/sqrt(Hz) at 1 MHz} 420 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 760 880 0 0 {name=C30 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 880 0 0 {name=C30[2:0] model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 850 0 1 {name=l63 lab=VB1}
 C {lab_pin.sym} 760 910 0 1 {name=l64 lab=VSS}
-T {3.7 pF MIM: no gate leakage through the 1 MOhm} 800 820 0 0 0.2 0.2 {}
+T {3.7 pF MIM as three 29u units, the drawn MIM stops at 30u; no gate leakage through the 1 MOhm} 800 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 880 0 0 {name=C31 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 850 0 1 {name=l65 lab=DP}
 C {lab_pin.sym} 1140 910 0 1 {name=l66 lab=VGP1}
@@ -147,7 +147,7 @@ C {sg13g2_pr/rhigh.sym} 380 1320 0 0 {name=R16 w=0.5u l=368u model=rhigh body=VS
 C {lab_pin.sym} 380 1290 0 1 {name=l81 lab=T2}
 C {lab_pin.sym} 380 1350 0 1 {name=l82 lab=VB2}
 T {as the T1 filter} 420 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 760 1320 0 0 {name=C40 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 1320 0 0 {name=C40[2:0] model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 1290 0 1 {name=l83 lab=VB2}
 C {lab_pin.sym} 760 1350 0 1 {name=l84 lab=VSS}
 T {as the T1 filter} 800 1260 0 0 0.2 0.2 {}
