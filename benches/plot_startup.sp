@@ -7,7 +7,8 @@
 .temp 27
 .param vdd=1.08
 .param range_pick=0 tune_pick=0 en_at=1p kick_amp=140u
-.option method=gear reltol=1e-4
+* KLU speeds these transients up by about a third; the noise bench keeps the default solver
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@
 .param vtune_point=0.55
 .param range_pick=0
 .param vtune_set={vtune_point} kick_amp=200u
-.option method=gear reltol=1e-4
+* KLU speeds these transients up by about a third; the noise bench keeps the default solver
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

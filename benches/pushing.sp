@@ -2,7 +2,8 @@
 .include harness.sp
 
 .param kick_amp=200u tune_pick=2
-.option method=gear reltol=1e-4
+* KLU speeds these transients up by about a third; the noise bench keeps the default solver
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -28,7 +28,10 @@ proc pin {name layer x1 y1 x2 y2} {
 # place an RF MOS centred on x y, and return strip 0, strip spacing, centre y and its box
 proc rfmos {device name x y w nf {l 0.13}} {
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$device $name w $w l $l nf $nf
+
+    # a plain device drawn with the RF device's rings, so that it extracts without RF mode
+    set rings [expr {[string match rf* $device] ? {} : {guard 1 gate_ring 1 conn_gates 1}}]
+    magic::gencell sg13g2::sg13_lv_$device $name w $w l $l nf $nf {*}$rings
     # a single finger is labelled D and S, more fingers D0, S1 and so on
     set first [expr {$nf == 1 ? "D" : "D0"}]
     set second [expr {$nf == 1 ? "S" : "S1"}]
@@ -46,6 +49,8 @@ proc rfmos {device name x y w nf {l 0.13}} {
 # strap even strips to one metal4 track and odd strips to another on metal3
 proc rfnmos {name x y w nf {l 0.13}} { rfmos rfnmos $name $x $y $w $nf $l }
 proc rfpmos {name x y w nf {l 0.13}} { rfmos rfpmos $name $x $y $w $nf $l }
+proc nmos {name x y w nf {l 0.13}} { rfmos nmos $name $x $y $w $nf $l }
+proc pmos {name x y w nf {l 0.13}} { rfmos pmos $name $x $y $w $nf $l }
 
 # place a MIM capacitor centred on x y and return its box
 proc mim {name x y size} {
@@ -228,8 +233,8 @@ set gate_res_l 1.8
 set bank_res_l 7.0
 set sw_w 22.0
 set sw_nf 12
-set en_w 2.0
-set en_nf 26
+set en_w 6.5
+set en_nf 8
 set bypass_size 26.0
 set filter_unit 29.0
 set filter_units 3
@@ -238,6 +243,7 @@ set ladder_taps {VB1 VB2}
 # placement
 set gap 1.6
 set track 0.8
+set gate_track 1.6
 set rows {0.0 -25.0}
 set bank_y -50.0
 
@@ -252,16 +258,16 @@ set b1 [rfnmos mb1 -$xb 0 $pair_w $half_nf]
 set b2 [rfnmos mb2 $xb 0 $pair_w $half_nf]
 set a1 [rfnmos ma1 -$xa 0 $pair_w $half_nf]
 set a2 [rfnmos ma2 $xa 0 $pair_w $half_nf]
-set d1 [rfnmos md1 -$xd 0 $pair_w $dummy_nf]
-set d2 [rfnmos md2 $xd 0 $pair_w $dummy_nf]
+set d1 [nmos md1 -$xd 0 $pair_w $dummy_nf]
+set d2 [nmos md2 $xd 0 $pair_w $dummy_nf]
 
 # tracks: two drain tracks above, the common source below, then two gate tracks
 set reach [lindex $a1 3 3]
 set y_inner [expr {$reach+0.5}]
 set y_outer [expr {$y_inner+$track}]
 set y_cs [expr {-$reach-0.5}]
-set y_gate_in [expr {$y_cs-$track}]
-set y_gate_out [expr {$y_gate_in-$track}]
+set y_gate_in [expr {$y_cs-$track-0.4}]
+set y_gate_out [expr {$y_gate_in-$gate_track}]
 
 # A1 and B2 drain to the inner track, B1 and A2 to the outer one, every source down
 strips $a1 $half_nf $y_inner $y_cs
@@ -290,11 +296,12 @@ guard $a2 1 [expr {[lindex $d2 3 0]+0.46}]
 
 # two tracks that swap sides at the axis, so that each net runs inner on one half and outer on the other;
 # the first net crosses on metal5, the second on metal3
-proc twist {y_in y_out x_end} {
-    rect metal4 -$x_end [expr {$y_in-0.2}] -0.4 [expr {$y_in+0.2}]
-    rect metal4 0.4 [expr {$y_out-0.2}] $x_end [expr {$y_out+0.2}]
-    rect metal4 -$x_end [expr {$y_out-0.2}] -0.8 [expr {$y_out+0.2}]
-    rect metal4 0.8 [expr {$y_in-0.2}] $x_end [expr {$y_in+0.2}]
+proc twist {y_in y_out x_end width} {
+    set half [expr {$width/2.0}]
+    rect metal4 -$x_end [expr {$y_in-$half}] -0.4 [expr {$y_in+$half}]
+    rect metal4 0.4 [expr {$y_out-$half}] $x_end [expr {$y_out+$half}]
+    rect metal4 -$x_end [expr {$y_out-$half}] -0.8 [expr {$y_out+$half}]
+    rect metal4 0.8 [expr {$y_in-$half}] $x_end [expr {$y_in+$half}]
     cut via4 -0.6 $y_in 0.4
     cut via4 0.6 $y_out 0.4
     rect metal5 -0.8 $y_in -0.4 $y_out
@@ -310,8 +317,8 @@ set x_end [expr {$x_gd+0.5}]
 set x_tap_pin [expr {$x_end-1.0}]
 set x_end_pin [expr {$x_end+3.7}]
 set x_track [expr {$x_end_pin+0.3}]
-twist $y_inner $y_outer $x_track
-twist $y_gate_in $y_gate_out $x_track
+twist $y_inner $y_outer $x_track 0.4
+twist $y_gate_in $y_gate_out $x_track 1.2
 rect metal4 -$x_end [expr {$y_cs-0.2}] $x_end [expr {$y_cs+0.2}]
 
 # pins on the top edge: taps on TopMetal1 leads from the inner drain track, gate ends on TopMetal2
@@ -343,11 +350,12 @@ set x_rail $wing_x(rail)
 set h [half $en_w]
 set y_en_cs [expr {$y_en+$h+0.5}]
 set y_en_vss [expr {$y_en-$h-0.5}]
-set en [rfnmos men 0 $y_en $en_w $en_nf]
+set en [nmos men 0 $y_en $en_w $en_nf]
 set en_right [lindex $en 3 2]
 set x_side [expr {$bypass_size/2.0+1.6}]
 strips $en $en_nf $y_en_cs $y_en_vss
-track $en $en_nf $y_en_cs
+track $en $en_nf $y_en_cs -$xb
+track $en $en_nf $y_en_cs $xb
 foreach x [list -$xb $xb] {
     rect metal5 [expr {$x-0.2}] $y_en_cs [expr {$x+0.2}] $y_cs
     cut via4 $x $y_en_cs 0.4
@@ -462,16 +470,18 @@ foreach s {-1 1} {
 # inverters and replica load in a row under the lanes: name, type, finger width, fingers, upper strips,
 # lower strips, gate, guard ring
 set logic {
-    m7  rfpmos 2.0 1  EN_B    VREG EN    VREG
-    m6  rfnmos 1.0 1  EN_B    VSS  EN    VSS
-    m9  rfpmos 2.0 3  EN_ON   VREG EN_B  VREG
-    m8  rfnmos 1.0 2  EN_ON   VSS  EN_B  VSS
-    m11 rfpmos 2.0 1  RANGE_B VREG RANGE VREG
-    m10 rfnmos 1.0 1  RANGE_B VSS  RANGE VSS
-    m4  rfnmos 2.0 40 VREG    REP  VREG  VSS
-    m5  rfnmos 2.0 36 VSS     REP  EN_B  VSS
+    m7  pmos 2.0 1  EN_B    VREG EN    VREG
+    m6  nmos 1.0 1  EN_B    VSS  EN    VSS
+    m9  pmos 2.0 3  EN_ON   VREG EN_B  VREG
+    m8  nmos 1.0 2  EN_ON   VSS  EN_B  VSS
+    m11 pmos 2.0 1  RANGE_B VREG RANGE VREG
+    m10 nmos 1.0 1  RANGE_B VSS  RANGE VSS
+    m4  nmos 10.0 8 VREG    REP  VREG  VSS
+    m5  nmos 9.0 8  VSS     REP  EN_B  VSS
 }
-set y_row [expr {$lane(RANGE)-4.5}]
+set tallest 0.0
+foreach {name type w nf upper lower gate_net ring} $logic { set tallest [expr {max($tallest,$w)}] }
+set y_row [expr {$lane(RANGE)-3.0-[half $tallest]}]
 set x [expr {-$x_edge+2.0}]
 foreach {name type w nf upper lower gate_net ring} $logic {
     set width [expr {$nf*0.51+2.5}]
@@ -499,17 +509,18 @@ foreach {name type w nf upper lower gate_net ring} $logic {
 }
 
 # replica source node between its two devices
+set y_rep [expr {$y_row-[half $tallest]-1.3}]
 lassign $where_row(m4) x4 y4
 lassign $where_row(m5) x5 y5
-rect metal4 [expr {$x4-0.2}] [expr {$y_row-[half 2.0]-1.5}] [expr {$x5+0.2}] [expr {$y_row-[half 2.0]-1.1}]
-foreach xv [list $x4 $x5] {
-    rect metal5 [expr {$xv-0.2}] [expr {$y_row-[half 2.0]-1.5}] [expr {$xv+0.2}] $y4
-    cut via4 $xv [expr {$y_row-[half 2.0]-1.3}] 0.4
+rect metal4 [expr {$x4-0.2}] [expr {$y_rep-0.2}] [expr {$x5+0.2}] [expr {$y_rep+0.2}]
+foreach xv [list $x4 $x5] yv [list $y4 $y5] {
+    rect metal5 [expr {$xv-0.2}] [expr {$y_rep-0.2}] [expr {$xv+0.2}] $yv
+    cut via4 $xv $y_rep 0.4
 }
 
 # local lanes under the logic row, each joined once to its lane near the right edge
 set local {VREG T1 T2 VB1 VB2 VSS}
-set y_local [expr {$y_row-[half 2.0]-2.4}]
+set y_local [expr {$y_rep-1.2}]
 set index 0
 foreach net $local {
     set lane(local_$net) [expr {$y_local-0.8*$index}]

@@ -1,23 +1,41 @@
 * sousplit tank coil
 * Lumped model of the center-tapped tank coil with a drain tap in each half. The winding runs
-* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.200 nH seen from its gate
+* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.181 nH seen from its gate
 * end with both halves carrying the differential current, and the tap sits where the open-circuit
 * voltage from the center tap to the gate end is twice that to the drain tap. Series resistance is
 * split in proportion to each segment's inductance for a differential Q of 15 at 24 GHz.
 
 .subckt sousplit_coil GP DP CT DN GN
 
+* Leads drawn inside the core, lumped at its pins, because the extraction holds capacitance only.
+* Each is a straight bar, L = 0.2 l (ln(2 l/(w+t)) + 0.5 + (w+t)/(3 l)) nH with l in mm, summed along
+* its path. The twins are 38 to 47 um apart, over three times a lead's length, so their mutual
+* inductance is left out. Resistance uses 18, 11 and 88 mOhm/sq for TopMetal1, TopMetal2 and Metal4.
+* Tap: 12 um of 2 um TopMetal1 down to the drain track (6 pH) with 8 um of 0.4 um Metal4 to the pair
+* (5.5 pH), and 14 um of 3 um TopMetal1 (6.4 pH) plus 29 um of the 20.6 um sheet (9.9 pH) to the
+* capacitors' centroid. The larger path is taken: 16 pH and 0.3 Ohm.
+* Gate end: 23 um of 2.6 um TopMetal2 (12.4 pH, 0.1 Ohm) and 16 to 25 um of 1.2 um Metal4 to the two
+* B devices in parallel (7 pH, 0.7 Ohm): 19 pH and 0.8 Ohm.
+Ltp DP dp_l 16p
+Rtp dp_l dp_c 0.3
+Ltn DN dn_l 16p
+Rtn dn_l dn_c 0.3
+Lep GP gp_l 19p
+Rep gp_l gp_c 0.8
+Len GN gn_l 19p
+Ren gn_l gn_c 0.8
+
 * center tap to drain tap
-Lcp dp_r CT 32.5p
-Rcp DP dp_r 0.7347
-Lcn CT dn_r 32.5p
-Rcn dn_r DN 0.7347
+Lcp dp_r CT 29.41p
+Rcp dp_c dp_r 0.6649
+Lcn CT dn_r 29.41p
+Rcn dn_r dn_c 0.6649
 
 * drain tap to gate end
-Lgp gp_r DP 54.94p
-Rgp GP gp_r 1.24
-Lgn DN gn_r 54.94p
-Rgn gn_r GN 1.24
+Lgp gp_r dp_c 49.72p
+Rgp gp_c gp_r 1.1222
+Lgn dn_c gn_r 49.72p
+Rgn gn_r gn_c 1.1222
 
 * coupling within a half and across halves
 Kpp Lcp Lgp 0.7
@@ -28,9 +46,9 @@ Kcg Lcp Lgn 0.3
 Kgc Lgp Lcn 0.3
 
 * winding capacitance
-Cwgp GP 0 2f
-Cwdp DP 0 1f
-Cwdn DN 0 1f
-Cwgn GN 0 2f
+Cwgp gp_c 0 2f
+Cwdp dp_c 0 1f
+Cwdn dn_c 0 1f
+Cwgn gn_c 0 2f
 
 .ends sousplit_coil

@@ -25,7 +25,7 @@ C {lab_pin.sym} 360 0 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 400 30 0 1 {name=l7 lab=CS}
 C {lab_pin.sym} 400 0 0 1 {name=l8 lab=VSS}
 T {as M1} 420 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M3 l=0.13u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M3 l=0.13u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 740 0 0 0 {name=l10 lab=EN_ON}
 C {lab_pin.sym} 780 30 0 1 {name=l11 lab=VSS}
@@ -35,13 +35,13 @@ C {sg13g2_pr/cap_cmim.sym} 1140 0 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 sp
 C {lab_pin.sym} 1140 -30 0 1 {name=l13 lab=CS}
 C {lab_pin.sym} 1140 30 0 1 {name=l14 lab=VSS}
 T {1 pF bypass: CS quiet at 2f0} 1180 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M4 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M4 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l15 lab=VREG}
 C {lab_pin.sym} -20 220 0 0 {name=l16 lab=VREG}
 C {lab_pin.sym} 20 250 0 1 {name=l17 lab=REP}
 C {lab_pin.sym} 20 220 0 1 {name=l18 lab=VSS}
 T {replica 80u diode on VREG: about 6.3 mA with EN low, against 6.5 mA oscillating} 40 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=M5 l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=M5 l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 190 0 1 {name=l19 lab=REP}
 C {lab_pin.sym} 360 220 0 0 {name=l20 lab=EN_B}
 C {lab_pin.sym} 400 250 0 1 {name=l21 lab=VSS}
@@ -201,23 +201,3 @@ C {sg13g2_pr/rhigh.sym} 380 1980 0 0 {name=R4 w=0.5u l=7u model=rhigh body=VSS s
 C {lab_pin.sym} 380 1950 0 1 {name=l111 lab=BB}
 C {lab_pin.sym} 380 2010 0 1 {name=l112 lab=VSS}
 T {as R3} 420 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 760 1980 0 0 {name=C6 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 760 1950 0 1 {name=l113 lab=DP}
-C {lab_pin.sym} 760 2010 0 1 {name=l114 lab=VSS}
-T {wiring estimate, tap} 800 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1980 0 0 {name=C7 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1140 1950 0 1 {name=l115 lab=DN}
-C {lab_pin.sym} 1140 2010 0 1 {name=l116 lab=VSS}
-T {as C6} 1180 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=C8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=l117 lab=GP}
-C {lab_pin.sym} 0 2230 0 1 {name=l118 lab=VSS}
-T {wiring estimate, gate end} 40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 380 2200 0 0 {name=C9 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 380 2170 0 1 {name=l119 lab=GN}
-C {lab_pin.sym} 380 2230 0 1 {name=l120 lab=VSS}
-T {as C8} 420 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 760 2200 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 760 2170 0 1 {name=l121 lab=CS}
-C {lab_pin.sym} 760 2230 0 1 {name=l122 lab=VSS}
-T {wiring estimate, common source} 800 2140 0 0 0.2 0.2 {}
