@@ -18,35 +18,35 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {12 RF instances of one 5u finger per side: gm near 21 mS, 6.5 mA oscillating at tt; 5u fingers need a third of the instances of 2u ones for about 25% more gate loss} 40 -60 0 0 0.2 0.2 {}
+T {12 RF instances of one 5u finger per side: gm near 20 mS at tt; 5u fingers need a third of the instances of 2u ones for about 25% more gate loss} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 380 0 0 0 {name=M2[11:0] l=0.13u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=DN}
 C {lab_pin.sym} 360 0 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 400 30 0 1 {name=l7 lab=CS}
 C {lab_pin.sym} 400 0 0 1 {name=l8 lab=VSS}
 T {as M1} 420 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M3 l=0.13u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M3 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 740 0 0 0 {name=l10 lab=EN_ON}
 C {lab_pin.sym} 780 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 780 0 0 1 {name=l12 lab=VSS}
-T {enable 52u in triode: CS near 0.2 V, pair near Vgs = 0.7 V} 800 -60 0 0 0.2 0.2 {}
+T {enable 48u in triode: CS near 0.2 V, pair near Vgs = 0.7 V, total power 11.5 mW at tt} 800 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 0 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 1 {name=l13 lab=CS}
 C {lab_pin.sym} 1140 30 0 1 {name=l14 lab=VSS}
 T {1 pF bypass: CS quiet at 2f0} 1180 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M4 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M4 l=0.13u w=76u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l15 lab=VREG}
 C {lab_pin.sym} -20 220 0 0 {name=l16 lab=VREG}
 C {lab_pin.sym} 20 250 0 1 {name=l17 lab=REP}
 C {lab_pin.sym} 20 220 0 1 {name=l18 lab=VSS}
-T {replica 80u diode on VREG: about 6.3 mA with EN low, against 6.5 mA oscillating} 40 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=M5 l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica 76u diode on VREG: near the oscillating core's 6 mA with EN low} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=M5 l=0.13u w=68u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 190 0 1 {name=l19 lab=REP}
 C {lab_pin.sym} 360 220 0 0 {name=l20 lab=EN_B}
 C {lab_pin.sym} 400 250 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 400 220 0 1 {name=l22 lab=VSS}
-T {72u: REP near 0.13 V} 420 160 0 0 0.2 0.2 {}
+T {68u: REP near 0.13 V} 420 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 220 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 190 0 1 {name=l23 lab=EN_B}
 C {lab_pin.sym} 740 220 0 0 {name=l24 lab=EN}
