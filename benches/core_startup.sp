@@ -47,13 +47,13 @@ save dp dn en vreg
 * size the kick with EN held low
 alterparam enable_on=0
 reset
-tran 0.5p 1.5n 0 0.5p
+tran 1p 1.5n 0 1p
 let vtap = v(dp)-v(dn)
 meas tran tap_peak max vtap from=0 to=1.5n
 let kick_new = 100u*1m/tap_peak
 alterparam kick_amp=$&kick_new
 reset
-tran 0.5p 1.5n 0 0.5p
+tran 1p 1.5n 0 1p
 let vtap = v(dp)-v(dn)
 meas tran kick_peak max vtap from=0 to=1.5n
 let kick_mv = 1000*kick_peak
@@ -63,7 +63,7 @@ echo "kick_mv = $kick_mv"
 * start the core and read the drain taps' envelope
 alterparam enable_on=1
 reset
-tran 0.5p 10n 0 0.5p
+tran 1p 10n 0 1p
 let vtap = v(dp)-v(dn)
 meas tran vtap_max max vtap from=9n to=10n
 meas tran vtap_min min vtap from=9n to=10n

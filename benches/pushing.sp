@@ -31,7 +31,7 @@ foreach range 0 1
     alterparam range_pick=$range
     alterparam supply_pick=$supply
     reset
-    tran 0.5p 25n 0 0.5p
+    tran 1p 25n 0 1p
     let vout = v(outp)-v(outn)
     meas tran period100 trig vout val=0 rise=1 td=20n targ vout val=0 rise=101 td=20n
     meas tran vreg_early avg xdut.vreg from=20n to=22.5n

@@ -15,7 +15,7 @@ save outp outn en xdut.xopen.dp xdut.xopen.dn xdut.xopen.vref_f xdut.vreg vdd_sr
 * size the kick with EN held low
 alterparam enable_on=0
 reset
-tran 0.5p 1.5n 0 0.5p
+tran 1p 1.5n 0 1p
 let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
 meas tran tap_peak max vtap from=0 to=1.5n
 meas tran vreg_idle find xdut.vreg at=1.4n
@@ -25,7 +25,7 @@ set vref_f_idle = $&vref_f_idle
 let kick_new = 100u*1m/tap_peak
 alterparam kick_amp=$&kick_new
 reset
-tran 0.5p 1.5n 0 0.5p
+tran 1p 1.5n 0 1p
 let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
 meas tran kick_peak max vtap from=0 to=1.5n
 let kick_mv = 1000*kick_peak
@@ -35,7 +35,7 @@ echo "kick_mv = $kick_mv"
 * start the core from the settled point
 alterparam enable_on=1
 reset
-tran 0.5p 10n 0 0.5p
+tran 1p 10n 0 1p
 let vout = v(outp)-v(outn)
 meas tran vout_max max vout from=9n to=10n
 meas tran vout_min min vout from=9n to=10n

@@ -10,7 +10,7 @@ set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
 save vdd_src outp outn xdut.xopen.vref_f xdut.vreg xdut.xopen.gp xdut.xopen.gn vsup#branch
-tran 0.5p 30n 0 0.5p
+tran 1p 30n 0 1p
 
 * read the last 5 ns
 let vout = v(outp)-v(outn)

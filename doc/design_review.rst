@@ -3,9 +3,11 @@ Design review
 
 The plan of sousplit was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through the plan by hand, recomputed its budgets against the kit's model cards and reported only faults
-that they could show. A second reading of the plan and specification added case R1. The table keeps each
-finding, its fix and the run that covers it. "Schematic" means the run simulated the leaf cells' xschem
-netlists with estimated wire loads. No layout has been drawn yet.
+that they could show. A second reading of the plan and specification added case R1. After the first circuit
+landed, a reviewer who had no part in it read the amended plan and the first circuit's netlists and found DR11
+to DR15, and running the first circuit as a user would found cases C1 to C4. The table keeps each finding, its
+fix and the run that covers it. "Schematic" means the run simulated the leaf cells' xschem netlists with
+estimated wire loads; "extracted" means the core came from its drawn layout, extracted for capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -93,16 +95,80 @@ netlists with estimated wire loads. No layout has been drawn yet.
        corner and finds the least loop gain there at every corner.
      - Row startup (8 samples at each corner) and ``make gm``.
 
+   * - DR11
+     - A lead capacitor returned to VDD through 1.1 kOhm still lets a 1 ns supply edge reach the pass device's
+       Vsg, which gives 30 to 45 mV on VREG against 25 mV, and 8 to 10 mV against 10 mV for the 100 ns ramp.
+     - breaks the supply_step rows
+     - The pass-device gate carries 238 pF of MIM returned to VDD through 390 Ohm, the OTA has a thick-oxide
+       NMOS input pair and strong-inversion mirror loads, and VREG carries about 1 nF of MOS decoupling.
+     - supply_step bench (own rows, tt in CI), ldo_loop. Schematic, second LDO design: 14.0 to 18.4 mV for the
+       step and 4.2 to 5.3 mV for the ramp at every corner.
+   * - DR12
+     - A varactor bias ladder on VREF_F pulls VREG down through the VREF filter resistor (0.794 V with a 1 MOhm
+       ladder).
+     - breaks ldo_regulation
+     - The ladder runs from VREG with an RC filter at each tap (1 MOhm of rhigh and 3.7 pF of MIM), and the core
+       has no VREF_F port any more. The gate-end group is biased by the coil's center tap.
+     - Row ldo_regulation; vco prints VREF_F.
+   * - DR13
+     - No gate level at or below 0.9 V moves a group's step above 0.8 V, so spans of 1.5 and 1.7 GHz need more
+       than a 2 GHz/V ceiling allows.
+     - the Kvco ceiling and the span targets conflict
+     - Three varactor groups at 0.9 V (gate ends), about 0.72 V and 0.52 V spread the steps over the tuning range, with
+       the ceiling at 2.5 GHz/V.
+     - ``make kvco`` (0.1 V steps, every corner), rows span_range0 and span_range1.
+   * - DR14
+     - The kit's MOS model runs quasi-static without rfmode, so the tank's device losses were invisible and the
+       whole circuit did not oscillate with the pair in RF mode.
+     - breaks startup, core_startup and phase_noise in silicon
+     - Every tank device (pair, varactors, bank switch, buffer inputs) is an RF device drawn and simulated as
+       single-finger instances, because sign-off simulates extracted RF devices finger by finger. The core was
+       resized on those models (pair of 12 fingers of 5 um per side, varactors at 0.15 um).
+     - ``make gm`` (least loop gain 1.59 at ss_hot, schematic), rows startup and core_startup.
+   * - DR15
+     - Capacitance-only extraction misses the lead inductance at the tank pins.
+     - margin risk on the coverage rows
+     - The tap and gate-end pins sit on the core's top edge over the pair. Each lead's inductance is estimated
+       from its drawn length and width (16 pH and 19 pH) and added to the coil model at the pin, and the coil
+       was scaled down to re-centre the band on the extracted core.
+     - tuning bench on the extracted core.
+   * - C1
+     - VDD ramped 1.08 to 1.32 V in 100 ns raised VREG by 84 mV on the first circuit.
+     - breaks the supply_step rows
+     - As DR11.
+     - supply_step bench.
+   * - C2
+     - VDD stepped in 1 ns raised VREG by 158 mV, still 138 mV high 15 ns later, and the output swing doubled.
+     - breaks the supply_step rows
+     - As DR11.
+     - supply_step bench, which also holds the least output swing through both edges.
+   * - C3
+     - The steepest Kvco at 0.1 V steps was 6.3 GHz/V (range 1) and 5.5 GHz/V (range 0) at tt.
+     - breaks the Kvco ceiling and the phase-noise budget
+     - As DR12 and DR13.
+     - ``make kvco``.
+   * - C4
+     - With the whole circuit as its load the LDO loop had only 32 dB of gain at 10 kHz.
+     - loose regulation and pushing
+     - The ldo_loop bench loads the LDO with the whole circuit at EN high and EN low as well as with 10% and
+       150% ideal loads, and prints every margin under pm_deg.
+     - Row ldo_stability.
+
 Changes to the plan made during design
 --------------------------------------
 
 These changes were made while the blocks were designed, each for a failure recorded in the design notes. They
 have not yet had an independent review of their own.
 
-- The LDO has a lead network that the plan did not list: a 204 pF MIM on the pass-device gate, returned to VDD
-  through 580 Ohm of rppd, beside a 3.8 pF MIM from the gate to VDD. Without a lead network the phase margin
-  was 32 degrees at light load, and the first one (returned to VSS) let a supply edge reach the pass device's
-  Vsg (DR11).
+- The LDO has a lead network that the plan did not list: 238 pF of MIM on the pass-device gate, returned to
+  VDD through 390 Ohm of rppd. Without a lead network the phase margin was 32 degrees at light load, and the
+  first one (returned to VSS) let a supply edge reach the pass device's Vsg (DR11).
+- The LDO's OTA input pair is a thick-oxide NMOS pair (sg13_hv_nmos, 800 um by 0.45 um). Its higher threshold
+  keeps the OTA's tail in saturation at ss_cold and 1.08 V, where the thin-oxide pair could not be both quiet
+  and low enough.
+- The varactors' first group sits on the gate ends (GP, GN) with no coupling capacitor, biased at VREG
+  through the coil. The two other groups are coupled to the taps by MIM and biased at about 0.72 V and 0.52 V from
+  the filtered ladder on VREG.
 - The bias block drives its reference PMOS gate from a source follower, which closes a local loop with its own
   compensation, because a plain PMOS diode leaves the reference NMOS in triode at 1.08 V.
 - The LO buffer has no neutralizing capacitors (see DR7) and its load has a parallel rsil resistor on each

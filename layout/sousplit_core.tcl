@@ -233,8 +233,8 @@ set gate_res_l 1.8
 set bank_res_l 7.0
 set sw_w 22.0
 set sw_nf 12
-set en_w 6.5
-set en_nf 8
+set en_w 2.0
+set en_nf 24
 set bypass_size 26.0
 set filter_unit 29.0
 set filter_units 3
@@ -476,8 +476,8 @@ set logic {
     m8  nmos 1.0 2  EN_ON   VSS  EN_B  VSS
     m11 pmos 2.0 1  RANGE_B VREG RANGE VREG
     m10 nmos 1.0 1  RANGE_B VSS  RANGE VSS
-    m4  nmos 10.0 8 VREG    REP  VREG  VSS
-    m5  nmos 9.0 8  VSS     REP  EN_B  VSS
+    m4  nmos 2.0 38 VREG    REP  VREG  VSS
+    m5  nmos 2.0 34 VSS     REP  EN_B  VSS
 }
 set tallest 0.0
 foreach {name type w nf upper lower gate_net ring} $logic { set tallest [expr {max($tallest,$w)}] }
