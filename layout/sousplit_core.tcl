@@ -25,13 +25,13 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# place an RF MOS centred on x y, and return strip 0, strip spacing, centre y and its box
-proc rfmos {device name x y w nf {l 0.13}} {
+# place a MOS centred on x y, and return strip 0, strip spacing, centre y and its box
+proc device {kind name x y w nf {l 0.13}} {
     box 0 0 0 0
 
     # a plain device drawn with the RF device's rings, so that it extracts without RF mode
-    set rings [expr {[string match rf* $device] ? {} : {guard 1 gate_ring 1 conn_gates 1}}]
-    magic::gencell sg13g2::sg13_lv_$device $name w $w l $l nf $nf {*}$rings
+    set rings [expr {[string match rf* $kind] ? {} : {guard 1 gate_ring 1 conn_gates 1}}]
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf {*}$rings
     # a single finger is labelled D and S, more fingers D0, S1 and so on
     set first [expr {$nf == 1 ? "D" : "D0"}]
     set second [expr {$nf == 1 ? "S" : "S1"}]
@@ -46,11 +46,11 @@ proc rfmos {device name x y w nf {l 0.13}} {
     return [list $x0 $spacing $yc [box values]]
 }
 
-# strap even strips to one metal4 track and odd strips to another on metal3
-proc rfnmos {name x y w nf {l 0.13}} { rfmos rfnmos $name $x $y $w $nf $l }
-proc rfpmos {name x y w nf {l 0.13}} { rfmos rfpmos $name $x $y $w $nf $l }
-proc nmos {name x y w nf {l 0.13}} { rfmos nmos $name $x $y $w $nf $l }
-proc pmos {name x y w nf {l 0.13}} { rfmos pmos $name $x $y $w $nf $l }
+# RF devices for the tank, plain ones for the rest
+proc rfnmos {name x y w nf {l 0.13}} { device rfnmos $name $x $y $w $nf $l }
+proc rfpmos {name x y w nf {l 0.13}} { device rfpmos $name $x $y $w $nf $l }
+proc nmos {name x y w nf {l 0.13}} { device nmos $name $x $y $w $nf $l }
+proc pmos {name x y w nf {l 0.13}} { device pmos $name $x $y $w $nf $l }
 
 # place a MIM capacitor centred on x y and return its box
 proc mim {name x y size} {
@@ -86,6 +86,7 @@ proc up {x y from to} {
     if {$to == 7} { cut metal7 $x $y 2.6 }
 }
 
+# strap even strips to one metal4 track and odd strips to another on metal3
 proc strips {info nf even odd} {
     lassign $info x0 spacing yc
     for {set k 0} {$k <= $nf} {incr k} {
@@ -136,7 +137,7 @@ proc guard {info side x} {
 
 # varactor and capacitor wings, the P side to the left and its N twin mirrored to the right
 
-proc wing {s gate taps} {
+proc wing {s taps} {
     global var_l y_floor x_end x_track x_tap_pin y_lead var_w var_nf cap_size bank_size gate_res_l bank_res_l rows bank_y
     global wing_x ladder_taps
     set side [expr {$s < 0 ? "p" : "n"}]
@@ -159,7 +160,7 @@ proc wing {s gate taps} {
     rect metal6 [expr {$s*($x_tap_pin-1.0)}] [expr {$y_lead-1.5}] [expr {$s*($x_cap+$plate)}] [expr {$y_lead+1.5}]
     rect metal6 [expr {$s*($x_cap-$plate)}] $y_sheet [expr {$s*($x_cap+$plate)}] [expr {$y_lead+1.5}]
 
-    foreach y $rows net $gate f $taps {
+    foreach y $rows f $taps {
         set index [lsearch $rows $y]
 
         # coupling capacitor, its bottom plate out to the gate line
@@ -341,8 +342,8 @@ set y_en_on [expr {$y_en-[half $en_w]-1.3}]
 set y_bypass [expr {$y_en_on-3.0-$bypass_size/2.0-0.6}]
 set y_sw [expr {min($bank_y, $y_bypass-$bypass_size/2.0-0.6-2.5-[half $sw_w])}]
 set y_floor [expr {min($bank_y-max($bank_res_l+2.5, $bank_size/2.0+0.6), $y_sw-[half $sw_w]-0.5)-1.5}]
-wing -1 {VGP1 VGP2} {VB1 VB2}
-wing 1 {VGN1 VGN2} {VB1 VB2}
+wing -1 {VB1 VB2}
+wing 1 {VB1 VB2}
 set x_tune $wing_x(tune)
 set x_rail $wing_x(rail)
 
