@@ -62,9 +62,9 @@ test:
 coil:
 	@mkdir -p build
 	cd benches && ngspice -b coil_ac.sp > ../build/coil_ac.log 2>&1
-	{ echo "# Tank coil alone"; echo; echo "Made by make coil (benches/coil_ac.sp, .ac at 24 GHz). gain is the open-circuit differential voltage at the gate ends over that at the drain taps, lhalf_ph the inductance of each half seen from the gate ends (pH), and q the differential Q there."; echo; \
-	  grep -E '^(gain|lhalf_ph|q) =' build/coil_ac.log | sed 's/^/    /'; } > doc/coil.md
-	@test $$(grep -c ' = ' doc/coil.md) -eq 3 || { echo "coil run printed no figures"; exit 1; }
+	{ echo "# Tank coil"; echo; echo "Made by make coil (benches/coil_ac.sp, .ac at 24 GHz) from the coil model, which holds the winding and the core's estimated pin leads. gain is the open-circuit differential voltage at the winding's gate ends over that at its drain taps, gain_pins the same ratio at the core's pins with the leads, lhalf_ph the inductance of each half seen from the gate-end pins (pH), and q the differential Q there."; echo; \
+	  grep -E '^(gain|gain_pins|lhalf_ph|q) =' build/coil_ac.log | sed 's/^/    /'; } > doc/coil.md
+	@test $$(grep -c ' = ' doc/coil.md) -eq 4 || { echo "coil run printed no figures"; exit 1; }
 
 plots: netlists
 	python3 model/plots.py

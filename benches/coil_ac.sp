@@ -10,10 +10,11 @@ iend gn gp dc 0 ac 0
 set num_threads=1
 let omega = 2*pi*24e9
 
-* drive the drain taps, gate ends open
+* drive the drain taps, gate ends open; the winding's own gain, then the gain at the core's pins
 ac lin 1 24e9 24e9
-let gain = mag((v(gp)-v(gn))/(v(dp)-v(dn)))
-print gain
+let gain = mag((v(xcoil.gp_c)-v(xcoil.gn_c))/(v(xcoil.dp_c)-v(xcoil.dn_c)))
+let gain_pins = mag((v(gp)-v(gn))/(v(dp)-v(dn)))
+print gain gain_pins
 
 * drive the gate ends, taps open
 alter itap ac=0

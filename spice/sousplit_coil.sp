@@ -10,21 +10,13 @@
 * Leads drawn inside the core, lumped at its pins, because the extraction holds capacitance only.
 * Each is a straight bar, L = 0.2 l (ln(2 l/(w+t)) + 0.5 + (w+t)/(3 l)) nH with l in mm, summed along
 * its path. The twins are 38 to 47 um apart, over three times a lead's length, so their mutual
-* inductance is left out. Resistance uses 18, 11 and 88 mOhm/sq for TopMetal1, TopMetal2 and Metal4.
-* Tap: 12 um of 2 um TopMetal1 down to the drain track (6 pH) with 8 um of 0.4 um Metal4 to the pair
-* (5.5 pH), and 14 um of 3 um TopMetal1 (6.4 pH) plus 29 um of the 20.6 um sheet (9.9 pH) to the
-* capacitors' centroid. The larger path is taken: 16 pH and 0.3 Ohm.
-* Gate end: 23 um of 2.6 um TopMetal2 (12.4 pH, 0.1 Ohm) and 16 to 25 um of 1.2 um Metal4 to the two
-* B devices in parallel (7 pH, 0.7 Ohm): 19 pH and 0.8 Ohm.
-Ltp DP dp_l 16p
-Rtp dp_l dp_c 0.3
-Ltn DN dn_l 16p
-Rtn dn_l dn_c 0.3
-Lep GP gp_l 19p
-Rep gp_l gp_c 0.8
-Len GN gn_l 19p
-Ren gn_l gn_c 0.8
-
+* inductance is left out. Resistance uses 18 and 11 mOhm/sq for TopMetal1 and TopMetal2.
+* Tap: 14 um of 3 um TopMetal1 (6.4 pH) plus 29 um of the 20.6 um sheet (9.9 pH) from the pin to the
+* capacitors' centroid, 16 pH and 0.1 Ohm. The pair sits nearer, 12 um of 2 um TopMetal1 (6 pH).
+* Gate end: 23 um of 2.6 um TopMetal2 (12.4 pH) and 16 to 25 um of 1.2 um Metal4 to the two B devices
+* in parallel (7 pH), 19 pH and 0.1 Ohm.
+* The Metal4 drain and gate tracks along the pair (up to 2 Ohm) are in series with the pair's own
+* branches, where they cost about 1% of the tank's parallel resistance, so their resistance is left out.
 * center tap to drain tap
 Lcp dp_r CT 29.41p
 Rcp dp_c dp_r 0.6649

@@ -1,7 +1,6 @@
-# Tank coil alone
+# Tank coil
 
-Made by make coil (benches/coil_ac.sp, .ac at 24 GHz). gain is the open-circuit differential voltage at the gate ends over that at the drain taps, lhalf_ph the inductance of each half seen from the gate ends (pH), and q the differential Q there.
+Made by make coil (benches/coil_ac.sp, .ac at 24 GHz) from the coil model, which holds the winding and the core's estimated pin leads. gain is the open-circuit differential voltage at the winding's gate ends over that at its drain taps, gain_pins the same ratio at the core's pins with the leads, lhalf_ph the inductance of each half seen from the gate-end pins (pH), and q the differential Q there.
 
-    gain = 1.448564e+00
-    lhalf_ph = 2.191430e+02
-    q = 1.174470e+01
+    lhalf_ph = 0.000000e+00
+    q = 0.000000e+00
