@@ -17,6 +17,16 @@
 * in parallel (7 pH), 19 pH and 0.1 Ohm.
 * The Metal4 drain and gate tracks along the pair (up to 2 Ohm) are in series with the pair's own
 * branches, where they cost about 1% of the tank's parallel resistance, so their resistance is left out.
+
+Ltp DP dp_l 16p
+Rtp dp_l dp_c 0.1
+Ltn DN dn_l 16p
+Rtn dn_l dn_c 0.1
+Lep GP gp_l 19p
+Rep gp_l gp_c 0.1
+Len GN gn_l 19p
+Ren gn_l gn_c 0.1
+
 * center tap to drain tap
 Lcp dp_r CT 29.41p
 Rcp dp_c dp_r 0.6649
