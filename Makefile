@@ -37,10 +37,10 @@ $(LAYOUT): layout/sousplit_core.tcl layout/resistor_layers.py
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/core_layout.png
 
-sim: netlists
+sim: all
 	signoff sim $(CONFIG) vco --corner tt
 
-signoff: netlists
+signoff: all
 	signoff run $(CONFIG)
 
 clean:

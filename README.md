@@ -6,8 +6,9 @@ sits on a tap and the opposite gate on the coil's end, so the gate sees twice th
 divider splits the pair's capacitance across the coil and balances the gate and drain impedances, so the pair
 can be about half as wide for the same loop gain (see "A 60 GHz CMOS VCO using an inductive-division LC tank",
 Sections III and IV). A low-noise LDO feeds the core 0.9 V from the bench reference. A switched MIM bank
-selects one of two frequency ranges, MOS varactors tune within each range, and a cascode buffer with a tuned
-load drives the mixer's LO port.
+selects one of two frequency ranges, three groups of MOS varactors at staggered gate levels tune within each
+range, and a cascode buffer with a tuned load drives the mixer's LO port. Every device that carries the tank's
+current is an RF device, and the core is drawn in Magic and simulated from its extracted layout.
 
 ```
           VDD 1.08 to 1.32 V
@@ -22,9 +23,10 @@ load drives the mixer's LO port.
    |            taps DP, DN ------------------------------+
    |            ends GP, GN
    |                   |
-   +------------> sousplit_core: pair, enable and common-source bias, replica dummy load,
-                  varactors biased from VREF_F, MIM range bank and its switches,
-                  inverters on VREG.  Inputs EN, RANGE, VTUNE
+   +------------> sousplit_core (drawn): pair, enable and common-source bias, replica load,
+                  gate-end varactors, two coupled varactor groups biased from a filtered
+                  ladder on VREG, MIM range bank and its switch, inverters on VREG.
+                  Inputs EN, RANGE, VTUNE
 ```
 
 ## Results
@@ -59,7 +61,7 @@ The datasheet (doc/datasheet.md) gives the figures at every corner.
 
 ## Commands
 
-Build the netlists and run the main bench (the steady-state vco bench) at the typical corner:
+Build the netlists and the drawn core, and run the main bench (the steady-state vco bench) at the typical corner:
 
     make sim
 
@@ -67,27 +69,33 @@ Run the tests (this installs the Python packages that they use):
 
     make test
 
-The whole sign-off is `make signoff` and takes about 7 minutes on 8 cores. CI (`.ci/run`) builds everything
-from source, runs the whole sign-off, prints signoff/pending and each bench's run time, and then runs
-`make test`.
+The whole sign-off is `make signoff` for the whole circuit and `signoff run signoff/sousplit_core.toml` for
+the drawn core. CI (`.ci/run`) builds everything from source, runs both sign-off configurations side by side,
+prints signoff/pending and each bench's run time, and then runs `make test`. With the core in RF mode and
+extracted, the whole-circuit run takes several hundred CPU-minutes, so it needs most of an hour on 8 cores.
 
 ## Tools
 
 sousplit needs `signoff`, the sign-off command installed on the machine. It runs the benches at every corner
 and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending. The other tools are ngspice 45, xschem and
-the IHP SG13G2 PDK under PDK_ROOT, with Python 3, numpy, matplotlib and pytest. The specification names
-scipy for measurement scripts, but no script needs it yet.
+means that everything that failed is listed in signoff/pending. The other tools are ngspice 45, xschem, Magic
+with the kit's technology files, a Python with the klayout module (named by PYTHON_EXE) for the layout's
+resistor layers and picture, and the IHP SG13G2 PDK under PDK_ROOT, with Python 3, numpy, matplotlib and
+pytest for the scripts and tests. The specification names scipy for measurement scripts, but no script needs
+it yet.
 
 | Target | What it does |
 |---|---|
-| `make` | netlists every leaf cell with xschem into build/ |
+| `make` | netlists every leaf cell with xschem and draws the core into build/layout/ |
+| `make layout` | the core's GDS from layout/sousplit_core.tcl, with the resistor layers that Magic leaves out |
+| `make layout-png` | the picture of the drawn core in doc/core_layout.png |
 | `make sim` | the vco bench at tt through `signoff sim` |
-| `make signoff` | the whole sign-off run |
+| `make signoff` | the whole-circuit sign-off run |
 | `make test` | the Python tests |
 | `make gm` | the split core's negative Gm from 5 to 40 GHz and its loop gain over tuning, at every corner (doc/gm.md, doc/gm.png) |
+| `make kvco` | frequency against VTUNE at 0.1 V steps in both ranges at every corner, with the steepest Kvco (doc/kvco.md) |
 | `make buffer-admittance` | the buffer's input capacitance at 1.08 V and 1.32 V at every corner (doc/buffer_admittance.md) |
-| `make coil` | the tank coil alone in .ac: gain from tap to gate end, inductance and Q |
+| `make coil` | the tank coil model in .ac: gain from tap to gate end, inductance and Q (doc/coil.md) |
 | `make plots` | the datasheet's tuning curve and start-up waveform at tt (doc/tuning.png, doc/startup.png) |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI (doc/crossings.md) |
 
@@ -96,9 +104,10 @@ scipy for measurement scripts, but no script needs it yet.
 | Folder | Contents |
 |---|---|
 | xschem/ | the leaf cells: sousplit_core, sousplit_ldo, sousplit_buffer, sousplit_bias |
-| spice/ | the top level sousplit, the tank coil and the buffer's load coil |
-| benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop, bias_loop), their shared harness and the record decks |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| model/ | the record scripts (gm, buffer admittance, plots, crossings, bench run times) |
+| layout/ | the core's Magic script, the resistor-layer step and the picture script |
+| spice/ | the top level sousplit (and sousplit_open, its regulator loop opened), the tank coil with the core's pin leads and the buffer's load coil |
+| benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop, bias_loop, ldo_noise, supply_step, core_startup), their shared harness and the record decks |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| model/ | the record scripts (gm, kvco, buffer admittance, plots, crossings, tank-pin capacitance, bench run times) |
 | tests/ | the Python tests and the planted faults |
 | doc/ | the datasheet, the design review, the design notes and the records |

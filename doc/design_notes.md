@@ -32,6 +32,53 @@ at tt (`make plots`), against the plan's 2 GHz/V at the steepest. The varactor b
 the phase noise through Kvco, so this must be fixed before the phase-noise model is trusted. Splitting the
 varactors into groups whose gates sit at different bias voltages would spread the transition.
 
+## Drawn core
+
+**RF devices in the schematic.** `signoff sim` passes a schematic netlist through unchanged, so an RF device
+with several fingers stays one instance, while an extracted RF device is simulated finger by finger. Every
+tank device is therefore drawn in the schematic as repeated single-finger instances (xschem vector names), so
+that the schematic and the extracted core are simulated alike. The core's DC devices (enable, replica,
+inverters) were first drawn with the kit's RF generator too, which made the extraction put 115 more devices
+in RF mode. A 3 ns whole-circuit transient took 65 s with the core in RF mode against 21 s with RF mode off. They
+are now drawn with the plain generator and its guard and gate rings, and KLU runs the transient benches,
+which cut the 3 ns run to 45 s (hand runs of the tuning deck at tt).
+
+**Stronger enable device from wider fingers.** Drawing the enable device as 8 fingers of 6.5 um instead of 26
+of 2 um made it stronger at the same total width, and the whole circuit drew 13.9 mW at tt (vco bench,
+extracted). Plain devices are not split into fingers by the extraction, so the DC devices keep the schematic's
+2 um fingers.
+
+**Shorts found by LVS while drawing.** The bank switch first overlapped the bypass capacitor, whose bottom plate
+shorted RANGE_B to VSS. A floor stack for VSS touched the VTUNE bus. A one-segment resistor chain put both of
+its drops on one column. A chain's drop shared a column with a lane join. Each was found by `signoff extract`
+and moved. Magic's capacitor generator stops at 30 um, so the 3.7 pF tap filters are three 29 um units each,
+in the schematic too.
+
+**Lead inductance at the pins.** The capacitance-only extraction has no inductance. The leads from the pins to
+the capacitors (16 pH) and to the gate ends (19 pH) are estimated from the drawn bars and lumped at the pins in
+the coil model. They lower the tap-to-gate gain seen from the pins from 2.0 to 1.4 (`make coil`), and with the
+extracted wiring (52 fF at each tap, 43 fF at each gate end) they moved the bottom of range 0 from 22.77 GHz
+(schematic) to 21.73 GHz at tt. The coil was scaled by 0.905 to bring it back to 22.72 GHz (tuning bench, tt,
+extracted). Lumping the Metal4 tracks' resistance at the pins as well dropped the coil's Q at the pins from 15
+to 11.5, although that resistance is in series with the pair's own branches, so only the top-metal part is
+lumped.
+
+**Start-up at ss_hot on the extracted core (open).** The start-up rows were met on the schematic (2.88 ns worst
+on the first circuit) but not on the extracted core in RF mode. Three attempts are recorded, each at ss_hot
+and 1.08 V with no mismatch sample (startup bench, whole circuit) and on the core alone (core_startup bench):
+
+| Attempt | Enable and replica | Lead resistance at the pins | startup | core_startup |
+|---|---|---|---|---|
+| 1 | 52 um, 8 fingers of 6.5 um | 0.3 and 0.8 Ohm | 4.41 ns | 4.57 ns, but 13.9 mW at tt |
+| 2 | 48 um, 2 um fingers | 0.1 Ohm | 4.96 ns | 5.68 ns |
+| 3 | 52 um, 2 um fingers | 0.1 Ohm | 4.68 ns | 5.07 ns |
+
+The extracted wiring adds about 95 fF per side to the tank, and the pair's current is held by the 12 mW power
+limit, so the growth rate at ss_hot falls short. The narrower enable device of attempt 2 keeps the power
+within its limit, and the start-up rows stand in signoff/pending with these figures. A core with more
+transconductance per milliampere (a wider pair in weak inversion) or less wiring at the gate ends is the next
+step.
+
 ## Regulator and bias
 
 **OTA latched.** With 8 um mirror loads the LDO's operating point latched with VREG at 1.197 V, the mirror node
