@@ -124,7 +124,8 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - Every tank device (pair, varactors, bank switch, buffer inputs) is an RF device drawn and simulated as
        single-finger instances, because sign-off simulates extracted RF devices finger by finger. The core was
        resized on those models (pair of 12 fingers of 5 um per side, varactors at 0.15 um).
-     - ``make gm`` (least loop gain 1.59 at ss_hot, schematic), rows startup and core_startup.
+     - ``make gm`` (least loop gain 1.59 at ss_hot, schematic, run with the earlier 52 um enable device), rows
+       startup and core_startup, which miss at ss_hot on the extracted core and stand in signoff/pending.
    * - DR15
      - Capacitance-only extraction misses the lead inductance at the tank pins.
      - margin risk on the coverage rows

@@ -31,33 +31,37 @@ current is an RF device, and the core is drawn in Magic and simulated from its e
 
 ## Results
 
-Every figure below comes from the last whole sign-off run, `signoff run signoff/sousplit.toml`, through
-the bench named in its line, on the schematic (the leaf cells' xschem netlists with estimated wire loads).
-No block is drawn yet, so no figure is extracted, and the Python model is not built yet, so the model rows
-have no figure. The typical corner is
-1.2 V and 27 C unless the row sets the supply.
+The figures below come from single-bench runs (`signoff sim`) on the extracted core, at the corner named in
+each line, unless the line says otherwise; the whole sign-off run of CI judges every row at every corner and
+its log is the record. "Extracted" means the core is simulated from its drawn layout, extracted for
+capacitance only, with the lead inductance estimated at its pins; the other leaf cells are schematics with
+estimated wire loads. The Python model is not built yet, so the model rows have no figure.
 
-| Row | Limit | tt | Worst corner | Bench | View |
+| Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
-| lo_typ, LO output | at least 250 mV | 595 mV | tt only | vco | schematic |
-| buffer_swing, least of the four tuning ends | at least 250 mV | 476 mV | 287 mV (ss_cold) | tuning | schematic |
-| startup, 1.08 V, 8 mismatch samples | at most 5 ns | 1.82 ns | 2.88 ns (ss_hot, sample 8) | startup | schematic |
-| ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.904 V | 0.908 V (ff_hot) | vco | schematic |
-| ldo_stability, phase margin at 10% and 150% load | at least 45 deg | 55.7 deg | 53.4 deg (ff_cold) | ldo_loop | schematic |
-| coverage_low, bottom of the union | at most 23.4 GHz | 22.94 GHz | 23.17 GHz (ss_hot) | tuning | schematic |
-| coverage_high, top of the union | at least 24.6 GHz | 25.40 GHz | 24.80 GHz (ff_cold) | tuning | schematic |
-| coverage_overlap | at least 0 MHz | 723 MHz | 617 MHz (ss_cold) | tuning | schematic |
-| span_range0 | at least 1.1 GHz | 1.47 GHz | 1.38 GHz (ff_cold) | tuning | schematic |
-| span_range1 | at least 1.1 GHz | 1.72 GHz | 1.54 GHz (ff_cold) | tuning | schematic |
-| pushing, 1.08 V to 1.32 V | at most 12 MHz | 0.83 MHz | 2.27 MHz (ss_cold) | pushing | schematic |
-| power at 1.2 V | at most 12 mW | 8.21 mW | tt only | vco | schematic |
-| phase_noise at 1 MHz | at most -95 dBc/Hz | not built | | model (not built) | model |
-| phase_noise_stretch | at most -100 dBc/Hz | not built | | model (not built) | model |
-| model_agreement | at most 1% | not built | | model (not built) | model |
+| lo_typ, LO output | at least 250 mV | 802 mV | tt | vco | extracted |
+| ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.902 V | tt | vco | extracted |
+| power at 1.2 V | at most 12 mW | 11.5 mW | tt | vco | schematic, 48 um enable |
+| startup, 1.08 V | at most 5 ns | 4.96 ns, no mismatch sample (open) | ss_hot | startup | extracted |
+| core_startup, core alone, 1.08 V | at most 5 ns | 2.79 ns at tt, 5.68 ns at ss_hot (open) | tt, ss_hot | core_startup | extracted |
+| coverage_low, bottom of range 0 | at most 23.4 GHz | 22.72 GHz at tt, 22.52 GHz at ff_cold | tt, ff_cold | tuning | extracted |
+| tap_balance, DP against DN | at most 1% | 0.50% | none needed | tank_caps | extracted |
+| gate_end_balance, GP against GN | at most 1% | 0.11% | none needed | tank_caps | extracted |
+| ldo_stability, every load | at least 45 deg | 50.6 deg worst | every corner | ldo_loop | schematic core |
+| bias_stability | at least 45 deg | 71.7 deg worst | every corner | bias_loop | schematic core |
+| ldo_psrr at 1 MHz | at least 30 dB | 31.6 dB worst | every corner | ldo_noise | schematic core |
+| supply_step_vreg, 1 ns step | at most 25 mV | 14.0 to 18.4 mV | every corner | supply_step | first circuit's core |
+| supply_ramp_vreg, 100 ns ramp | at most 10 mV | 4.2 to 5.3 mV | every corner | supply_step | first circuit's core |
+| phase_noise, model_agreement | | not built | | model | model |
 
-The coverage and span rows are meant for the extracted core. They are met here on the schematic only, and
-signoff/pending lists the drawn core as open. Every item not met yet is in signoff/pending, which CI prints.
-The datasheet (doc/datasheet.md) gives the figures at every corner.
+The rows on the LDO and the bias block were run on the schematic while those blocks were designed, before
+the core was drawn. The coverage, span, overlap, buffer swing and pushing rows were met on the schematic and
+are judged on the extracted core by the CI run only. The start-up rows miss at ss_hot on the extracted core
+and stand in signoff/pending, with the three recorded attempts in doc/design_notes.md. Every item not met yet
+is in signoff/pending, which CI prints. The datasheet (doc/datasheet.md) describes the macro and its figures.
+
+sousplit has no clocked logic: the enable and range inverters are part of the analog core, so it owes no
+logic bench, reset test or OpenROAD flow.
 
 ## Commands
 

@@ -26,22 +26,103 @@ by +2% (ss_hot) to -2.3% (ff_cold), more than its bottom, because the varactor's
 the threshold voltage. The varactors were narrowed from 52 um to 46 um, which raised the bottom of range 0 more
 than the top of range 1.
 
-**Steep tuning curve (open).** One group of inversion-mode varactors with its gates on VREF_F changes from
-inversion to depletion over about 0.3 V of VTUNE (0.4 to 0.7 V). Kvco there reaches about 4.8 GHz/V in range 1
-at tt (`make plots`), against the plan's 2 GHz/V at the steepest. The varactor bias resistors and VREF_F reach
-the phase noise through Kvco, so this must be fixed before the phase-noise model is trusted. Splitting the
-varactors into groups whose gates sit at different bias voltages would spread the transition.
+**RF device models.** The PDK's MOS model runs quasi-static unless rfmode = 1 is set, and the quasi-static model
+has no gate or channel resistance at 24 GHz. Single devices run in .ac at 24 GHz and tt gave these figures.
+
+| Device | Quasi-static | RF mode |
+|---|---|---|
+| Pair device, 110 um by 0.13 um, ng = 55, one instance | gm 15.9 mS, gate conductance 0.34 mS | gm 4.4 mS, gate conductance 11 mS |
+| The same as 55 single-finger instances | | gm 15.0 mS, gate conductance 2.3 mS |
+| Varactor, 23 fingers of 2 um by 0.5 um, 0.6 V across | Q 45 | Q 2.5 (single-finger instances) |
+| The same at 0.25 um and at 0.13 um | | Q 6.1 and 11.4 |
+
+`signoff sim` passes the schematic netlist through unchanged, so an RF device with many fingers stays one
+instance, while extracted RF transistors are simulated finger by finger. So that the schematic and the
+extracted core are simulated the same way, every device that carries the tank's current is drawn as repeated
+single-finger instances of the sg13_lv_rf_nmos symbol with rfmode = 1: the pair, the varactors, the bank switch
+and the buffer's input devices. An xschem vector instance name does the repeating (M1[11:0] netlists as
+XM1[11] to XM1[0], which ngspice accepts). `make gm` uses the same netlists.
+
+The finger width trades gate loss against simulation time. Hand .ac runs of 60 um of pair device at
+Vgs = Vds = 0.65 V (tt, 24 GHz) gave these figures.
+
+| Finger width (um) | 0.5 | 1 | 2 | 3 | 4 | 6 |
+|---|---|---|---|---|---|---|
+| Gate conductance (mS) | 2.53 | 1.55 | 1.28 | 1.32 | 1.43 | 1.75 |
+| gm (mS) | 13.6 | 15.2 | 17.0 | 18.0 | 18.7 | 19.7 |
+
+Fingers narrower than 2 um lose, because the model adds a fixed fringe capacitance to every finger. For the
+varactors (ten 1 um fingers, gate at 0.9 V, tt, 24 GHz) the channel length sets the swing and the Q.
+
+| Channel length (um) | 0.13 | 0.15 | 0.18 | 0.25 | 0.5 |
+|---|---|---|---|---|---|
+| C at VTUNE 0.1 V and 1.0 V (fF) | 28, 14 | 31, 15 | 37, 15 | 50, 16 | 84, 19 |
+| Q at VTUNE 0.1 V | 14 | 13 | 11 | 8 | 3 |
+
+The varactors use 0.15 um, which gives 15% more swing per finger than 0.13 um at about the same Q.
+
+**Simulation time with single-finger RF instances.** An RF-mode instance adds 40 equations to the circuit
+matrix, against 4 for a quasi-static one. The first sizing used 2 um and 3 um fingers everywhere, 244 RF
+instances in all, and gave 12,608 equations and about 50 ms per time point, so one 15 ns tuning point ran for
+more than 6 minutes (hand-run harness, 0.1 ns transient with `rusage`). The fingers were widened where their
+gate resistance matters least: the bank switch to 22 um (the middle of its channel is a differential ground),
+the varactors to 3 um and 4.5 um, the pair to 5 um and the buffer's input devices to 4.5 um. The whole circuit
+then had about 84 RF instances, and a 3 ns point of `make kvco` runs in 40 to 140 s. Every whole-circuit bench is
+still several times slower than on the first circuit. The vco bench took 980 s per run at tt (`signoff sim`,
+against about 3 minutes planned), and one 15 ns point of the tuning bench 7 to 12 minutes.
+
+**No margin in the first RF loop gain.** With a 72 um pair at 3.5 mA, three varactor groups and the first
+bank switch (20 fingers of 3 um), the small-signal loop gain was 1.16 at tt (.ac of the split core, range 0,
+VTUNE 0.1 V). Removing parts one at a time at ss_hot showed where the tank's 13.4 mS of differential loss
+goes: about 4.9 mS in the coil, 3 mS in the varactors and their bias resistors, 1.3 mS in the buffer's input
+and about 4 mS in the pair, the bank and the wiring. At a given current a narrower pair at higher current
+density gave the most loop gain, because the pair's gate capacitance is most of the tank's. The pair is
+now 60 um at Vgs near 0.7 V (common source near 0.2 V, not the plan's 0.25 V), and the bank switch has 12
+fingers of 22 um.
+
+**Oscillating current above the budget.** With a 64 um enable device the core drew 6.9 mA at its operating
+point and 7.6 mA while oscillating at tt (hand run with ammeters in the core's VREG pin and the coil's center
+tap, range 0, VTUNE 0.1 V), which would have put the macro near 12.8 mW. Note that the pair's current flows
+through the coil's center tap, not the core's VREG pin. At 52 um the vco bench at tt gave 11.92 mW against the
+12 mW limit. The drawn core's enable device is 48 um (11.5 mW on the schematic). A 50 um device drew 6.4 mA
+while oscillating (vco deck with the same ammeters, tt, range 0, VTUNE 0.55 V), 11.6 mW for the macro. At 40 um
+the current was 5.1 mA, but the loop gain at ss_hot fell to 1.07.
+
+**Start-up at ss_hot (open).** The pair is voltage biased, so its current falls by about a fifth from tt to
+ss_hot. With a 48 um enable device, 5 um pair fingers and a 12-finger bank switch, the start-up bench gave
+6.38 ns at ss_hot (`signoff sim ... startup --corner ss_hot --samples 0`, schematic). A trial with narrower
+pair fingers (4 um, 15 per side), a 16-finger switch and a 50 um enable device brought it to 5.21 ns on the
+schematic, against the 5 ns limit. That trial was not drawn, because 15 fingers per side do not split into a
+common centroid, and the drawn core keeps the 48 um enable device and 5 um fingers. The least
+small-signal loop gain at ss_hot is in doc/gm.md, below the plan's 1.5. More current would break the 12 mW
+power limit at tt, so the remaining margin must come from the tank's loss: the buffer's input, the
+varactors' channel and the bias resistors of the two tap groups.
+
+**Replica short of the oscillating current.** The 60 um replica drew 4.8 mA with EN low against 6.5 mA while
+oscillating, and VREG fell by 10 mV within 3 ns of EN (same hand run). The drawn core's 76 um replica drew
+5.9 mA against 6.4 mA (vco deck with ammeters, tt). The load step with this replica has not been measured
+again.
+
+**Tuning compressed below VTUNE 0.5 V.** Three groups on the taps, with gates at 0.9 V, 0.75 V and 0.6 V, gave
+3.8 GHz/V between VTUNE 0.1 V and 0.3 V in range 1 at tt and 0.65 GHz/V above 0.7 V (`benches/kvco.sp` points).
+No level above 0.9 V is quiet, so the top group's step cannot move up. The top group now sits on the gate
+ends, with its gates at VREG through the coil and no coupling capacitor or bias resistor. Twice the tap
+swing spreads its step over about 0.2 V to 0.8 V. Two smaller groups on the taps, at 0.72 V and 0.52 V from
+the ladder, fill in below. A larger gate-end group made the curve steeper, not flatter, because its step
+is centred near 0.45 V.
+
+**Small-signal frequency below the oscillating one.** The .ac resonance of the split core sits 0.5 to 0.9 GHz
+below the oscillation frequency (range 1 at VTUNE 0.1 V: 23.14 GHz in .ac, 23.73 GHz in the whole circuit),
+because the pair is off for part of each cycle and the varactors average their capacitance over the swing.
+The frequency plan is set on the transient runs.
 
 ## Drawn core
 
-**RF devices in the schematic.** `signoff sim` passes a schematic netlist through unchanged, so an RF device
-with several fingers stays one instance, while an extracted RF device is simulated finger by finger. Every
-tank device is therefore drawn in the schematic as repeated single-finger instances (xschem vector names), so
-that the schematic and the extracted core are simulated alike. The core's DC devices (enable, replica,
-inverters) were first drawn with the kit's RF generator too, which made the extraction put 115 more devices
-in RF mode. A 3 ns whole-circuit transient took 65 s with the core in RF mode against 21 s with RF mode off. They
-are now drawn with the plain generator and its guard and gate rings, and KLU runs the transient benches,
-which cut the 3 ns run to 45 s (hand runs of the tuning deck at tt).
+**DC devices in RF mode.** The core's DC devices (enable, replica, inverters) were first drawn with the kit's
+RF generator too, so the extraction put 115 more devices in RF mode. A 3 ns whole-circuit transient took 65 s
+with the core in RF mode against 21 s with RF mode off. They are now drawn with the plain generator and its
+guard and gate rings, and KLU runs the transient benches, which cut the 3 ns run to 45 s (hand runs of the
+tuning deck at tt).
 
 **Stronger enable device from wider fingers.** Drawing the enable device as 8 fingers of 6.5 um instead of 26
 of 2 um made it stronger at the same total width, and the whole circuit drew 13.9 mW at tt (vco bench,
@@ -63,8 +144,9 @@ extracted). Lumping the Metal4 tracks' resistance at the pins as well dropped th
 to 11.5, although that resistance is in series with the pair's own branches, so only the top-metal part is
 lumped.
 
-**Start-up at ss_hot on the extracted core (open).** The start-up rows were met on the schematic (2.88 ns worst
-on the first circuit) but not on the extracted core in RF mode. Three attempts are recorded, each at ss_hot
+**Start-up at ss_hot on the extracted core (open).** The start-up rows were met on the quasi-static first
+circuit (2.88 ns worst) but miss at ss_hot on RF models, on the schematic (note above) and on the extracted
+core. Three attempts are recorded, each at ss_hot
 and 1.08 V with no mismatch sample (startup bench, whole circuit) and on the core alone (core_startup bench):
 
 | Attempt | Enable and replica | Lead resistance at the pins | startup | core_startup |
