@@ -85,22 +85,23 @@ def write_record(table, failures):
         verdict = "pass" if abs(slope) <= KVCO_LIMIT else "fail"
         lines.append(f"| {corner} | {range_pick} | {slope:.2f} | {low:.1f} to {high:.1f} | "
                      f"{freqs[-1] - freqs[0]:.2f} | {verdict} |")
-    lines += ["", "## Frequency (GHz) against VTUNE", "",
-              "| Corner | Range | " + " | ".join(f"{vtune:.1f} V" for vtune in TUNE_VOLTS) + " |",
-              "|---|---|" + "---|" * len(TUNE_VOLTS)]
-    for (corner, range_pick), (runs, _) in table.items():
-        cells = [f"{run[0]:.3f}" if run else "failed" for run in runs]
-        lines.append(f"| {corner} | {range_pick} | " + " | ".join(cells) + " |")
-    lines += ["", "## Output swing (mV peak differential) against VTUNE", "",
-              "| Corner | Range | " + " | ".join(f"{vtune:.1f} V" for vtune in TUNE_VOLTS) + " |",
-              "|---|---|" + "---|" * len(TUNE_VOLTS)]
-    for (corner, range_pick), (runs, _) in table.items():
-        cells = [f"{run[1]:.0f}" if run else "failed" for run in runs]
-        lines.append(f"| {corner} | {range_pick} | " + " | ".join(cells) + " |")
+    lines += against_vtune(table, "Frequency (GHz)", lambda run: f"{run[0]:.3f}")
+    lines += against_vtune(table, "Output swing (mV peak differential)", lambda run: f"{run[1]:.0f}")
     lines.append("")
     if failures:
         lines += ["These points failed and have no figure:", ""] + [f"- {failure}" for failure in failures] + [""]
     RECORD.write_text("\n".join(lines))
+
+
+def against_vtune(table, title, cell):
+    """One section of the record: a figure of every run against VTUNE, per corner and range."""
+    lines = ["", f"## {title} against VTUNE", "",
+             "| Corner | Range | " + " | ".join(f"{vtune:.1f} V" for vtune in TUNE_VOLTS) + " |",
+             "|---|---|" + "---|" * len(TUNE_VOLTS)]
+    for (corner, range_pick), (runs, _) in table.items():
+        cells = [cell(run) if run else "failed" for run in runs]
+        lines.append(f"| {corner} | {range_pick} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def write_plot(table):
