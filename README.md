@@ -43,7 +43,7 @@ estimated wire loads. The Python model is not built yet, so the model rows have 
 | ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.902 V | tt | vco | extracted |
 | power at 1.2 V | at most 12 mW | 11.5 mW | tt | vco | schematic, 48 um enable |
 | startup, 1.08 V | at most 5 ns | 4.96 ns, no mismatch sample (open) | ss_hot | startup | extracted |
-| core_startup, core alone, 1.08 V | at most 5 ns | 2.79 ns at tt, 5.68 ns at ss_hot (open) | tt, ss_hot | core_startup | extracted |
+| core_startup, core alone, 1.08 V | at most 5 ns | 3.06 ns at tt, 2.10 to 5.68 ns (open at ss_hot) | every corner | core_startup | extracted |
 | coverage_low, bottom of range 0 | at most 23.4 GHz | 22.72 GHz at tt, 22.52 GHz at ff_cold | tt, ff_cold | tuning | extracted |
 | tap_balance, DP against DN | at most 1% | 0.50% | none needed | tank_caps | extracted |
 | gate_end_balance, GP against GN | at most 1% | 0.11% | none needed | tank_caps | extracted |

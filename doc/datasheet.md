@@ -54,7 +54,7 @@ whole sign-off run of CI judges every row at every corner.
 | LO output | 802 mV peak diff. | tt, mid-tune, range 0 | vco | extracted |
 | VREG, oscillating | 0.902 V | tt, 1.08 V | vco | extracted |
 | Start-up, no mismatch sample | 4.96 ns | ss_hot, 1.08 V | startup | extracted |
-| Start-up of the core alone | 2.79 ns, 5.68 ns | tt, ss_hot, 1.08 V | core_startup | extracted |
+| Start-up of the core alone | 3.06 ns at tt, 2.10 (ff_cold) to 5.68 ns (ss_hot) | every corner, 1.08 V | core_startup | extracted |
 | Least small-signal loop gain | 1.59 | ss_hot, range 0, 0.1 V, with the earlier 52 um enable device | `make gm` | schematic |
 | Regulator phase margin | 50.6 deg worst | every corner and load | ldo_loop | schematic core |
 | Regulator noise at 1 MHz | 3.89 nV/sqrt(Hz) | tt | ldo_noise | schematic core |
