@@ -101,8 +101,9 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - breaks the supply_step rows
      - The pass-device gate carries 238 pF of MIM returned to VDD through 390 Ohm, the OTA has a thick-oxide
        NMOS input pair and strong-inversion mirror loads, and VREG carries about 1 nF of MOS decoupling.
-     - supply_step bench (own rows, tt in CI), ldo_loop. Schematic, second LDO design: 14.0 to 18.4 mV for the
-       step and 4.2 to 5.3 mV for the ramp at every corner.
+     - supply_step bench, ldo_loop. Schematic, second LDO design: 14.0 to 18.4 mV for the step and 4.2 to 5.3 mV
+       for the ramp at every corner. The bench is outside CI with the extracted core (too long), as
+       signoff/pending says.
    * - DR12
      - A varactor bias ladder on VREF_F pulls VREG down through the VREF filter resistor (0.794 V with a 1 MOhm
        ladder).

@@ -50,12 +50,13 @@ estimated wire loads. The Python model is not built yet, so the model rows have 
 | ldo_stability, every load | at least 45 deg | 50.6 deg worst | every corner | ldo_loop | schematic core |
 | bias_stability | at least 45 deg | 71.7 deg worst | every corner | bias_loop | schematic core |
 | ldo_psrr at 1 MHz | at least 30 dB | 31.6 dB worst | every corner | ldo_noise | schematic core |
-| supply_step_vreg, 1 ns step | at most 25 mV | 14.0 to 18.4 mV | every corner | supply_step | first circuit's core |
-| supply_ramp_vreg, 100 ns ramp | at most 10 mV | 4.2 to 5.3 mV | every corner | supply_step | first circuit's core |
+| VREG after a 1 ns supply step (own target, not in CI) | at most 25 mV | 14.0 to 18.4 mV | every corner | supply_step | first circuit's core |
+| VREG through a 100 ns supply ramp (own target, not in CI) | at most 10 mV | 4.2 to 5.3 mV | every corner | supply_step | first circuit's core |
 | phase_noise, model_agreement | | not built | | model | model |
 
 The rows on the LDO and the bias block were run on the schematic while those blocks were designed, before
-the core was drawn. The coverage, span, overlap, buffer swing and pushing rows were met on the schematic and
+the core was drawn. The supply-step bench is not in the CI configuration, because one run of its two supply
+edges takes over two CPU-hours with the extracted core in RF mode; signoff/pending says so. The coverage, span, overlap, buffer swing and pushing rows were met on the schematic and
 are judged on the extracted core by the CI run only. The start-up rows miss at ss_hot on the extracted core
 and stand in signoff/pending, with the three recorded attempts in doc/design_notes.md. Every item not met yet
 is in signoff/pending, which CI prints. The datasheet (doc/datasheet.md) describes the macro and its figures.
