@@ -337,6 +337,12 @@ control-language variables.
 **Supply that did not follow the corner.** The harness picks vdd, vdd_min or vdd_max by number, and the sign-off
 tool could not see {vdd} in a parameter expression. The supply source now carries the expression itself.
 
+**Operating point lost at ss_cold.** With the extracted core the tuning bench's operating point failed at
+ss_cold (Newton's method, dynamic and true gmin stepping and source stepping all failed), so the run had no
+data. The same netlist converged in a shorter hand deck, so the point was marginal. A 1 TOhm shunt from every
+node to ground (rshunt in the sign-off options) made it converge in the bench's own deck (hand run of the
+sign-off deck at ss_cold); 1 pA per volt is far below every bias current in the macro.
+
 **Crossing runs read no loop margin.** The first `make crossings` found no pm_deg in the LDO and bias loop
 logs, because ngspice pads a measure's name with spaces before the equals sign and the reader expected the
 single spaces of an echo line. The reader now takes both forms, and a test holds it to a measure line.
