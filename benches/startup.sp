@@ -15,19 +15,19 @@ save outp outn en xdut.xopen.dp xdut.xopen.dn xdut.xopen.vref_f xdut.vreg vdd_sr
 * size the kick with EN held low
 alterparam enable_on=0
 reset
-tran 1p 1.5n 0 1p
+tran 1p 0.5n 0 1p
 let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
-meas tran tap_peak max vtap from=0 to=1.5n
-meas tran vreg_idle find xdut.vreg at=1.4n
-meas tran vref_f_idle find xdut.xopen.vref_f at=1.4n
+meas tran tap_peak max vtap from=0 to=0.5n
+meas tran vreg_idle find xdut.vreg at=0.45n
+meas tran vref_f_idle find xdut.xopen.vref_f at=0.45n
 set vreg_idle = $&vreg_idle
 set vref_f_idle = $&vref_f_idle
 let kick_new = 100u*1m/tap_peak
 alterparam kick_amp=$&kick_new
 reset
-tran 1p 1.5n 0 1p
+tran 1p 0.5n 0 1p
 let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
-meas tran kick_peak max vtap from=0 to=1.5n
+meas tran kick_peak max vtap from=0 to=0.5n
 let kick_mv = 1000*kick_peak
 set kick_mv = $&kick_mv
 echo "kick_mv = $kick_mv"

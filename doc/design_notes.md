@@ -343,6 +343,12 @@ data. The same netlist converged in a shorter hand deck, so the point was margin
 node to ground (rshunt in the sign-off options) made it converge in the bench's own deck (hand run of the
 sign-off deck at ss_cold); 1 pA per volt is far below every bias current in the macro.
 
+**CI time with the extracted core in RF mode.** A 20 ns whole-circuit transient costs about 10 to 15
+CPU-minutes (tuning point at ss_hot in a CI run on 8 cores), and the first whole run projected about two CPU-hours
+for one supply-step run alone. The supply-step bench left the CI configuration, the vco and pushing benches
+read 15 to 20 ns of 20 ns runs, and the start-up benches size their kick in 0.5 ns runs (the tap's peak
+comes within the first 50 ps after the kick).
+
 **Crossing runs read no loop margin.** The first `make crossings` found no pm_deg in the LDO and bias loop
 logs, because ngspice pads a measure's name with spaces before the equals sign and the reader expected the
 single spaces of an echo line. The reader now takes both forms, and a test holds it to a measure line.
