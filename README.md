@@ -39,9 +39,9 @@ estimated wire loads. The Python model is not built yet, so the model rows have 
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
-| lo_typ, LO output | at least 250 mV | 802 mV, with an earlier, stronger enable device | tt | vco | extracted |
-| ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.902 V, with the same earlier enable device | tt | vco | extracted |
-| power at 1.2 V | at most 12 mW | 11.5 mW | tt | vco | schematic |
+| lo_typ, LO output | at least 250 mV | 764 mV | tt | vco | extracted |
+| ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.900 V | ff_cold | vco | extracted |
+| power at 1.2 V | at most 12 mW | 10.69 mW | tt | vco | extracted |
 | startup, 1.08 V | at most 5 ns | 4.96 ns, no mismatch sample (open) | ss_hot | startup | extracted |
 | core_startup, core alone, 1.08 V | at most 5 ns | 3.06 ns at tt, 2.10 to 5.68 ns (open at ss_hot), whole run of the core's configuration | every corner | core_startup | extracted |
 | coverage_low, bottom of range 0 | at most 23.4 GHz | 22.72 GHz at tt, 22.52 GHz at ff_cold | tt, ff_cold | tuning | extracted |
@@ -56,9 +56,7 @@ estimated wire loads. The Python model is not built yet, so the model rows have 
 
 The rows on the LDO and the bias block were run on the schematic while those blocks were designed, before
 the core was drawn. The supply-step bench is not in the CI configuration, because one run of its two supply
-edges takes over two CPU-hours with the extracted core in RF mode, as signoff/pending says. The earlier
-enable device (8 fingers of 6.5 um) drew the macro's power to 13.9 mW, and the drawn core now has the
-schematic's 48 um in 2 um fingers. The coverage, span, overlap, buffer swing and pushing rows were met on the
+edges takes over two CPU-hours with the extracted core in RF mode, as signoff/pending says. The coverage, span, overlap, buffer swing and pushing rows were met on the
 schematic and are judged on the extracted core by the CI run only. The start-up rows miss at ss_hot on the extracted core
 and stand in signoff/pending, with the three recorded attempts in doc/design_notes.md. Every item not met yet
 is in signoff/pending, which CI prints. The datasheet (doc/datasheet.md) describes the macro and its figures.

@@ -51,9 +51,9 @@ whole sign-off run of CI judges every row at every corner.
 |---|---|---|---|---|
 | Range 0 at VTUNE 0.1 V | 22.72 GHz | tt | tuning | extracted |
 | Range 0 at VTUNE 0.1 V | 22.52 GHz | ff_cold | tuning | extracted |
-| LO output | 802 mV peak diff. | tt, mid-tune, range 0, earlier stronger enable device | vco | extracted |
-| VREG, oscillating | 0.902 V | tt, 1.08 V, the same | vco | extracted |
-| Total power | 11.5 mW | tt, 1.2 V | vco | schematic |
+| LO output | 764 mV peak diff. | tt, mid-tune, range 0 | vco | extracted |
+| VREG, oscillating | 0.900 V | ff_cold, 1.08 V | vco | extracted |
+| Total power | 10.69 mW | tt, 1.2 V | vco | extracted |
 | Start-up, no mismatch sample | 4.96 ns | ss_hot, 1.08 V | startup | extracted |
 | Start-up of the core alone | 3.06 ns at tt, 2.10 (ff_cold) to 5.68 ns (ss_hot) | every corner, 1.08 V | core_startup | extracted |
 | Least small-signal loop gain | 1.59 | ss_hot, range 0, 0.1 V, with the earlier 52 um enable device | `make gm` | schematic |
