@@ -158,8 +158,12 @@ and 1.08 V with no mismatch sample (startup bench, whole circuit) and on the cor
 The extracted wiring adds about 95 fF per side to the tank, and the pair's current is held by the 12 mW power
 limit, so the growth rate at ss_hot falls short. The narrower enable device of attempt 2 keeps the power
 within its limit, and the start-up rows stand in signoff/pending with these figures. A core with more
-transconductance per milliampere (a wider pair in weak inversion) or less wiring at the gate ends is the next
-step.
+transconductance per milliampere (a wider pair in weak inversion) or less wiring at the gate ends was the
+first idea for the next step, but a probed hand run on the schematic found a simpler cause. The 1 um and
+2 um enable inverters are slow, so the common source took 753 ps to fall at ss_cold and the 1 mV kick had died
+before the pair conducted. Inverters of 4/8 um and a driver of 8/24 um bring the fall to 337 ps, and with a
+15-finger pair of 4 um and a 50 um enable device the startup bench gave 3.47 ns at ss_hot on the schematic.
+That circuit is not drawn yet.
 
 ## Regulator and bias
 
