@@ -8,7 +8,7 @@
 .param vdd=1.08 vtune_min=0.1 vtune_max=1.0 vdd_min=1.08 vdd_max=1.32
 .param enable_on=1 en_at=1p en_edge=30p kick_amp=100u
 * KLU speeds these transients up by about a third; the noise bench keeps the default solver
-.option method=gear reltol=1e-4 klu
+.option method=trap klu
 
 * regulated core supply from a settled bench source, with the regulator's decoupling
 vreg_src vreg_src 0 0.9

@@ -10,7 +10,7 @@
 .param range_pick=0
 .param vtune_set={vtune_point} en_at=1p kick_amp=10m
 * KLU speeds these transients up by about a third; the noise bench keeps the default solver
-.option method=gear reltol=1e-4 klu
+.option method=trap klu
 
 .control
 set num_threads=1

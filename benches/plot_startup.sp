@@ -8,7 +8,7 @@
 .param vdd=1.08
 .param range_pick=0 tune_pick=0 en_at=1p kick_amp=140u
 * KLU speeds these transients up by about a third; the noise bench keeps the default solver
-.option method=gear reltol=1e-4 klu
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 
 .param kick_amp=200u tune_pick=2
 * KLU speeds these transients up by about a third; the noise bench keeps the default solver
-.option method=gear reltol=1e-4 klu
+.option method=trap klu
 
 .control
 set num_threads=1

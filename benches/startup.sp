@@ -4,7 +4,7 @@
 * Range 0 at the lowest tuning voltage has the least loop gain at every corner.
 .param range_pick=0 tune_pick=0 en_at=1p kick_amp=100u
 * KLU speeds these transients up by about a third; the noise bench keeps the default solver
-.option method=gear reltol=1e-4 klu
+.option method=trap klu
 
 .control
 set num_threads=1

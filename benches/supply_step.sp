@@ -4,7 +4,7 @@
 .param kick_amp=200u tune_pick=2 range_pick=0 supply_pick=1
 .param step_at=25n step_size={vdd_max-vdd_min}
 * KLU speeds these transients up by about a third; the noise bench keeps the default solver
-.option method=gear reltol=1e-4 klu
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -353,6 +353,15 @@ for one supply-step run alone. The supply-step bench left the CI configuration, 
 read 15 to 20 ns of 20 ns runs, and the start-up benches size their kick in 0.5 ns runs (the tap's peak
 comes within the first 50 ps after the kick).
 
+**Transient method.** Gear integration with reltol 1e-4 took about 40 CPU-seconds per simulated nanosecond of
+the whole circuit with the extracted core (12 ns vco deck at tt, hand run, 48,500 time points), so the first
+clean-clone CI run overran its two hours. The transient decks now integrate with the trapezoidal rule at the
+default reltol. On the same 12 ns deck this took 13 CPU-seconds per nanosecond, and the frequency read at
+10 to 12 ns moved from 23.438 GHz to 23.426 GHz (0.05%) and the peak differential output from 775 mV to 777 mV.
+Gear at reltol 1e-3 took 20 CPU-seconds per nanosecond and read 23.411 GHz. The start-up bench at ss_hot with no
+mismatch sample gave 4.94 ns with the trapezoidal rule against 4.96 ns with gear (`signoff sim`, extracted core).
+The small-signal and noise benches keep gear at reltol 1e-4 for their operating points.
+
 **Crossing runs read no loop margin.** The first `make crossings` found no pm_deg in the LDO and bias loop
 logs, because ngspice pads a measure's name with spaces before the equals sign and the reader expected the
 single spaces of an echo line. The reader now takes both forms, and a test holds it to a measure line.
