@@ -177,3 +177,9 @@ have not yet had an independent review of their own.
   output (see DR9).
 - The pair's common source settles near 0.4 V rather than 0.25 V, so the pair runs at about 4 mA rather than
   5.5 mA. The small-signal loop gain still reaches 1.59 at its least (DR1).
+
+Logic
+-----
+
+sousplit has no clocked logic. The enable and range inverters run on VREG inside the analog core and are
+simulated with it, so the macro owes no logic testbench, reset test or OpenROAD flow.
