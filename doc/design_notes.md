@@ -371,3 +371,37 @@ loads to the 20 MHz budget and reported 4.8 MHz at ff_hot_low_bcs. That is the 1
 is meant to be low. The record now reads the crossover at the nominal load (24.3 MHz there). VREG at the 10%
 load sits at 0.921 V at ff_hot_low_bcs and at ff_hot (ldo_loop operating point, schematic), above the window
 that ldo_regulation sets at the nominal load. No row reads it there, so it is recorded only.
+
+## Schematic drawings
+
+The four leaf schematics are drawn as circuits. The tank signal path, the OTA and the bias loop are wired, and
+the differential halves are mirrored about a vertical axis. Supplies, bias levels, VTUNE, the enable and range
+controls and the wire-estimate capacitors are joined by net labels. Each size keeps its reason beside the device.
+
+The drawings changed no netlist. You can check this by netlisting each cell as it stood before the drawings
+(commit 4cf4598) and comparing the sorted netlist with the one that `make netlists` writes:
+
+```
+mkdir -p /tmp/before
+for c in sousplit_ldo sousplit_buffer sousplit_bias sousplit_core; do
+  git show 4cf4598:xschem/$c.sch > /tmp/before/$c.sch
+  xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+    --tcl 'set top_is_subckt 1; set undo_type memory' -o /tmp/before /tmp/before/$c.sch
+  diff <(grep -v '^\*\* sch_path' /tmp/before/$c.spice | sort) \
+       <(grep -v '^\*\* sch_path' build/$c.spice | sort) && echo "$c: no difference"
+done
+```
+
+The sorted files include the `.subckt` and `*.PININFO` lines, so the port order is compared too. No netlist
+holds an auto-named net (net1 and so on), because every wired net carries a label.
+
+| Cell | Device lines | Result |
+|---|---|---|
+| sousplit_ldo | 18 | no difference |
+| sousplit_buffer | 34 | no difference |
+| sousplit_bias | 12 | no difference |
+| sousplit_core | 93 | no difference |
+
+The kit's resistor symbols print their value as an unevaluated expression, and the MIM symbol does the same
+for sizes given with a unit suffix. These long lines cross some wires in the drawings and do not affect the
+netlist.
