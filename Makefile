@@ -47,13 +47,13 @@ clean:
 	rm -rf build
 
 buffer-admittance: build/sousplit_buffer.spice
-	python3 model/buffer_admittance.py
+	python3 scripts/buffer_admittance.py
 
 gm: build/sousplit_core.spice build/sousplit_buffer.spice
-	python3 model/gm.py
+	python3 scripts/gm.py
 
 kvco: netlists
-	python3 model/kvco.py
+	python3 scripts/kvco.py
 
 test:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -67,8 +67,8 @@ coil:
 	@test $$(grep -c ' = ' doc/coil.md) -eq 4 || { echo "coil run printed no figures"; exit 1; }
 
 plots: netlists
-	python3 model/plots.py
+	python3 scripts/plots.py
 
 # Slow: each block's shortest bench at the crossed corners, outside CI
 crossings: netlists
-	python3 model/crossings.py
+	python3 scripts/crossings.py
