@@ -32,13 +32,14 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - breaks the budget, risks phase_noise
      - Signal power budgeted from the triode-limited swing. A 1.5 V ceiling on every device, and the vco bench
        prints the highest gate-end voltage.
-     - vco bench: gate ends peak at 1.25 V at tt. The model that prints signal power, Q and F is not built yet
-       (pending).
+     - vco bench: gate ends peak at 1.25 V at tt. The model bench prints signal power, Q and F at each corner
+       (0.92 mW, 9.06 and 1.65 at tt, worst point, extracted core).
    * - DR3
      - Varactor gate bias resistors of 10 kOhm add about -99 dBc/Hz of FM noise at 1.6 GHz/V.
      - breaks phase_noise
      - About 1 kOhm per gate (rppd, 1.05 kOhm at typ).
-     - Model term not built yet (pending). Note that the measured Kvco is steeper than planned (design notes).
+     - Model bench: the varactor bias and ladder term is -117.4 dBc/Hz at tt (worst point). Note that the
+       measured Kvco is steeper than planned (design notes).
    * - DR4
      - A thin-oxide MOS capacitor in the 20 kHz VREF filter leaks, moving VREF_F and VREG by 0.1 to 0.25 V.
      - breaks ldo_regulation
@@ -74,7 +75,8 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - The core's sensitivity to VREG is 0.7 to 1.4 GHz/V, so 5 mV of line regulation gives 10 MHz of pushing.
      - margin risk on pushing and phase_noise
      - Line regulation of at most 3 mV (2.6 mV worst with the bias current 25% off).
-     - Row pushing. The model's k_vreg is not built yet (pending).
+     - Row pushing. The model bench measures -2.1 to -5.4 GHz/V in the oscillating circuit (transients at
+       VREF +/- 10 mV, ss_hot to ff_cold), larger than planned, and its VREG term dominates the phase noise.
    * - DR9
      - A Q = 15 tuned load gives only 0.4 to 0.51 of its mid-band swing at the band edges.
      - breaks buffer_swing

@@ -35,7 +35,7 @@ The figures below come from single-bench runs (`signoff sim`) on the extracted c
 each line, unless the line says otherwise; the whole sign-off run of CI judges every row at every corner and
 its log is the record. "Extracted" means the core is simulated from its drawn layout, extracted for
 capacitance only, with the lead inductance estimated at its pins; the other leaf cells are schematics with
-estimated wire loads. The Python model is not built yet, so the model rows have no figure.
+estimated wire loads. The phase noise is a model estimate from .noise and small-signal runs (doc/model.md).
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
@@ -52,7 +52,9 @@ estimated wire loads. The Python model is not built yet, so the model rows have 
 | ldo_psrr at 1 MHz | at least 30 dB | 31.6 dB worst | every corner | ldo_noise | schematic core |
 | VREG after a 1 ns supply step (own target, not in CI) | at most 25 mV | 14.0 to 18.4 mV | every corner | supply_step | first circuit's core |
 | VREG through a 100 ns supply ramp (own target, not in CI) | at most 10 mV | 4.2 to 5.3 mV | every corner | supply_step | first circuit's core |
-| phase_noise, model_agreement | | not built | | model | model |
+| phase_noise at 1 MHz, worst point | at most -95 dBc/Hz | -98.35 (tt), -98.06 (ss_hot), -97.56 (ff_cold) | tt, ss_hot, ff_cold | model | model |
+| phase_noise_stretch | at most -100 dBc/Hz | missed, as above (stretch) | tt, ss_hot, ff_cold | model | model |
+| model_agreement | at most 1% | 0.20% (tt), 0.54% (ss_hot), 0.41% (ff_cold) | tt, ss_hot, ff_cold | model | model |
 
 The rows on the LDO and the bias block were run on the schematic while those blocks were designed, before
 the core was drawn. The supply-step bench is not in the CI configuration, because one run of its two supply
@@ -111,8 +113,9 @@ it yet.
 | xschem/ | the leaf cells: sousplit_core, sousplit_ldo, sousplit_buffer, sousplit_bias |
 | layout/ | the core's Magic script, the resistor-layer step and the picture script |
 | spice/ | the top level sousplit (and sousplit_open, its regulator loop opened), the tank coil with the core's pin leads and the buffer's load coil |
-| benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop, bias_loop, ldo_noise, supply_step, core_startup), their shared harness and the record decks |
+| benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop, bias_loop, ldo_noise, supply_step, core_startup), their shared harness, the model's decks (model_*.sp) and the record decks |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| model/ | the record scripts (gm, kvco, buffer admittance, plots, crossings, tank-pin capacitance, bench run times) |
+| model/ | the phase-noise and tuning model, run as the model bench (doc/model.md) |
+| scripts/ | the record scripts (gm, kvco, buffer admittance, plots, crossings, tank-pin capacitance, bench run times) |
 | tests/ | the Python tests and the planted faults |
 | doc/ | the datasheet, the design review, the design notes and the records |

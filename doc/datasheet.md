@@ -66,6 +66,27 @@ whole sign-off run of CI judges every row at every corner.
 The tuning curve and start-up waveform plots of this datasheet (`make plots`) are not renewed for the drawn
 core yet, so they are left out here.
 
+## Phase noise
+
+The phase noise below comes from the model bench (doc/model.md), which runs .ac, .noise and three short
+transients of the whole circuit with the extracted core at each corner. It is an estimate, because ngspice
+has no periodic noise analysis. The worst point of both ranges lies at VTUNE 0.325 V in range 1, where the
+varactor groups' steps make the core most sensitive to VREG, and the noise of VREG is the largest term. The
+-100 dBc/Hz stretch goal is not reached.
+
+| Figure at 1 MHz offset | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Phase noise, worst point | -98.4 dBc/Hz | -98.1 dBc/Hz | -97.6 dBc/Hz |
+| Leeson term (tank and core) | -105.9 dBc/Hz | -102.0 dBc/Hz | -108.5 dBc/Hz |
+| VREG noise through the core's sensitivity | -99.3 dBc/Hz | -100.4 dBc/Hz | -98.1 dBc/Hz |
+| Varactor bias resistors and ladder | -117.4 dBc/Hz | -117.1 dBc/Hz | -117.3 dBc/Hz |
+| Reference, 50 nV/sqrt(Hz), through VREF_F | -119.2 dBc/Hz | -123.9 dBc/Hz | -113.8 dBc/Hz |
+| Model frequency against transistors | 0.20% | 0.54% | 0.41% |
+
+The curve from 100 kHz to 10 MHz falls at 20 dB a decade (-70.6, -98.4 and -118.9 dBc/Hz at tt). VTUNE is
+taken as noiseless. Add your loop filter's noise through Kvco, which the model prints at each point (0.3 to
+1.8 GHz/V at tt at its five points per range).
+
 ## Limitations
 
 - Start-up at ss_hot misses 5 ns on the extracted core (4.96 ns for the whole circuit with no mismatch
@@ -75,4 +96,5 @@ core yet, so they are left out here.
 - The outputs are centred on VDD. With VDD at 1.32 V they peak near 1.77 V at ff_hot, so your LO port must be
   AC coupled. Inside the macro only the drain junctions see this, and every gate oxide and channel stays
   within 1.5 V (at most 1.40 V, pushing bench at every corner, schematic core).
-- The phase-noise model is not built yet, so no phase noise is given here.
+- The phase noise is a model estimate from .noise and small-signal runs, because ngspice has no periodic
+  noise analysis. It has not been measured on transistors.

@@ -371,3 +371,42 @@ loads to the 20 MHz budget and reported 4.8 MHz at ff_hot_low_bcs. That is the 1
 is meant to be low. The record now reads the crossover at the nominal load (24.3 MHz there). VREG at the 10%
 load sits at 0.921 V at ff_hot_low_bcs and at ff_hot (ldo_loop operating point, schematic), above the window
 that ldo_regulation sets at the nominal load. No row reads it there, so it is recorded only.
+
+## Phase-noise model
+
+**Poly resistors in .noise.** The kit's rhigh and rppd are OSDI r3_cmc devices, so their noise was checked
+before the FM terms were made to rest on it. Each resistor alone on a grounded source, with its noise read at
+its open end at 1 MHz (hand run, default solver), gave exactly sqrt(4kTR) for its own resistance.
+
+| Device | R at 27 C | Noise at 27 C | R at 85 C | Noise at 85 C |
+|---|---|---|---|---|
+| rhigh, 0.5 um by 32 um | 103.9 kOhm | 41.51 nV/sqrt(Hz) | 90.8 kOhm | 42.38 nV/sqrt(Hz) |
+| rppd, 0.5 um by 1.8 um | 1.054 kOhm | 4.180 nV/sqrt(Hz) | 1.057 kOhm | 4.572 nV/sqrt(Hz) |
+| rsil, 0.5 um by 5 um | 85.3 Ohm | 1.189 nV/sqrt(Hz) | 100.7 Ohm | 1.412 nV/sqrt(Hz) |
+
+With `.option klu` ngspice refuses the analysis ("Noise simulation is not (yet) supported with 'option KLU'"),
+so every noise deck of the model leaves KLU off. Only the model's transient uses it.
+
+**Resonance below the oscillating frequency.** At tt, range 0 and VTUNE 0.55 V the .ac resonance at the
+quiescent bias was 23.01 GHz against 23.42 GHz in the whole-circuit transient. Averaging the varactors over
+the swing made it worse, because the gate-end group's effective capacitance rises over its 0.46 V swing
+(+1.1% in capacitance, -0.7% in frequency). The transient showed the cause: the pair's common source rises
+from 0.215 V to 0.338 V while oscillating, so the pair's capacitance falls. An .ac run with CS held at
+0.338 V gave 23.61 GHz with a residual conductance of +1.45 mS against the pair's 18.8 mS, which shows that
+this is the oscillating bias. With the varactor average on top the model gives 23.37 GHz (-0.2%). A pair finger
+driven with the measured waveforms in a transient of its own was tried first. It overstated the fall in the
+pair's capacitance threefold and its conductance did not balance the tank's loss, so it was dropped.
+
+**VREG sensitivity with the common source held.** The first model took the sensitivity from .ac runs at VREF
+± 10 mV with CS held, which gave -6.3 GHz/V at tt, because the pair's Vgs then moves by the whole step. It
+also divided by the gain from VREF to VREG at 100 kHz (0.076, above the reference filter's corner) instead
+of the DC gain, which gave about -80 GHz/V. The model now runs the whole-circuit transient at VREF ± 10 mV and
+reads VREG from the runs. At tt this gives -3.6 GHz/V, with the swing rising by 4.6% for 10 mV.
+
+**Capacitance table that did not change.** The first C-V deck stored each point with `let` after a `destroy`
+of the analysis plot, and wrote the same value for every gate voltage (hand run). Each point is now printed
+with `echo` before the plot is dropped.
+
+**Tests that passed on any capacitance.** `pytest.approx` adds an absolute tolerance of 1e-12, so a
+comparison of femtofarads passed whatever the value, and a factor of two in the tank capacitance went through
+(test_model_terms.py). The tests now compare in fF or pF, or set the absolute tolerance to zero.

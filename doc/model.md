@@ -1,0 +1,77 @@
+# Phase-noise and tuning model
+
+The model is the `model` bench of signoff/sousplit.toml (`python3 model/vco_model.py`). It runs at every
+corner on the netlist that signoff hands it, which holds the extracted core and the schematics of the LDO,
+bias block and buffer, and it uses the same RF-mode devices and whole-circuit testbench as the other benches.
+Its phase noise is an estimate from .noise and small-signal .ac runs, because ngspice has no periodic noise
+analysis, and the bench prints a note that says so.
+
+To run it at one corner while you work on the circuit:
+
+    signoff sim signoff/sousplit.toml model --corner tt --out build/signoff/model_tt
+
+Each run writes its decks and logs under $SIGNOFF_DIR, with the phase noise of the worst point against offset
+in pn_curve.txt and the tuning curve in tuning.txt.
+
+## Runs
+
+| Run | Deck | Setting | Gives |
+|---|---|---|---|
+| Transient, 2 ns, kicked to full swing | benches/model_tran.sp | range 0, mid-tune, VREF at 0.9 V and at 0.9 V ± 10 mV | frequency, tap swing, average of the pair's common source (CS), VREG |
+| Varactor C-V, .ac at 24 GHz | benches/model_varactor.sp | one finger of each group, gate from -0.4 V to 2.0 V, five VTUNE levels | capacitance against gate voltage |
+| .noise, 100 kHz to 10 MHz | benches/model_noise.sp | whole circuit enabled, range 0, mid-tune | noise at VREG, VREF_F, T1, T2, VB1, VB2 and each varactor gate, and the bias levels |
+| .ac and .noise, 17 to 32 GHz | benches/model_tank.sp | both ranges, five VTUNE points from vtune_min to vtune_max | differential admittance at the taps with CS held at its oscillating average, with the pair quiescent and with EN low, node ratios, and the tank's input noise current |
+
+The varactor sizes are read from the netlist, so the C-V run follows the drawn core. No result is shared
+with another bench and nothing is cached.
+
+## Terms
+
+At each point the model evaluates these terms. G is the tank's conductance at the taps with EN low, C the
+differential tank capacitance from the susceptance slope, A the peak differential tap swing and fm the offset.
+
+| Term | Formula | Inputs |
+|---|---|---|
+| Small-signal resonance | B(f0) = 0 | .ac with CS at its oscillating average |
+| Loaded Q | Q = (f0 / 2G) dB/df | the same .ac, and G |
+| Start-up margin | Gm / G, Gm = G - Re(Y) with the pair quiescent | .ac with the pair quiescent and with EN low |
+| Noise factor | F = in² / (4kTG) | .noise of the tank's input current |
+| Signal power | P = A² G / 2 | A from the transient |
+| Large-signal varactor capacitance | Ceff = (1/π) ∫ C(V0 + a cos θ) sin²θ dθ | C-V table, the group's bias V0 and its swing a = A · abs(v_gate / v_diff) |
+| Oscillation frequency | f = f0 / sqrt(1 + ΔC / C), ΔC = Σ 2N abs(v_gate / v_diff)² (Ceff - C(V0)) | the above, N fingers a side |
+| Gate sensitivity | df/dVg = -(f / 2C) · 2N abs(v_gate / v_diff)² dCeff/dV0 | the above |
+| VREG sensitivity | k = (f+ - f-) / (VREG+ - VREG-), moved to the other points by the varactor biases that follow VREG | transients at VREF ± 10 mV |
+| Kvco | df/dVTUNE along the model's curve | the five points of each range |
+| Leeson | L = (2FkT / P)(1 + (f / 2Q fm)²) | Q, F, P |
+| FM, each noise source | L = (K vn)² / (2 fm²) | tap group gates (vn at one gate, taken as common to both sides), VREG (its own noise), reference (50 nV/√Hz carried to VREG) |
+
+The phase noise at 1 MHz is the sum of the terms, and pn_1mhz_dbc is the worst point, which the bench names.
+freq_error_pct compares the model's frequency with the transient's at range 0 and mid-tune.
+
+The .ac resonance at the quiescent bias lies 1.7% below the oscillating frequency at tt, because the pair's
+common source rises by about 0.12 V while the circuit oscillates and the pair's capacitance falls with its
+bias. The tank runs therefore hold CS at the transient's average, where the tank's residual conductance is
+close to zero, and the varactor average is applied on top. The transient's swing and CS are used at every
+point, which assumes that the swing is limited by the pair's voltage range rather than by the tank.
+
+## Figures
+
+Made by `signoff sim ... model` at each corner on the extracted core (view: model).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Phase noise at 1 MHz, worst point (range 1, VTUNE 0.325 V) | -98.35 dBc/Hz | -98.06 dBc/Hz | -97.56 dBc/Hz |
+| Leeson term | -105.89 dBc/Hz | -102.02 dBc/Hz | -108.48 dBc/Hz |
+| VREG term | -99.31 dBc/Hz | -100.40 dBc/Hz | -98.10 dBc/Hz |
+| Varactor bias and ladder term | -117.39 dBc/Hz | -117.05 dBc/Hz | -117.25 dBc/Hz |
+| Reference term (through VREF_F) | -119.22 dBc/Hz | -123.86 dBc/Hz | -113.79 dBc/Hz |
+| Loaded Q, noise factor, signal power | 9.06, 1.65, 0.92 mW | 9.24, 1.79, 0.47 mW | 8.97, 1.65, 1.41 mW |
+| VREG noise at 1 MHz | 3.69 nV/√Hz | 4.59 nV/√Hz | 3.04 nV/√Hz |
+| VREG sensitivity, transient pair | -3.60 GHz/V | -2.10 GHz/V | -5.39 GHz/V |
+| Least start-up margin Gm·Rp | 2.06 | 1.60 | 2.52 |
+| Model against transient, range 0, mid-tune | 23.372 against 23.419 GHz (0.20%) | 23.360 against 23.487 GHz (0.54%) | 23.215 against 23.121 GHz (0.41%) |
+| CPU time of the run | 291 s | 259 s | 327 s |
+
+The worst point lies where the tap groups' steps fall, since the VREG sensitivity is largest there. The VREG
+term dominates at every corner run so far, so the -100 dBc/Hz stretch goal needs less noise at VREG or a core
+that is less sensitive to it, not a better tank.
