@@ -52,9 +52,9 @@ estimated wire loads. The phase noise is a model estimate from .noise and small-
 | ldo_psrr at 1 MHz | at least 30 dB | 31.6 dB worst | every corner | ldo_noise | schematic core |
 | VREG after a 1 ns supply step (own target, not in CI) | at most 25 mV | 14.0 to 18.4 mV | every corner | supply_step | first circuit's core |
 | VREG through a 100 ns supply ramp (own target, not in CI) | at most 10 mV | 4.2 to 5.3 mV | every corner | supply_step | first circuit's core |
-| phase_noise at 1 MHz, worst point | at most -95 dBc/Hz | -98.35 (tt), -98.06 (ss_hot), -97.56 (ff_cold) | tt, ss_hot, ff_cold | model | model |
-| phase_noise_stretch | at most -100 dBc/Hz | missed, as above (stretch) | tt, ss_hot, ff_cold | model | model |
-| model_agreement | at most 1% | 0.20% (tt), 0.54% (ss_hot), 0.41% (ff_cold) | tt, ss_hot, ff_cold | model | model |
+| phase_noise at 1 MHz, worst point | at most -95 dBc/Hz | -96.57 dBc/Hz worst (ff_hot), -100.71 best (ss_cold) | every corner | model | model, extracted core |
+| phase_noise_stretch | at most -100 dBc/Hz (stretch) | missed at every corner but ss_cold | every corner | model | model, extracted core |
+| model_agreement | at most 1% | 0.76% worst (ss_cold) | every corner | model | model, extracted core |
 
 The rows on the LDO and the bias block were run on the schematic while those blocks were designed, before
 the core was drawn. The supply-step bench is not in the CI configuration, because one run of its two supply

@@ -71,17 +71,17 @@ core yet, so they are left out here.
 The phase noise below comes from the model bench (doc/model.md), which runs .ac, .noise and three short
 transients of the whole circuit with the extracted core at each corner. It is an estimate, because ngspice
 has no periodic noise analysis. The worst point of both ranges lies at VTUNE 0.325 V in range 1, where the
-varactor groups' steps make the core most sensitive to VREG, and the noise of VREG is the largest term. The
--100 dBc/Hz stretch goal is not reached.
+varactor groups' steps make the core most sensitive to VREG, and the noise of VREG is the largest term at
+every corner but ss_cold. The -100 dBc/Hz stretch goal is reached only at ss_cold.
 
-| Figure at 1 MHz offset | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Phase noise, worst point | -98.4 dBc/Hz | -98.1 dBc/Hz | -97.6 dBc/Hz |
-| Leeson term (tank and core) | -105.9 dBc/Hz | -102.0 dBc/Hz | -108.5 dBc/Hz |
-| VREG noise through the core's sensitivity | -99.3 dBc/Hz | -100.4 dBc/Hz | -98.1 dBc/Hz |
-| Varactor bias resistors and ladder | -117.4 dBc/Hz | -117.1 dBc/Hz | -117.3 dBc/Hz |
-| Reference, 50 nV/sqrt(Hz), through VREF_F | -119.2 dBc/Hz | -123.9 dBc/Hz | -113.8 dBc/Hz |
-| Model frequency against transistors | 0.20% | 0.54% | 0.41% |
+| Figure at 1 MHz offset | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase noise, worst point (dBc/Hz) | -98.4 | -100.7 | -98.1 | -97.6 | -96.6 |
+| Leeson term, tank and core (dBc/Hz) | -105.9 | -103.4 | -102.0 | -108.5 | -106.3 |
+| VREG noise through the core's sensitivity (dBc/Hz) | -99.3 | -104.2 | -100.4 | -98.1 | -97.3 |
+| Varactor bias resistors and ladder (dBc/Hz) | -117.4 | -121.7 | -117.1 | -117.3 | -114.8 |
+| Reference, 50 nV/sqrt(Hz), through VREF_F (dBc/Hz) | -119.2 | -127.4 | -123.9 | -113.8 | -113.2 |
+| Model frequency against transistors | 0.20% | 0.76% | 0.54% | 0.41% | 0.30% |
 
 The curve from 100 kHz to 10 MHz falls at 20 dB a decade (-70.6, -98.4 and -118.9 dBc/Hz at tt). VTUNE is
 taken as noiseless. Add your loop filter's noise through Kvco, which the model prints at each point (0.3 to

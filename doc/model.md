@@ -58,20 +58,30 @@ point, which assumes that the swing is limited by the pair's voltage range rathe
 
 Made by `signoff sim ... model` at each corner on the extracted core (view: model).
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Phase noise at 1 MHz, worst point (range 1, VTUNE 0.325 V) | -98.35 dBc/Hz | -98.06 dBc/Hz | -97.56 dBc/Hz |
-| Leeson term | -105.89 dBc/Hz | -102.02 dBc/Hz | -108.48 dBc/Hz |
-| VREG term | -99.31 dBc/Hz | -100.40 dBc/Hz | -98.10 dBc/Hz |
-| Varactor bias and ladder term | -117.39 dBc/Hz | -117.05 dBc/Hz | -117.25 dBc/Hz |
-| Reference term (through VREF_F) | -119.22 dBc/Hz | -123.86 dBc/Hz | -113.79 dBc/Hz |
-| Loaded Q, noise factor, signal power | 9.06, 1.65, 0.92 mW | 9.24, 1.79, 0.47 mW | 8.97, 1.65, 1.41 mW |
-| VREG noise at 1 MHz | 3.69 nV/√Hz | 4.59 nV/√Hz | 3.04 nV/√Hz |
-| VREG sensitivity, transient pair | -3.60 GHz/V | -2.10 GHz/V | -5.39 GHz/V |
-| Least start-up margin Gm·Rp | 2.06 | 1.60 | 2.52 |
-| Model against transient, range 0, mid-tune | 23.372 against 23.419 GHz (0.20%) | 23.360 against 23.487 GHz (0.54%) | 23.215 against 23.121 GHz (0.41%) |
-| CPU time of the run | 291 s | 259 s | 327 s |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase noise at 1 MHz, worst point (dBc/Hz) | -98.35 | -100.71 | -98.06 | -97.56 | -96.57 |
+| Leeson term (dBc/Hz) | -105.89 | -103.40 | -102.02 | -108.48 | -106.25 |
+| VREG term (dBc/Hz) | -99.31 | -104.17 | -100.40 | -98.10 | -97.25 |
+| Varactor bias and ladder term (dBc/Hz) | -117.39 | -121.68 | -117.05 | -117.25 | -114.82 |
+| Reference term, through VREF_F (dBc/Hz) | -119.22 | -127.39 | -123.86 | -113.79 | -113.23 |
+| Loaded Q | 9.06 | 9.09 | 9.24 | 8.97 | 9.11 |
+| Noise factor | 1.65 | 1.71 | 1.79 | 1.65 | 1.87 |
+| Signal power (mW) | 0.92 | 0.45 | 0.47 | 1.41 | 1.31 |
+| VREG noise at 1 MHz (nV/√Hz) | 3.69 | 3.48 | 4.59 | 3.04 | 4.04 |
+| VREG sensitivity, transient pair (GHz/V) | -3.60 | -1.49 | -2.10 | -5.39 | -4.47 |
+| Least start-up margin Gm·Rp | 2.06 | 1.74 | 1.60 | 2.52 | 2.28 |
+| Transient frequency, range 0, mid-tune (GHz) | 23.419 | 23.446 | 23.487 | 23.121 | 23.149 |
+| Model frequency there (GHz) | 23.372 | 23.267 | 23.360 | 23.215 | 23.219 |
+| Model against transient | 0.20% | 0.76% | 0.54% | 0.41% | 0.30% |
+| CPU time of the run (s) | 291 | 260 | 259 | 327 | 304 |
 
-The worst point lies where the tap groups' steps fall, since the VREG sensitivity is largest there. The VREG
-term dominates at every corner run so far, so the -100 dBc/Hz stretch goal needs less noise at VREG or a core
-that is less sensitive to it, not a better tank.
+The worst point is range 1 at VTUNE 0.325 V at every corner, where the tap groups' steps fall and the VREG
+sensitivity is largest. The VREG term is the largest at every corner but ss_cold, so the -100 dBc/Hz stretch
+goal needs less noise at VREG or a core that is less sensitive to it, not a better tank.
+
+## Planted fault
+
+The fault ldo_vref_filter_cap_missing leaves the LDO's VREF filter capacitor out of its schematic. On a patched
+copy at tt the model gave 43.7 nV/√Hz at VREG and -76.5 dBc/Hz at the worst point (VREG term -77.8 dBc/Hz,
+reference term -82.4 dBc/Hz), so the phase_noise row fails, while the frequency agreement stayed at 0.20%.
