@@ -82,8 +82,8 @@ def dbc(power_ratio):
 
 
 def total(terms):
-    # L = sum of uncorrelated terms
-    return float(np.sum(list(terms)))
+    # L = sum of uncorrelated terms, point by point along the offset
+    return np.sum([np.asarray(term, dtype=float) for term in terms], axis=0)
 
 
 def effective_capacitance(volts, caps, bias, amplitude, steps=2000):

@@ -186,7 +186,7 @@ def spectrum(point, noise_freq, densities, vreg_gain, temp):
         "fm_vreg": terms.frequency_modulation(densities["vreg"], point["k_vreg"], noise_freq),
         "fm_vref": terms.frequency_modulation(REFERENCE_NOISE * vreg_gain, point["k_vreg"], noise_freq),
     }
-    curves["total"] = sum(curves.values())
+    curves["total"] = terms.total(curves.values())
     return curves
 
 

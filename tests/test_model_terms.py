@@ -34,6 +34,8 @@ def test_frequency_modulation_known_answer():
 
 def test_total_adds_power():
     assert terms.dbc(terms.total([1e-10, 1e-10])) == pytest.approx(-96.99, abs=0.01)
+    curve = terms.total([np.array([1e-10, 4e-10]), np.array([3e-10, 4e-10])])
+    assert list(terms.dbc(curve)) == pytest.approx([-93.98, -90.97], abs=0.01)
 
 
 def test_dbc_refuses_zero():
