@@ -66,6 +66,27 @@ whole sign-off run of CI judges every row at every corner.
 The tuning curve and start-up waveform plots of this datasheet (`make plots`) are not renewed for the drawn
 core yet, so they are left out here.
 
+## Phase noise
+
+The phase noise below comes from the model bench (doc/model.md), which runs .ac, .noise and three short
+transients of the whole circuit with the extracted core at each corner. It is an estimate, because ngspice
+has no periodic noise analysis. The worst point of both ranges lies at VTUNE 0.325 V in range 1, where the
+varactor groups' steps make the core most sensitive to VREG, and the noise of VREG is the largest term at
+every corner but ss_cold. The -100 dBc/Hz stretch goal is reached only at ss_cold.
+
+| Figure at 1 MHz offset | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase noise, worst point (dBc/Hz) | -98.4 | -100.7 | -98.1 | -97.6 | -96.6 |
+| Leeson term, tank and core (dBc/Hz) | -105.9 | -103.4 | -102.0 | -108.5 | -106.3 |
+| VREG noise through the core's sensitivity (dBc/Hz) | -99.3 | -104.2 | -100.4 | -98.1 | -97.3 |
+| Varactor bias resistors and ladder (dBc/Hz) | -117.4 | -121.7 | -117.1 | -117.3 | -114.8 |
+| Reference, 50 nV/sqrt(Hz), through VREF_F (dBc/Hz) | -119.2 | -127.4 | -123.9 | -113.8 | -113.2 |
+| Model frequency against transistors | 0.20% | 0.76% | 0.54% | 0.41% | 0.30% |
+
+The curve from 100 kHz to 10 MHz falls at 20 dB a decade (-70.6, -98.4 and -118.9 dBc/Hz at tt). VTUNE is
+taken as noiseless. Add your loop filter's noise through Kvco, which the model prints at each point (0.3 to
+1.8 GHz/V at tt at its five points per range).
+
 ## Limitations
 
 - Start-up at ss_hot misses 5 ns on the extracted core (4.96 ns for the whole circuit with no mismatch
@@ -75,4 +96,5 @@ core yet, so they are left out here.
 - The outputs are centred on VDD. With VDD at 1.32 V they peak near 1.77 V at ff_hot, so your LO port must be
   AC coupled. Inside the macro only the drain junctions see this, and every gate oxide and channel stays
   within 1.5 V (at most 1.40 V, pushing bench at every corner, schematic core).
-- The phase-noise model is not built yet, so no phase noise is given here.
+- The phase noise is a model estimate from .noise and small-signal runs, because ngspice has no periodic
+  noise analysis. It has not been measured on transistors.
