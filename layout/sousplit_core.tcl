@@ -224,10 +224,10 @@ set pair_w 5.0
 set pair_nf 12
 set dummy_nf 2
 set end_var_w 3.0
-set end_var_nf 6
+set end_var_nf 8
 set var_w 4.5
 set var_l 0.15
-set var_nf 3
+set var_nf 4
 set cap_size 21.0
 set bank_size 11.0
 set gate_res_l 1.8

@@ -1,6 +1,6 @@
 * sousplit tank coil
 * Lumped model of the center-tapped tank coil with a drain tap in each half. The winding runs
-* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.181 nH seen from its gate
+* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.165 nH seen from its gate
 * end with both halves carrying the differential current, and the tap sits where the open-circuit
 * voltage from the center tap to the gate end is twice that to the drain tap. Series resistance is
 * split in proportion to each segment's inductance for a differential Q of 15 at 24 GHz.
@@ -28,16 +28,16 @@ Len GN gn_l 19p
 Ren gn_l gn_c 0.1
 
 * center tap to drain tap
-Lcp dp_r CT 29.41p
-Rcp dp_c dp_r 0.6649
-Lcn CT dn_r 29.41p
-Rcn dn_r dn_c 0.6649
+Lcp dp_r CT 26.73p
+Rcp dp_c dp_r 0.6044
+Lcn CT dn_r 26.73p
+Rcn dn_r dn_c 0.6044
 
 * drain tap to gate end
-Lgp gp_r dp_c 49.72p
-Rgp gp_c gp_r 1.1222
-Lgn dn_c gn_r 49.72p
-Rgn gn_r gn_c 1.1222
+Lgp gp_r dp_c 45.2p
+Rgp gp_c gp_r 1.02
+Lgn dn_c gn_r 45.2p
+Rgn gn_r gn_c 1.02
 
 * coupling within a half and across halves
 Kpp Lcp Lgp 0.7

@@ -65,7 +65,7 @@ C {lab_pin.sym} -420 -250 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -840 -800 0 0 {name=C31 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N -840 -900 -840 -830 {lab=DP}
 N -840 -770 -840 -700 {lab=VGP1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -760 -700 0 0 {name=M30[2:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -760 -700 0 0 {name=M30[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N -740 -730 -740 -750 {lab=VTUNE}
 C {lab_pin.sym} -740 -750 0 1 {name=l9 sig_type=std_logic lab=VTUNE}
 N -740 -670 -740 -650 {lab=VTUNE}
@@ -79,7 +79,7 @@ C {lab_pin.sym} -840 -600 0 0 {name=l13 sig_type=std_logic lab=VB1}
 C {sg13g2_pr/cap_cmim.sym} -1260 -800 0 0 {name=C41 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N -1260 -900 -1260 -830 {lab=DP}
 N -1260 -770 -1260 -700 {lab=VGP2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1180 -700 0 0 {name=M40[2:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1180 -700 0 0 {name=M40[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N -1160 -730 -1160 -750 {lab=VTUNE}
 C {lab_pin.sym} -1160 -750 0 1 {name=l14 sig_type=std_logic lab=VTUNE}
 N -1160 -670 -1160 -650 {lab=VTUNE}
@@ -91,7 +91,7 @@ C {sg13g2_pr/rppd.sym} -1260 -520 0 1 {name=R17 w=0.5u l=1.8u model=rppd body=VS
 N -1260 -700 -1260 -550 {lab=VGP2}
 C {lab_pin.sym} -1260 -490 0 0 {name=l18 sig_type=std_logic lab=VB2}
 N -1600 -1040 -1600 -700 {lab=GP}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1520 -700 0 0 {name=M20[5:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1520 -700 0 0 {name=M20[7:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N -1500 -730 -1500 -750 {lab=VTUNE}
 C {lab_pin.sym} -1500 -750 0 1 {name=l19 sig_type=std_logic lab=VTUNE}
 N -1500 -670 -1500 -650 {lab=VTUNE}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 420 -250 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 840 -800 0 1 {name=C32 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N 840 -900 840 -830 {lab=DN}
 N 840 -770 840 -700 {lab=VGN1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 760 -700 0 1 {name=M31[2:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 760 -700 0 1 {name=M31[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 740 -730 740 -750 {lab=VTUNE}
 C {lab_pin.sym} 740 -750 0 0 {name=l24 sig_type=std_logic lab=VTUNE}
 N 740 -670 740 -650 {lab=VTUNE}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 840 -600 0 1 {name=l28 sig_type=std_logic lab=VB1}
 C {sg13g2_pr/cap_cmim.sym} 1260 -800 0 1 {name=C42 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N 1260 -900 1260 -830 {lab=DN}
 N 1260 -770 1260 -700 {lab=VGN2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 -700 0 1 {name=M41[2:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 -700 0 1 {name=M41[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 1160 -730 1160 -750 {lab=VTUNE}
 C {lab_pin.sym} 1160 -750 0 0 {name=l29 sig_type=std_logic lab=VTUNE}
 N 1160 -670 1160 -650 {lab=VTUNE}
@@ -140,7 +140,7 @@ C {sg13g2_pr/rppd.sym} 1260 -520 0 0 {name=R18 w=0.5u l=1.8u model=rppd body=VSS
 N 1260 -700 1260 -550 {lab=VGN2}
 C {lab_pin.sym} 1260 -490 0 1 {name=l33 sig_type=std_logic lab=VB2}
 N 1600 -1020 1600 -700 {lab=GN}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1520 -700 0 1 {name=M21[5:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1520 -700 0 1 {name=M21[7:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 1500 -730 1500 -750 {lab=VTUNE}
 C {lab_pin.sym} 1500 -750 0 0 {name=l34 sig_type=std_logic lab=VTUNE}
 N 1500 -670 1500 -650 {lab=VTUNE}
@@ -155,11 +155,11 @@ T {C31: 650 fF coupling, the group
 keeps over 0.9 of the tap swing} -820 -560 0 0 0.2 0.2 {}
 T {R14: 1 kOhm gate bias, noise
 through Kvco and Q budget} -820 -520 0 0 0.2 0.2 {}
-T {M30: 3 RF fingers of 4.5u x 0.15u per side,
+T {M30: 4 RF fingers of 4.5u x 0.15u per side,
 gates at 0.72 V: step near VTUNE 0.3 V} -820 -480 0 0 0.2 0.2 {}
 T {C41, R17: as the T1 group. M40: as the
 T1 group, gates at 0.52 V: step near VTUNE 0.15 V} -1240 -440 0 0 0.2 0.2 {}
-T {M20: 6 RF fingers of 3u per side on the gate ends, gates at VREG
+T {M20: 8 RF fingers of 3u per side on the gate ends, gates at VREG
 through the coil: twice the tap swing spreads the step from
 VTUNE 0.2 V to 0.8 V. L 0.15u in every group: more swing
 per finger than 0.13u at about the same Q} -1600 -960 0 0 0.2 0.2 {}

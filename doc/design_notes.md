@@ -165,6 +165,16 @@ before the pair conducted. Inverters of 4/8 um and a driver of 8/24 um bring the
 15-finger pair of 4 um and a 50 um enable device the startup bench gave 3.47 ns at ss_hot on the schematic.
 That circuit is not drawn yet.
 
+**Ranges too narrow on the extracted core.** The first complete tuning runs on the extracted core found
+span_range0 at 1.01 GHz at tt (22.71 to 23.72 GHz, tuning-curve deck, 3 ns runs) and 1.00 GHz at ss_cold
+(tuning bench, 20 ns runs), span_range1 at 1.07 GHz at tt, and an overlap of -63 MHz at ss_cold and -50 MHz
+at ss_hot. The same deck on the schematic core gave 1.43 GHz for range 0 at tt. The drawn wiring (52 fF at each
+tap, 44 fF at each gate end) and the shorter coil that re-centred the band dilute the varactors' share of the
+tank. Every varactor group grew by a third (8 fingers per side on the gate ends, 4 in each coupled group)
+and the coil winding was scaled by a further 0.909 to bring the band back. Range 0 then runs from 22.99 to
+24.38 GHz and range 1 from 23.86 to 25.33 GHz at tt (tuning-curve deck, 3 ns runs, extracted). The pins
+still balance within 0.50% at the taps and 0.10% at the gate ends (tank_caps), and DRC and LVS pass.
+
 ## Regulator and bias
 
 **OTA latched.** With 8 um mirror loads the LDO's operating point latched with VREG at 1.197 V, the mirror node
