@@ -45,17 +45,19 @@ optran 1 1 1 0 1n 0
 save dp dn en vreg
 
 * size the kick with EN held low
+* Read the peaks from 10 ps on, because the RF models move off their operating point for the first few
+* picoseconds, and with a mismatch sample that alone put 1.07 mV across the taps.
 alterparam enable_on=0
 reset
 tran 1p 0.5n 0 1p
 let vtap = v(dp)-v(dn)
-meas tran tap_peak max vtap from=0 to=0.5n
+meas tran tap_peak max vtap from=10p to=0.5n
 let kick_new = 100u*1m/tap_peak
 alterparam kick_amp=$&kick_new
 reset
 tran 1p 0.5n 0 1p
 let vtap = v(dp)-v(dn)
-meas tran kick_peak max vtap from=0 to=0.5n
+meas tran kick_peak max vtap from=10p to=0.5n
 let kick_mv = 1000*kick_peak
 set kick_mv = $&kick_mv
 echo "kick_mv = $kick_mv"

@@ -13,11 +13,13 @@ optran 1 1 1 0 1n 0
 save outp outn en xdut.xopen.dp xdut.xopen.dn xdut.xopen.vref_f xdut.vreg vdd_src
 
 * size the kick with EN held low
+* Read the peaks from 10 ps on, because the RF models move off their operating point for the first few
+* picoseconds, and with a mismatch sample that alone put 1.07 mV across the taps.
 alterparam enable_on=0
 reset
 tran 1p 0.5n 0 1p
 let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
-meas tran tap_peak max vtap from=0 to=0.5n
+meas tran tap_peak max vtap from=10p to=0.5n
 meas tran vreg_idle find xdut.vreg at=0.45n
 meas tran vref_f_idle find xdut.xopen.vref_f at=0.45n
 set vreg_idle = $&vreg_idle
@@ -27,7 +29,7 @@ alterparam kick_amp=$&kick_new
 reset
 tran 1p 0.5n 0 1p
 let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
-meas tran kick_peak max vtap from=0 to=0.5n
+meas tran kick_peak max vtap from=10p to=0.5n
 let kick_mv = 1000*kick_peak
 set kick_mv = $&kick_mv
 echo "kick_mv = $kick_mv"

@@ -471,10 +471,10 @@ foreach s {-1 1} {
 # inverters and replica load in a row under the lanes: name, type, finger width, fingers, upper strips,
 # lower strips, gate, guard ring
 set logic {
-    m7  pmos 2.0 1  EN_B    VREG EN    VREG
-    m6  nmos 1.0 1  EN_B    VSS  EN    VSS
-    m9  pmos 2.0 3  EN_ON   VREG EN_B  VREG
-    m8  nmos 1.0 2  EN_ON   VSS  EN_B  VSS
+    m7  pmos 2.0 4  EN_B    VREG EN    VREG
+    m6  nmos 2.0 2  EN_B    VSS  EN    VSS
+    m9  pmos 2.0 12 EN_ON   VREG EN_B  VREG
+    m8  nmos 2.0 4  EN_ON   VSS  EN_B  VSS
     m11 pmos 2.0 1  RANGE_B VREG RANGE VREG
     m10 nmos 1.0 1  RANGE_B VSS  RANGE VSS
     m4  nmos 2.0 38 VREG    REP  VREG  VSS

@@ -190,8 +190,8 @@ C {lab_pin.sym} 0 -100 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {replica 76u diode on VREG: near the
 oscillating core's 6 mA with EN low} 100 -250 0 0 0.2 0.2 {}
 T {68u: REP near 0.13 V} 100 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -160 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -40 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -160 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -40 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1180 -160 -1180 -190 {lab=VREG}
 C {lab_pin.sym} -1180 -190 0 1 {name=l44 sig_type=std_logic lab=VREG}
 N -1180 -40 -1180 -10 {lab=VSS}
@@ -202,8 +202,8 @@ N -1220 -160 -1240 -160 {lab=EN}
 N -1240 -160 -1240 -100 {lab=EN}
 N -1240 -100 -1240 -40 {lab=EN}
 N -1240 -40 -1220 -40 {lab=EN}
-C {sg13g2_pr/sg13_lv_pmos.sym} -960 -160 0 0 {name=M9 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -960 -40 0 0 {name=M8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -960 -160 0 0 {name=M9 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 -40 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -940 -160 -940 -190 {lab=VREG}
 C {lab_pin.sym} -940 -190 0 1 {name=l46 sig_type=std_logic lab=VREG}
 N -940 -40 -940 -10 {lab=VSS}
@@ -236,9 +236,10 @@ N -640 -40 -620 -40 {lab=RANGE}
 N -720 -100 -640 -100 {lab=RANGE}
 N -580 -100 -520 -100 {lab=RANGE_B}
 C {lab_pin.sym} -520 -100 0 1 {name=l52 sig_type=std_logic lab=RANGE_B}
-T {M6, M7: EN inverter on VREG. M7 2u pulls EN_B up as fast as M6 pulls down.
-M8, M9: enable driver, M3 on within 0.1 ns. M9 6u charges the M3 gate in about 20 ps.
-M10, M11: RANGE inverter on VREG, M11 2u as M7.} -1400 60 0 0 0.2 0.2 {}
+T {M6, M7: EN inverter on VREG, 4u and 8u, sized with the driver so that M3 turns
+on near EN's 50% point. M8, M9: enable driver, 8u and 24u: CS down to 0.35 V before
+the kick has died (with 1u and 2u inverters CS took 753 ps at ss_cold).
+M10, M11: RANGE inverter on VREG, M11 2u pulls RANGE_B up as fast as M10 pulls down.} -1400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 -300 0 0 {name=R10 w=0.5u l=13.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -330 0 1 {name=l53 sig_type=std_logic lab=VREG}
 C {sg13g2_pr/rhigh.sym} 1300 -180 0 0 {name=R11 w=0.5u l=14.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
