@@ -52,7 +52,8 @@ buffer-admittance: build/sousplit_buffer.spice
 gm: build/sousplit_core.spice build/sousplit_buffer.spice
 	python3 scripts/gm.py
 
-kvco: netlists
+# Slow: the tuning curve of the extracted core at every corner, outside CI
+kvco: all
 	python3 scripts/kvco.py
 
 test:
@@ -70,5 +71,5 @@ plots: netlists
 	python3 scripts/plots.py
 
 # Slow: each block's shortest bench at the crossed corners, outside CI
-crossings: netlists
+crossings: all
 	python3 scripts/crossings.py

@@ -91,6 +91,14 @@ meas ac pm_deg find phase_off when gain_off=0
 * low-frequency loop gain with the whole circuit as the load
 meas ac gain_10k_db find gain_on at=10e3
 meas ac gain_10k_off_db find gain_off at=10e3
+* VREG at the operating point of each ideal load, for the crossing record
+op
+let vreg_light = v(reg_light)
+let vreg_nominal = v(reg_nominal)
+let vreg_heavy = v(reg_heavy)
+echo "vreg_light_v = $&vreg_light"
+echo "vreg_nominal_v = $&vreg_nominal"
+echo "vreg_heavy_v = $&vreg_heavy"
 rusage totalcputime
 .endc
 .end

@@ -5,30 +5,19 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from spicerun import CROSSINGS, ROOT, RunError, every_value, simulate
+from spicerun import CROSSINGS, ROOT, RunError, every_value, signoff_sim
 
 RUNS = ROOT / "build" / "crossings"
 RECORD = ROOT / "doc" / "crossings.md"
 LIMITS = ROOT / "signoff" / "sousplit.limits.toml"
 WORKERS = 2
 
-# The LDO bench prints no VREG, so its operating point is read after the loop gain.
-LDO_PROBES = [
-    "op",
-    "let vreg_light = v(reg_light)",
-    "let vreg_nominal = v(reg_nominal)",
-    "let vreg_heavy = v(reg_heavy)",
-    'echo "vreg_light_v = $&vreg_light"',
-    'echo "vreg_nominal_v = $&vreg_nominal"',
-    'echo "vreg_heavy_v = $&vreg_heavy"',
-]
-
-# bench: deck, control lines added, block
+# bench: block
 BENCHES = {
-    "tuning": ("benches/tuning.sp", None, "core and buffer"),
-    "startup": ("benches/startup.sp", None, "core and buffer"),
-    "ldo_loop": ("benches/ldo_loop.sp", LDO_PROBES, "LDO"),
-    "bias_loop": ("benches/bias_loop.sp", None, "bias"),
+    "tuning": "core and buffer",
+    "startup": "core and buffer",
+    "ldo_loop": "LDO",
+    "bias_loop": "bias",
 }
 
 # bench, printed name, worst of several (min or max), what it is, locked row, or design budget (min, max, unit)
@@ -84,13 +73,11 @@ def limit_text(low, high, unit):
 
 def run(job):
     bench, crossing = job
-    deck, probes, _ = BENCHES[bench]
     names = sorted({name for figure_bench, name, *_ in FIGURES if figure_bench == bench})
     folder = RUNS / f"{bench}_{crossing}"
     print(f"  {bench} at {crossing}: started", flush=True)
     try:
-        simulate(ROOT / deck, crossing, folder, [], {"vdd": CROSSINGS[crossing][4]}, probes)
-        log = (folder / "deck.log").read_text()
+        log = signoff_sim(bench, crossing, folder)
         printed = {name: every_value(log, name) for name in names}
     except RunError as error:
         print(f"  {bench} at {crossing}: FAILED, {error}", flush=True)
@@ -130,7 +117,7 @@ def table(results, rows):
             else:
                 cells.append(f"**{value:.4g} missed**")
                 (misses if row else budget_misses).append(f"{about} is {value:.4g} at {crossing}, against {limit}")
-        lines.append(f"| {BENCHES[bench][2]} | {bench} | {about} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {BENCHES[bench]} | {bench} | {about} | {limit} | " + " | ".join(cells) + " |")
     return lines, misses, budget_misses
 
 
@@ -143,8 +130,9 @@ def record(lines, misses, budget_misses):
         "",
         "The sign-off corners move the passives with the transistors and put the fast corners at the high supply.",
         "The specification's ranges also allow the crossings below, so `make crossings` runs each block's shortest",
-        "bench once at each of them, outside CI. The runs use the schematic netlists (leaf cells with estimated",
-        "wire loads) with no mismatch, at the crossing's supply.",
+        "bench once at each of them, outside CI, through `signoff sim` on signoff/records.toml, which holds the",
+        "crossings as corners. The core is the extracted layout and the other blocks are schematics, with no",
+        "mismatch, at the crossing's supply.",
         "",
         *crossings,
         "",

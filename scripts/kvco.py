@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tuning curve and Kvco at every corner"""
 
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -8,12 +9,12 @@ from concurrent.futures import ThreadPoolExecutor
 import matplotlib
 import numpy as np
 
-from spicerun import CORNERS, ROOT, RunError, simulate
+from spicerun import CORNERS, NUMBER, ROOT, RunError, signoff_sim
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-DECK = ROOT / "benches" / "kvco.sp"
+POINT = re.compile(r"^range (\d) vtune (\S+): f_ghz_point = (\S+), vout_pk_mv_point = (\S+)", re.MULTILINE)
 RUNS = ROOT / "build" / "kvco"
 RECORD = ROOT / "doc" / "kvco.md"
 PLOT = ROOT / "doc" / "kvco.png"
@@ -23,20 +24,22 @@ KVCO_LIMIT = 2.5
 WORKERS = 2
 
 
-def point(job):
-    """Frequency (GHz) and output swing (mV) at one corner, range and tuning voltage, or the error."""
-    corner, range_pick, vtune = job
-    folder = RUNS / corner / f"range{range_pick}_{vtune:.1f}"
-    levels = {"vtune_point": vtune, "range_pick": range_pick, "vdd": CORNERS[corner][4]}
+def sweep(corner):
+    """Frequency (GHz) and output swing (mV) at every range and tuning voltage of one corner."""
+    folder = RUNS / corner
     start = time.monotonic()
     try:
-        figures = simulate(DECK, corner, folder, ["f_ghz", "vout_pk_mv"], levels)
+        log = signoff_sim("kvco", corner, folder)
     except RunError as error:
-        print(f"  {corner} range {range_pick} VTUNE {vtune:.1f} V: failed, {error}", flush=True)
-        return None, str(error)
-    print(f"  {corner} range {range_pick} VTUNE {vtune:.1f} V: {figures['f_ghz']:.3f} GHz, "
-          f"{figures['vout_pk_mv']:.0f} mV ({time.monotonic() - start:.0f} s)", flush=True)
-    return (figures["f_ghz"], figures["vout_pk_mv"]), None
+        print(f"  {corner}: failed, {error}", flush=True)
+        return {}, str(error)
+    points = {}
+    for range_pick, vtune, freq, swing in POINT.findall(log):
+        if re.fullmatch(NUMBER, freq) and re.fullmatch(NUMBER, swing):
+            points[(int(range_pick), round(float(vtune), 1))] = (float(freq), float(swing))
+    missing = [f"range {r} VTUNE {v:.1f} V" for r in RANGES for v in TUNE_VOLTS if (r, v) not in points]
+    print(f"  {corner}: {len(points)} points ({time.monotonic() - start:.0f} s)", flush=True)
+    return points, (f"no figure at {', '.join(missing)}" if missing else None)
 
 
 def steepest(volts, freqs):
@@ -63,13 +66,13 @@ def write_record(table, failures):
     lines = [
         "# Tuning curve",
         "",
-        "The frequency is read from the whole circuit (benches/kvco.sp on the testbench harness) at each",
-        "VTUNE from 0.1 V to 1.0 V in 0.1 V steps, in both ranges, at every corner and the corner's supply.",
-        "Each point is its own run. EN rises at the start, a kick starts the oscillation, and the frequency",
+        "The frequency is read from the whole circuit with the extracted core (bench kvco of",
+        "signoff/records.toml) at each VTUNE from 0.1 V to 1.0 V in 0.1 V steps, in both ranges, at every",
+        "corner and the corner's supply. Each point is its own transient. EN rises at the start, a kick starts the oscillation, and the frequency",
         "is taken from 20 periods of OUTP - OUTN between 2 ns and 3 ns, so VREG has not fully settled and",
         "the figures can differ from the tuning bench by a few MHz.",
         f"Kvco is the slope between neighbouring points, and its steepest value must stay at or below {KVCO_LIMIT} GHz/V.",
-        "The figures come from the schematic, made by `make kvco`.",
+        "The figures come from the extracted core, made by `make kvco`.",
         "",
         "## Steepest Kvco",
         "",
@@ -117,7 +120,7 @@ def write_plot(table):
     axes.axhspan(23.4, 24.6, color="0.9", zorder=0)
     axes.set_xlabel("VTUNE (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning, range 0 solid, range 1 dashed (schematic)")
+    axes.set_title("Tuning, range 0 solid, range 1 dashed (extracted)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -125,19 +128,18 @@ def write_plot(table):
 
 
 def main():
-    jobs = [(corner, range_pick, vtune) for corner in CORNERS for range_pick in RANGES for vtune in TUNE_VOLTS]
-    print(f"running {len(jobs)} points, {WORKERS} at a time", flush=True)
+    print(f"running the kvco bench at {len(CORNERS)} corners, {WORKERS} at a time", flush=True)
     with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = dict(zip(jobs, pool.map(point, jobs)))
-    results = {job: outcome[0] for job, outcome in outcomes.items()}
-    failures = [f"{corner} range {range_pick} VTUNE {vtune:.1f} V: {outcome[1]}"
-                for (corner, range_pick, vtune), outcome in outcomes.items() if outcome[1]]
+        outcomes = dict(zip(CORNERS, pool.map(sweep, CORNERS)))
+    results = {(corner, range_pick, vtune): outcomes[corner][0].get((range_pick, vtune))
+               for corner in CORNERS for range_pick in RANGES for vtune in TUNE_VOLTS}
+    failures = [f"{corner}: {outcome[1]}" for corner, outcome in outcomes.items() if outcome[1]]
     table = curves(results)
     write_record(table, failures)
     write_plot(table)
     print(f"wrote {RECORD.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
     if failures:
-        sys.exit(f"error: {len(failures)} points failed")
+        sys.exit(f"error: {len(failures)} corners had points that failed")
 
 
 if __name__ == "__main__":

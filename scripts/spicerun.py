@@ -141,3 +141,16 @@ def simulate(deck, corner, folder, names, params=None, probes=None):
         return values(log, names)
     except RunError as error:
         raise RunError(f"{error}, see {folder / 'deck.log'}") from None
+
+
+def signoff_sim(bench, corner, folder, config="signoff/records.toml"):
+    """Run one bench at one corner through signoff, on the extracted core, and return its run logs."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"signoff sim exited with {result.returncode}, see {folder}.log")
+    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
+    if not logs:
+        raise RunError(f"signoff sim left no run log under {folder}")
+    return "\n".join(log.read_text() for log in logs)
