@@ -67,7 +67,7 @@ coil:
 	  grep -E '^(gain|gain_pins|lhalf_ph|q) =' build/coil_ac.log | sed 's/^/    /'; } > doc/coil.md
 	@test $$(grep -c ' = ' doc/coil.md) -eq 4 || { echo "coil run printed no figures"; exit 1; }
 
-plots: netlists
+plots: all
 	python3 scripts/plots.py
 
 # Slow: each block's shortest bench at the crossed corners, outside CI

@@ -1,22 +1,18 @@
 * sousplit start-up waveform
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
 .include harness.sp
 
-.temp 27
-.param vdd=1.08
-.param range_pick=0 tune_pick=0 en_at=1p kick_amp=140u
-* KLU speeds these transients up by about a third; the noise bench keeps the default solver
+.param supply_pick=1 range_pick=0 tune_pick=0 en_at=1p kick_amp=140u
 .option method=trap klu
 
 .control
 set num_threads=1
+* disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
 save outp outn xdut.vreg
-tran 0.5p 6n 0 0.5p
+tran 1p 6n 0 1p
 let vout = v(outp)-v(outn)
 wrdata startup.txt vout xdut.vreg
-echo "points = 1"
+meas tran vout_max max vout from=5n to=6n
+echo "vout_end_mv = $&vout_max"
 .endc
 .end

@@ -103,7 +103,7 @@ it yet.
 | `make kvco` | frequency against VTUNE at 0.1 V steps in both ranges at every corner, with the steepest Kvco (doc/kvco.md) |
 | `make buffer-admittance` | the buffer's input capacitance at 1.08 V and 1.32 V at every corner (doc/buffer_admittance.md) |
 | `make coil` | the tank coil model in .ac: gain from tap to gate end, inductance and Q (doc/coil.md) |
-| `make plots` | the datasheet's tuning curve and start-up waveform at tt (doc/tuning.png, doc/startup.png) |
+| `make plots` | the datasheet's start-up waveform (extracted core) and phase noise with its terms (model) at tt (doc/startup.png, doc/phase_noise.png) |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI (doc/crossings.md) |
 
 ## Files
