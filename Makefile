@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists layout layout-png sim signoff test gm kvco buffer-admittance coil plots crossings clean
+.PHONY: all netlists layout layout-png sim signoff test gm kvco buffer-admittance coil plots crossings characteristics clean
 
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -73,3 +73,7 @@ plots: all
 # Slow: each block's shortest bench at the crossed corners, outside CI
 crossings: all
 	python3 scripts/crossings.py
+
+# The datasheet's characteristics from the last whole sign-off runs of both configurations
+characteristics:
+	python3 scripts/characteristics.py build/signoff/sousplit/spec/values.csv build/signoff/sousplit_core/spec/values.csv
