@@ -1,7 +1,11 @@
 * sousplit tuning curve at 0.1 V steps
 .include harness.sp
 
-.param en_at=1p kick_amp=10m vtune_point=0.1
+.param en_at=1p kick_amp=0 vtune_point=0.1
+
+* Kick the taps near their final swing once the pair is on, so that the frequency settles within a few
+* cycles even where the loop gain is least. The harness's own kick comes before the pair conducts.
+ikick_late xdut.xopen.dn xdut.xopen.dp pulse(0 35m 400p 2p 2p 4p 1)
 .param vtune_set={vtune_point}
 .option method=trap klu
 
@@ -19,11 +23,11 @@ foreach range 0 1
     alterparam range_pick=$range
     alterparam vtune_point=$vtune
     reset
-    tran 1p 3n 0 1p
+    tran 1p 4n 0 1p
     let vout = v(outp)-v(outn)
-    meas tran period20 trig vout val=0 rise=1 td=2n targ vout val=0 rise=21 td=2n
-    meas tran vout_max max vout from=2n to=3n
-    meas tran vout_min min vout from=2n to=3n
+    meas tran period20 trig vout val=0 rise=1 td=3n targ vout val=0 rise=21 td=3n
+    meas tran vout_max max vout from=3n to=4n
+    meas tran vout_min min vout from=3n to=4n
     let freq[point] = 20/period20/1e9
     let f_point = freq[point]
     let s_point = 500*(vout_max-vout_min)
