@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists layout layout-png sim signoff test gm kvco buffer-admittance coil plots crossings clean
+.PHONY: all netlists layout layout-png sim signoff test gm kvco buffer-admittance coil plots crossings characteristics clean
 
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -52,7 +52,8 @@ buffer-admittance: build/sousplit_buffer.spice
 gm: build/sousplit_core.spice build/sousplit_buffer.spice
 	python3 scripts/gm.py
 
-kvco: netlists
+# Slow: the tuning curve of the extracted core at every corner, outside CI
+kvco: all
 	python3 scripts/kvco.py
 
 test:
@@ -66,9 +67,13 @@ coil:
 	  grep -E '^(gain|gain_pins|lhalf_ph|q) =' build/coil_ac.log | sed 's/^/    /'; } > doc/coil.md
 	@test $$(grep -c ' = ' doc/coil.md) -eq 4 || { echo "coil run printed no figures"; exit 1; }
 
-plots: netlists
+plots: all
 	python3 scripts/plots.py
 
 # Slow: each block's shortest bench at the crossed corners, outside CI
-crossings: netlists
+crossings: all
 	python3 scripts/crossings.py
+
+# The datasheet's characteristics from the last whole sign-off runs of both configurations
+characteristics:
+	python3 scripts/characteristics.py build/signoff/sousplit/spec/values.csv build/signoff/sousplit_core/spec/values.csv
