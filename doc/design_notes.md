@@ -144,7 +144,7 @@ extracted). Lumping the Metal4 tracks' resistance at the pins as well dropped th
 to 11.5, although that resistance is in series with the pair's own branches, so only the top-metal part is
 lumped.
 
-**Start-up at ss_hot on the extracted core (open).** The start-up rows were met on the quasi-static first
+**Start-up at ss_hot on the extracted core.** The start-up rows were met on the quasi-static first
 circuit (2.88 ns worst) but miss at ss_hot on RF models, on the schematic (note above) and on the extracted
 core. Three attempts are recorded, each at ss_hot
 and 1.08 V with no mismatch sample (startup bench, whole circuit) and on the core alone (core_startup bench):
@@ -163,7 +163,17 @@ first idea for the next step, but a probed hand run on the schematic found a sim
 2 um enable inverters are slow, so the common source took 753 ps to fall at ss_cold and the 1 mV kick had died
 before the pair conducted. Inverters of 4/8 um and a driver of 8/24 um bring the fall to 337 ps, and with a
 15-finger pair of 4 um and a 50 um enable device the startup bench gave 3.47 ns at ss_hot on the schematic.
-That circuit is not drawn yet.
+
+The inverters alone were then drawn, with the pair, enable device, replica and bank switch unchanged, because
+they cost no static power and touch only the logic row of the layout. On the extracted core the startup
+bench gave 2.82 ns at ss_hot with no mismatch sample and 2.73 to 2.86 ns over the mismatch samples, and the
+core alone 2.93 ns (core_startup). With the larger varactor groups of the next note the figures at ss_hot are
+3.26 ns (startup, no mismatch sample) and 3.40 ns (core_startup), both from `signoff sim` on the extracted core.
+
+**Kick sized on the models' first picoseconds.** With a mismatch sample the RF models move off their operating
+point for the first few picoseconds of a run, which alone put 1.07 mV across the taps in the kick-sizing run,
+so one sample's kick came out at 0.93 mV and the bench voided its figure. Both start-up benches now read the
+taps' peak from 10 ps on.
 
 **Ranges too narrow on the extracted core.** The first complete tuning runs on the extracted core found
 span_range0 at 1.01 GHz at tt (22.71 to 23.72 GHz, tuning-curve deck, 3 ns runs) and 1.00 GHz at ss_cold
