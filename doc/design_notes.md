@@ -88,7 +88,7 @@ through the coil's center tap, not the core's VREG pin. At 52 um the vco bench a
 while oscillating (vco deck with the same ammeters, tt, range 0, VTUNE 0.55 V), 11.6 mW for the macro. At 40 um
 the current was 5.1 mA, but the loop gain at ss_hot fell to 1.07.
 
-**Start-up at ss_hot (open).** The pair is voltage biased, so its current falls by about a fifth from tt to
+**Start-up at ss_hot on the schematic.** The pair is voltage biased, so its current falls by about a fifth from tt to
 ss_hot. With a 48 um enable device, 5 um pair fingers and a 12-finger bank switch, the start-up bench gave
 6.38 ns at ss_hot (`signoff sim ... startup --corner ss_hot --samples 0`, schematic). A trial with narrower
 pair fingers (4 um, 15 per side), a 16-finger switch and a 50 um enable device brought it to 5.21 ns on the
