@@ -119,7 +119,8 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - the Kvco ceiling and the span targets conflict
      - Three varactor groups at 0.9 V (gate ends), about 0.72 V and 0.52 V spread the steps over the tuning range, with
        the ceiling at 2.5 GHz/V.
-     - ``make kvco`` (0.1 V steps, every corner), rows span_range0 and span_range1.
+     - ``make kvco`` (0.1 V steps, every corner, extracted core), rows span_range0 and span_range1. On the drawn
+       core the wiring diluted the varactors and the spans fell to 1.0 GHz, so every group grew by a third.
    * - DR14
      - The kit's MOS model runs quasi-static without rfmode, so the tank's device losses were invisible and the
        whole circuit did not oscillate with the pair in RF mode.
@@ -128,7 +129,8 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
        single-finger instances, because sign-off simulates extracted RF devices finger by finger. The core was
        resized on those models (pair of 12 fingers of 5 um per side, varactors at 0.15 um).
      - ``make gm`` (least loop gain 1.59 at ss_hot, schematic, run with the earlier 52 um enable device), rows
-       startup and core_startup, which miss at ss_hot on the extracted core and stand in signoff/pending.
+       startup and core_startup on the extracted core: 3.26 ns and 3.40 ns at ss_hot with no mismatch sample
+       (``signoff sim``), after the enable inverters were widened so that the pair conducts before the kick dies.
    * - DR15
      - Capacitance-only extraction misses the lead inductance at the tank pins.
      - margin risk on the coverage rows
