@@ -53,7 +53,7 @@ def main(paths):
         "# Characteristics",
         "",
         "Made by `make characteristics` (scripts/characteristics.py) from the values.csv of whole sign-off runs",
-        "of signoff/sousplit.toml and signoff/sousplit_core.toml: " + ", ".join(str(Path(p)) for p in paths) + ".",
+        "of signoff/sousplit.toml and signoff/sousplit_core.toml (" + ", ".join(str(Path(p)) for p in paths) + ").",
         "Each row gives the least and greatest value over every corner and mismatch sample that the run",
         "judged, and the typical value at tt (at the corner's own supply where a row reads several).",
         "The core is its extracted layout; the other blocks are schematics; rows of the model bench are model figures.",

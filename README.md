@@ -31,37 +31,39 @@ current is an RF device, and the core is drawn in Magic and simulated from its e
 
 ## Results
 
-The figures below come from single-bench runs (`signoff sim`) on the extracted core, at the corner named in
-each line, unless the line says otherwise; the whole sign-off run of CI judges every row at every corner and
-its log is the record. "Extracted" means the core is simulated from its drawn layout, extracted for
-capacitance only, with the lead inductance estimated at its pins; the other leaf cells are schematics with
-estimated wire loads. The phase noise is a model estimate from .noise and small-signal runs (doc/model.md).
+The whole sign-off run of CI on a clean clone (commit 0c1d40c) ends SIGNOFF PASS for both configurations:
+every row holds at every corner, the start-up rows over 8 mismatch samples at each corner, and every planted
+fault is caught. The core is simulated from its extracted layout (capacitance only, with the lead inductance
+estimated at its pins), the other blocks from their schematics. The phase-noise rows are model figures
+(doc/model.md). The table gives the least and greatest value over the corners from that run, and
+doc/characteristics.md (`make characteristics`) gives every row.
 
-| Row | Limit | Figure | Corner | Bench | View |
+| Row | Limit | Least | Greatest | Bench | View |
 |---|---|---|---|---|---|
-| lo_typ, LO output | at least 250 mV | 764 mV | tt | vco | extracted |
-| ldo_regulation, VREG at 1.08 V | 0.882 to 0.918 V | 0.900 V | ff_cold | vco | extracted |
-| power at 1.2 V | at most 12 mW | 10.69 mW | tt | vco | extracted |
-| startup, 1.08 V | at most 5 ns | 4.96 ns, no mismatch sample (open) | ss_hot | startup | extracted |
-| core_startup, core alone, 1.08 V | at most 5 ns | 3.06 ns at tt, 2.10 to 5.68 ns (open at ss_hot), whole run of the core's configuration | every corner | core_startup | extracted |
-| coverage_low, bottom of range 0 | at most 23.4 GHz | 22.72 GHz at tt, 22.52 GHz at ff_cold | tt, ff_cold | tuning | extracted |
-| tap_balance, DP against DN | at most 1% | 0.50% | none needed | tank_caps | extracted |
-| gate_end_balance, GP against GN | at most 1% | 0.11% | none needed | tank_caps | extracted |
-| ldo_stability, every load | at least 45 deg | 50.6 deg worst | every corner | ldo_loop | schematic core |
-| bias_stability | at least 45 deg | 71.7 deg worst | every corner | bias_loop | schematic core |
-| ldo_psrr at 1 MHz | at least 30 dB | 31.6 dB worst | every corner | ldo_noise | schematic core |
-| VREG after a 1 ns supply step (own target, not in CI) | at most 25 mV | 14.0 to 18.4 mV | every corner | supply_step | first circuit's core |
-| VREG through a 100 ns supply ramp (own target, not in CI) | at most 10 mV | 4.2 to 5.3 mV | every corner | supply_step | first circuit's core |
-| phase_noise at 1 MHz, worst point | at most -95 dBc/Hz | -96.57 dBc/Hz worst (ff_hot), -100.71 best (ss_cold) | every corner | model | model, extracted core |
-| phase_noise_stretch | at most -100 dBc/Hz (stretch) | missed at every corner but ss_cold | every corner | model | model, extracted core |
-| model_agreement | at most 1% | 0.76% worst (ss_cold) | every corner | model | model, extracted core |
+| coverage_low, union bottom | at most 23.4 GHz | 22.87 GHz | 23.06 GHz | tuning | extracted |
+| coverage_high, union top | at least 24.6 GHz | 24.93 GHz | 25.56 GHz | tuning | extracted |
+| coverage_overlap | at least 0 MHz | 306 MHz | 701 MHz | tuning | extracted |
+| span_range0, span_range1 | at least 1.1 GHz | 1.31 and 1.41 GHz | 1.36 and 1.54 GHz | tuning | extracted |
+| buffer_swing | at least 250 mV | 404 mV | 801 mV | tuning | extracted |
+| lo_typ (tt) | at least 250 mV | 840 mV | | vco | extracted |
+| power (tt, 1.2 V) | at most 12 mW | 11.99 mW | | vco | extracted |
+| ldo_regulation (1.08 V) | 0.882 to 0.918 V | 0.900 V | 0.904 V | vco | extracted |
+| pushing | at most 12 MHz | 1.7 MHz | 5.6 MHz | pushing | extracted |
+| startup (1.08 V, 40 runs) | at most 5 ns | 1.22 ns | 3.30 ns | startup | extracted |
+| core_startup (1.08 V) | at most 5 ns | 1.33 ns | 3.40 ns | core_startup | extracted |
+| tap_balance, gate_end_balance | at most 1% | 0.50% and 0.10% | | tank_caps | extracted |
+| ldo_stability | at least 45 deg | 50.6 deg | 83.1 deg | ldo_loop | extracted core as load |
+| bias_stability | at least 45 deg | 71.7 deg | 75.0 deg | bias_loop | schematic |
+| ldo_psrr (1 MHz) | at least 30 dB | 30.4 dB | 38.5 dB | ldo_noise | extracted core as load |
+| phase_noise (1 MHz, worst point) | at most -95 dBc/Hz | -99.3 dBc/Hz | -96.1 dBc/Hz | model | model |
+| phase_noise_stretch | at most -100 dBc/Hz (stretch) | missed at every corner | | model | model |
+| model_agreement | at most 1% | 0.02% | 0.82% | model | model |
 
-The rows on the LDO and the bias block were run on the schematic while those blocks were designed, before
-the core was drawn. The supply-step bench is not in the CI configuration, because one run of its two supply
-edges takes over two CPU-hours with the extracted core in RF mode, as signoff/pending says. The coverage, span, overlap, buffer swing and pushing rows were met on the
-schematic and are judged on the extracted core by the CI run only. The start-up rows miss at ss_hot on the extracted core
-and stand in signoff/pending, with the three recorded attempts in doc/design_notes.md. Every item not met yet
-is in signoff/pending, which CI prints. The datasheet (doc/datasheet.md) describes the macro and its figures.
+Four items of the project's own stand open in signoff/pending, which CI prints: the steepest Kvco is over
+the design's 2.5 GHz/V at the slow corners (`make kvco`, doc/kvco.md), the crossed corners were only partly
+rerun on the extracted core, the supply-step bench runs outside CI because each corner costs about
+1.5 CPU-hours (1 ns step: 20.4 mV at tt and 21.2 mV at ss_cold on the extracted core, against the design's
+25 mV), and CI takes far longer than its 30-minute aim.
 
 sousplit has no clocked logic: the enable and range inverters are part of the analog core, so it owes no
 logic bench, reset test or OpenROAD flow.
@@ -79,7 +81,10 @@ Run the tests (this installs the Python packages that they use):
 The whole sign-off is `make signoff` for the whole circuit and `signoff run signoff/sousplit_core.toml` for
 the drawn core. CI (`.ci/run`) builds everything from source, runs both sign-off configurations side by side,
 prints signoff/pending and each bench's run time, and then runs `make test`. With the core in RF mode and
-extracted, the whole-circuit run takes several hundred CPU-minutes, so it needs most of an hour on 8 cores.
+extracted, the whole-circuit run is long. On 8 cores the clean-clone run of commit 0c1d40c took 105 minutes
+while two record runs shared the machine, and its benches' ngspice times added up to 666 minutes. That is
+far over the 30 minutes that the project aims for. The tuning and pushing decks, each four 20 ns transients
+in a row, set its length.
 
 ## Tools
 
@@ -87,9 +92,8 @@ sousplit needs `signoff`, the sign-off command installed on the machine. It runs
 and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending. The other tools are ngspice 45, xschem, Magic
 with the kit's technology files, a Python with the klayout module (named by PYTHON_EXE) for the layout's
-resistor layers and picture, and the IHP SG13G2 PDK under PDK_ROOT, with Python 3, numpy, matplotlib and
-pytest for the scripts and tests. The specification names scipy for measurement scripts, but no script needs
-it yet.
+resistor layers and picture, and the IHP SG13G2 PDK under PDK_ROOT, with Python 3, numpy, scipy, matplotlib
+and pytest for the model, the scripts and the tests (versions pinned in requirements.txt).
 
 | Target | What it does |
 |---|---|
@@ -100,11 +104,12 @@ it yet.
 | `make signoff` | the whole-circuit sign-off run |
 | `make test` | the Python tests |
 | `make gm` | the split core's negative Gm from 5 to 40 GHz and its loop gain over tuning, at every corner (doc/gm.md, doc/gm.png) |
-| `make kvco` | frequency against VTUNE at 0.1 V steps in both ranges at every corner, with the steepest Kvco (doc/kvco.md) |
+| `make kvco` | frequency against VTUNE at 0.1 V steps in both ranges at every corner on the extracted core, with the steepest Kvco, outside CI (doc/kvco.md, doc/kvco.png) |
 | `make buffer-admittance` | the buffer's input capacitance at 1.08 V and 1.32 V at every corner (doc/buffer_admittance.md) |
 | `make coil` | the tank coil model in .ac: gain from tap to gate end, inductance and Q (doc/coil.md) |
 | `make plots` | the datasheet's start-up waveform (extracted core) and phase noise with its terms (model) at tt (doc/startup.png, doc/phase_noise.png) |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI (doc/crossings.md) |
+| `make characteristics` | the datasheet's table of every row over every corner, from the last whole sign-off runs (doc/characteristics.md) |
 
 ## Files
 
@@ -114,7 +119,7 @@ it yet.
 | layout/ | the core's Magic script, the resistor-layer step and the picture script |
 | spice/ | the top level sousplit (and sousplit_open, its regulator loop opened), the tank coil with the core's pin leads and the buffer's load coil |
 | benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop, bias_loop, ldo_noise, supply_step, core_startup), their shared harness, the model's decks (model_*.sp) and the record decks |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the locked limits, the pending list, and records.toml, which adds the crossed corners and the record benches (kvco, supply_step, plot_startup) for runs outside CI |
 | model/ | the phase-noise and tuning model, run as the model bench (doc/model.md) |
 | scripts/ | the record scripts (gm, kvco, buffer admittance, plots, crossings, tank-pin capacitance, bench run times) |
 | tests/ | the Python tests and the planted faults |

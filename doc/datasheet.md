@@ -1,9 +1,10 @@
 # sousplit datasheet
 
 sousplit is a 24 GHz LC VCO hard macro for the LO chain of a 24 GHz ISM transceiver on IHP SG13G2. It runs
-from a single 1.08 V to 1.32 V supply and a 0.9 V reference, tunes over two overlapping ranges around
-23.4 GHz to 24.6 GHz, and drives the switch gates of a mixer's LO port differentially. The oscillator core is
-drawn, and every figure of the tank comes from its extracted layout with the kit's RF device models.
+from a single 1.08 V to 1.32 V supply and a 0.9 V reference, tunes over two overlapping ranges that cover
+23.4 GHz to 24.6 GHz at every corner, and drives the switch gates of a mixer's LO port differentially. The
+oscillator core is drawn, and every figure of the tank comes from its extracted layout with the kit's RF
+device models. The phase noise is a model estimate, because ngspice has no periodic noise analysis.
 
 ## Ports
 
@@ -19,82 +20,101 @@ drawn, and every figure of the tank comes from its extracted layout with the kit
 
 ## Operation
 
+Apply VDD and VREF first and let the regulator settle, then raise EN. The core reaches 90% of its final
+swing within about 3.5 ns of EN's 50% point at every corner and mismatch sample that sign-off ran. Pick the
+range with RANGE and steer within it with VTUNE from your PLL's loop filter. The two ranges overlap by at
+least 300 MHz, so a PLL that finds its channel near the edge of one range can always move to the other.
+The outputs sit at VDD and swing by about 0.4 V to 1 V peak differential, so your LO port must be AC coupled.
+
 The regulator gives the core 0.9 V (VREG) from VREF, and every gate that touches the tank swings between VSS
 and VREG, so the external supply reaches the tank only through the regulator and the buffer. While EN is low,
 a replica of the core draws about the oscillating core's current from VREG, so enabling the core does not
-step the regulator's load.
+step the regulator's load. The enable inverters on VREG switch the pair's common-source device within a
+few hundred picoseconds, so the start-up kick meets a pair that already conducts.
 
 The cross-coupled pair sits on a tapped coil, so each gate sees about twice the opposite drain's swing. Three
-groups of MOS varactors tune the tank. The first group sits on the coil's gate ends with its gates biased at
-VREG through the coil. The other two are coupled to the drain taps by MIM capacitors, with their gates at
-about 0.72 V and 0.52 V from a filtered resistor ladder on VREG, so their steps from inversion to depletion
-fall at different VTUNE and the tuning curve has no single steep step. RANGE switches a MIM bank onto the
-drain taps for range 0.
+groups of MOS varactors tune the tank. The first group (8 fingers of 3 um per side) sits on the coil's gate
+ends with its gates biased at VREG through the coil. The other two (4 fingers of 4.5 um per side each) are
+coupled to the drain taps by MIM capacitors, with their gates at about 0.72 V and 0.52 V from a filtered
+resistor ladder on VREG, so their steps from inversion to depletion fall at different VTUNE. RANGE switches
+a MIM bank onto the drain taps for range 0.
 
 The core is drawn with the pair interdigitated on a common centroid between dummies, its drain and gate
 tracks crossing over at the axis so that each net runs inner on one half and outer on the other, and the
 varactor and capacitor wings mirrored about the axis. The tap and gate-end pins sit on the top edge over the
-pair, where the coil attaches. The extracted wiring capacitance at DP and DN agrees within 0.5%, and at GP
-and GN within 0.11% (tank_caps bench). The picture is made by `make layout-png` from the GDS.
+pair, where the coil attaches. The picture is made by `make layout-png` from the GDS.
 
 ![Drawn core](core_layout.png)
 
-![Negative Gm at the least loop gain (schematic, make gm)](gm.png)
-
 ## Characteristics
 
-Figures are from single-bench runs on the extracted core at the named corner unless a line says otherwise.
-The supply is the corner's own (1.2 V at tt, 1.08 V at ss, 1.32 V at ff) unless a line says otherwise. The
-whole sign-off run of CI judges every row at every corner.
+The table gives each row of the specification over every corner (tt; ss at -20 C and 85 C with 1.08 V; ff at
+-20 C and 85 C with 1.32 V; passives with the transistors), with the start-up rows over 8 mismatch samples at
+each corner. The figures come from the whole sign-off run of CI on a clean clone (both configurations,
+commit 0c1d40c). The core is its extracted layout and the other blocks are schematics; the phase noise and
+the model's frequency agreement are model figures. doc/characteristics.md holds the same table with every
+row's full wording, made by `make characteristics`.
 
-| Parameter | Value | Condition | Run | View |
-|---|---|---|---|---|
-| Range 0 at VTUNE 0.1 V | 22.72 GHz | tt | tuning | extracted |
-| Range 0 at VTUNE 0.1 V | 22.52 GHz | ff_cold | tuning | extracted |
-| LO output | 764 mV peak diff. | tt, mid-tune, range 0 | vco | extracted |
-| VREG, oscillating | 0.900 V | ff_cold, 1.08 V | vco | extracted |
-| Total power | 10.69 mW | tt, 1.2 V | vco | extracted |
-| Start-up, no mismatch sample | 4.96 ns | ss_hot, 1.08 V | startup | extracted |
-| Start-up of the core alone | 3.06 ns at tt, 2.10 (ff_cold) to 5.68 ns (ss_hot) | every corner, 1.08 V | core_startup | extracted |
-| Least small-signal loop gain | 1.59 | ss_hot, range 0, 0.1 V, with the earlier 52 um enable device | `make gm` | schematic |
-| Regulator phase margin | 50.6 deg worst | every corner and load | ldo_loop | schematic core |
-| Regulator noise at 1 MHz | 3.89 nV/sqrt(Hz) | tt | ldo_noise | schematic core |
-| Supply rejection at 1 MHz | 31.6 dB worst | every corner | ldo_noise | schematic core |
-| VREG after a 1 ns, 0.24 V supply step | 14.0 to 18.4 mV | every corner | supply_step | first circuit's core |
-| Bias loop phase margin | 71.7 deg worst | every corner | bias_loop | schematic core |
+| Parameter | Limit | Min | Typ (tt) | Max | Unit |
+|---|---|---|---|---|---|
+| Lowest frequency of both ranges | at most 23.4 | 22.87 | 23.06 | 23.06 | GHz |
+| Highest frequency of both ranges | at least 24.6 | 24.93 | 25.36 | 25.56 | GHz |
+| Overlap of the ranges | at least 0 | 306 | 514 | 701 | MHz |
+| Span of range 0 | at least 1.1 | 1.31 | 1.36 | 1.36 | GHz |
+| Span of range 1 | at least 1.1 | 1.41 | 1.46 | 1.54 | GHz |
+| LO output, least of the four tuning ends, peak differential | at least 250 | 404 | 644 | 801 | mV |
+| LO output, range 0, mid-tune | at least 250 (tt) | | 840 | | mV |
+| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 1.7 | 3.2 | 5.6 | MHz |
+| Start-up from EN, 1.08 V | at most 5 | 1.22 | 1.78 | 3.30 | ns |
+| Start-up of the core alone, 1.08 V | at most 5 | 1.33 | 1.88 | 3.40 | ns |
+| VREG in steady oscillation, 1.08 V | 0.882 to 0.918 | 0.900 | 0.901 | 0.904 | V |
+| Total power, 1.2 V | at most 12 (tt) | | 11.99 | | mW |
+| Regulator phase margin, every load | at least 45 | 50.6 | 53.9 | 83.1 | deg |
+| Regulator rejection from VDD at 1 MHz | at least 30 | 30.4 | 35.9 | 38.5 | dB |
+| Bias loop phase margin | at least 45 | 71.7 | 73.7 | 75.0 | deg |
+| Phase noise at 1 MHz, worst point (model) | at most -95 | -99.3 | -97.5 | -96.1 | dBc/Hz |
+| Model frequency against the transistors (model) | at most 1 | 0.02 | 0.44 | 0.82 | % |
+| Extracted tap capacitance, DP against DN | at most 1 | | 0.50 | | % |
+| Extracted gate-end capacitance, GP against GN | at most 1 | | 0.10 | | % |
 
-The tuning curve and start-up waveform plots of this datasheet (`make plots`) are not renewed for the drawn
-core yet, so they are left out here.
+The phase noise misses the -100 dBc/Hz stretch goal at every corner (best -99.3 dBc/Hz). The total power
+meets its limit by only 0.01 mW (see Limitations).
+
+## Tuning
+
+The tuning curve of the extracted core at every corner is recorded by `make kvco` in doc/kvco.md, from 0.1 V
+steps of VTUNE in both ranges. The steepest Kvco is 2.28 and 2.38 GHz/V at tt (ranges 0 and 1) and rises to
+2.65 to 3.05 GHz/V at the slow corners, above the 2.5 GHz/V that the design plan allows, because the
+varactor steps sharpen when the threshold rises. Most of the range lies below VTUNE 0.7 V, and the curve
+flattens above 0.8 V. If your loop filter can only swing part of the range, use VTUNE from 0.1 V to 0.8 V.
+
+![Tuning curves at every corner (extracted core, make kvco)](kvco.png)
 
 ## Phase noise
 
-The phase noise below comes from the model bench (doc/model.md), which runs .ac, .noise and three short
-transients of the whole circuit with the extracted core at each corner. It is an estimate, because ngspice
-has no periodic noise analysis. The worst point of both ranges lies at VTUNE 0.325 V in range 1, where the
-varactor groups' steps make the core most sensitive to VREG, and the noise of VREG is the largest term at
-every corner but ss_cold. The -100 dBc/Hz stretch goal is reached only at ss_cold.
+The phase noise comes from the model bench (doc/model.md), which runs .ac, .noise and three short transients
+of the whole circuit with the extracted core at each corner. It is an estimate, because ngspice has no
+periodic noise analysis. The worst point lies in range 1 near VTUNE 0.325 V, where the varactor groups'
+steps make the core most sensitive to VREG, and the noise of VREG through that sensitivity is the largest
+term at most corners. VTUNE is taken as noiseless, so add your loop filter's noise through Kvco.
 
-| Figure at 1 MHz offset | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Phase noise, worst point (dBc/Hz) | -98.4 | -100.7 | -98.1 | -97.6 | -96.6 |
-| Leeson term, tank and core (dBc/Hz) | -105.9 | -103.4 | -102.0 | -108.5 | -106.3 |
-| VREG noise through the core's sensitivity (dBc/Hz) | -99.3 | -104.2 | -100.4 | -98.1 | -97.3 |
-| Varactor bias resistors and ladder (dBc/Hz) | -117.4 | -121.7 | -117.1 | -117.3 | -114.8 |
-| Reference, 50 nV/sqrt(Hz), through VREF_F (dBc/Hz) | -119.2 | -127.4 | -123.9 | -113.8 | -113.2 |
-| Model frequency against transistors | 0.20% | 0.76% | 0.54% | 0.41% | 0.30% |
+![Phase noise at tt with its terms (model, make plots)](phase_noise.png)
 
-The curve from 100 kHz to 10 MHz falls at 20 dB a decade (-70.6, -98.4 and -118.9 dBc/Hz at tt). VTUNE is
-taken as noiseless. Add your loop filter's noise through Kvco, which the model prints at each point (0.3 to
-1.8 GHz/V at tt at its five points per range).
+## Start-up
+
+![Start-up at tt and 1.08 V, range 0, VTUNE 0.1 V (extracted core, make plots)](startup.png)
 
 ## Limitations
 
-- Start-up at ss_hot misses 5 ns on the extracted core (4.96 ns for the whole circuit with no mismatch
-  sample, 5.68 ns for the core alone). At the slow, hot corner you should allow about 6 ns from EN.
+- Total power at tt and 1.2 V is 11.99 mW against the 12 mW limit, which leaves almost no margin. A 44 um
+  enable device measured 11.42 mW on the previous tank (vco bench, tt, extracted core) and is the first step
+  if the power must come down.
+- The steepest Kvco exceeds 2.5 GHz/V at the slow corners (see Tuning).
+- At the slow corner with fast passives (ss, -20 C, 1.08 V, bcs) the bottom of range 0 sits at 23.389 GHz,
+  only 11 MHz inside the 23.4 GHz limit (tuning bench, extracted core, run outside CI).
 - The lead inductance of the tank pins is an estimate lumped at the pins (16 pH at each tap, 19 pH at each
   gate end), because the extraction holds capacitance only.
-- The outputs are centred on VDD. With VDD at 1.32 V they peak near 1.77 V at ff_hot, so your LO port must be
-  AC coupled. Inside the macro only the drain junctions see this, and every gate oxide and channel stays
-  within 1.5 V (at most 1.40 V, pushing bench at every corner, schematic core).
-- The phase noise is a model estimate from .noise and small-signal runs, because ngspice has no periodic
-  noise analysis. It has not been measured on transistors.
+- The supply-step figures on the extracted core cover only the 1 ns step at tt (20.4 mV on VREG) and
+  ss_cold (21.2 mV), against the design's 25 mV target. The 100 ns ramp was run on the schematic core only.
+- The outputs are centred on VDD. With VDD at 1.32 V they peak near 1.8 V, so your LO port must be AC
+  coupled. Inside the macro only the drain junctions see this.

@@ -170,6 +170,13 @@ bench gave 2.82 ns at ss_hot with no mismatch sample and 2.73 to 2.86 ns over th
 core alone 2.93 ns (core_startup). With the larger varactor groups of the next note the figures at ss_hot are
 3.26 ns (startup, no mismatch sample) and 3.40 ns (core_startup), both from `signoff sim` on the extracted core.
 
+**Power at the limit.** The total power at tt and 1.2 V is 11.99 mW against 12 mW (vco bench, extracted
+core, trapezoidal rule; 11.98 mW under gear before the change). With the wider inverters on the previous
+tank it read 12.08 mW, and a 44 um enable device brought it to 11.42 mW with start-up at ss_hot at 3.13 ns
+(both `signoff sim`, extracted core). With the larger varactor groups the 48 um device reads 11.99 mW again,
+so the enable device stays at 48 um and the power meets its limit with almost no margin. The 44 um device is
+the first step if the power must come down.
+
 **Kick sized on the models' first picoseconds.** With a mismatch sample the RF models move off their operating
 point for the first few picoseconds of a run, which alone put 1.07 mV across the taps in the kick-sizing run,
 so one sample's kick came out at 0.93 mV and the bench voided its figure. Both start-up benches now read the
@@ -184,6 +191,14 @@ tank. Every varactor group grew by a third (8 fingers per side on the gate ends,
 and the coil winding was scaled by a further 0.909 to bring the band back. Range 0 then runs from 22.99 to
 24.38 GHz and range 1 from 23.86 to 25.33 GHz at tt (tuning-curve deck, 3 ns runs, extracted). The pins
 still balance within 0.50% at the taps and 0.10% at the gate ends (tank_caps), and DRC and LVS pass.
+
+**Kvco over the ceiling at the slow corners.** With the larger groups the steepest Kvco at 0.1 V steps is 2.28
+and 2.38 GHz/V at tt and 1.95 to 2.11 GHz/V at the fast corners, but 2.65 to 3.05 GHz/V at ss_hot and ss_cold
+(`make kvco`, extracted core). The groups' steps sharpen as the threshold rises, and every step lies below
+VTUNE 0.7 V, so the top of each range is flat and the middle carries the span. The first tuning-curve record
+read its window from 2 ns to 3 ns with the kick before the pair conducted, and at ss_cold it caught the core
+still starting (range 1 topped out at 24.41 GHz against 25.48 GHz from the tuning bench). The record now
+kicks at 400 ps and reads from 3 ns to 4 ns, and agrees with the tuning bench within 10 MHz at ss_cold.
 
 ## Regulator and bias
 
@@ -381,6 +396,13 @@ default reltol. On the same 12 ns deck this took 13 CPU-seconds per nanosecond, 
 Gear at reltol 1e-3 took 20 CPU-seconds per nanosecond and read 23.411 GHz. The start-up bench at ss_hot with no
 mismatch sample gave 4.94 ns with the trapezoidal rule against 4.96 ns with gear (`signoff sim`, extracted core).
 The small-signal and noise benches keep gear at reltol 1e-4 for their operating points.
+
+**CI still long after the method change.** The clean-clone CI run with the trapezoidal rule took 105 minutes
+on 8 cores, with two record runs of the tuning curve beside it. The start-up bench's 40 runs, and the tuning
+and pushing decks' four 20 ns transients in a row at each corner, take most of it. The transients cannot be
+shorter as they stand, because VREG moves by about 4 mV when the core starts to oscillate and the regulator
+settles with a time constant near 8 ns (vco deck, tt, 12 ns hand run), and each deck reads only once VREG has
+settled to within 1 mV.
 
 **Crossing runs read no loop margin.** The first `make crossings` found no pm_deg in the LDO and bias loop
 logs, because ngspice pads a measure's name with spaces before the equals sign and the reader expected the

@@ -56,32 +56,35 @@ point, which assumes that the swing is limited by the pair's voltage range rathe
 
 ## Figures
 
-Made by `signoff sim ... model` at each corner on the extracted core (view: model).
+Made by the model bench at each corner in the whole sign-off run of CI on a clean clone (commit 0c1d40c), on
+the extracted core with the larger varactor groups (view: model).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Phase noise at 1 MHz, worst point (dBc/Hz) | -98.35 | -100.71 | -98.06 | -97.56 | -96.57 |
-| Leeson term (dBc/Hz) | -105.89 | -103.40 | -102.02 | -108.48 | -106.25 |
-| VREG term (dBc/Hz) | -99.31 | -104.17 | -100.40 | -98.10 | -97.25 |
-| Varactor bias and ladder term (dBc/Hz) | -117.39 | -121.68 | -117.05 | -117.25 | -114.82 |
-| Reference term, through VREF_F (dBc/Hz) | -119.22 | -127.39 | -123.86 | -113.79 | -113.23 |
-| Loaded Q | 9.06 | 9.09 | 9.24 | 8.97 | 9.11 |
-| Noise factor | 1.65 | 1.71 | 1.79 | 1.65 | 1.87 |
-| Signal power (mW) | 0.92 | 0.45 | 0.47 | 1.41 | 1.31 |
-| VREG noise at 1 MHz (nV/√Hz) | 3.69 | 3.48 | 4.59 | 3.04 | 4.04 |
-| VREG sensitivity, transient pair (GHz/V) | -3.60 | -1.49 | -2.10 | -5.39 | -4.47 |
-| Least start-up margin Gm·Rp | 2.06 | 1.74 | 1.60 | 2.52 | 2.28 |
-| Transient frequency, range 0, mid-tune (GHz) | 23.419 | 23.446 | 23.487 | 23.121 | 23.149 |
-| Model frequency there (GHz) | 23.372 | 23.267 | 23.360 | 23.215 | 23.219 |
-| Model against transient | 0.20% | 0.76% | 0.54% | 0.41% | 0.30% |
-| CPU time of the run (s) | 291 | 260 | 259 | 327 | 304 |
+| Phase noise at 1 MHz, worst point (dBc/Hz) | -97.47 | -99.29 | -96.71 | -97.17 | -96.06 |
+| Leeson term (dBc/Hz) | -105.59 | -103.10 | -101.70 | -108.24 | -106.01 |
+| VREG term (dBc/Hz) | -98.33 | -101.70 | -98.48 | -97.71 | -96.74 |
+| Varactor bias and ladder term (dBc/Hz) | -115.10 | -119.81 | -114.79 | -115.03 | -112.57 |
+| Reference term, through VREF_F (dBc/Hz) | -118.23 | -124.90 | -121.90 | -113.40 | -112.71 |
+| Loaded Q | 9.15 | 9.16 | 9.34 | 9.05 | 9.19 |
+| Noise factor | 1.67 | 1.73 | 1.80 | 1.67 | 1.87 |
+| Signal power (mW) | 0.89 | 0.43 | 0.45 | 1.37 | 1.26 |
+| VREG noise at 1 MHz (nV/√Hz) | 3.69 | 3.47 | 4.58 | 3.04 | 4.04 |
+| VREG sensitivity, transient pair (GHz/V) | -3.94 | -1.92 | -2.54 | -5.54 | -4.67 |
+| Least start-up margin Gm·Rp | 1.94 | 1.63 | 1.51 | 2.36 | 2.13 |
+| Transient frequency, range 0, mid-tune (GHz) | 24.015 | 24.074 | 24.099 | 23.708 | 23.729 |
+| Model frequency there (GHz) | 23.908 | 23.877 | 23.956 | 23.720 | 23.734 |
+| Model against transient (%) | 0.44 | 0.82 | 0.59 | 0.05 | 0.02 |
+| CPU time of the run (s) | 282 | 286 | 254 | 350 | 329 |
 
 The worst point is range 1 at VTUNE 0.325 V at every corner, where the tap groups' steps fall and the VREG
-sensitivity is largest. The VREG term is the largest at every corner but ss_cold, so the -100 dBc/Hz stretch
-goal needs less noise at VREG or a core that is less sensitive to it, not a better tank.
+sensitivity is largest. The VREG term is the largest at every corner, so the -100 dBc/Hz stretch goal needs
+less noise at VREG or a core that is less sensitive to it, not a better tank.
 
 ## Planted fault
 
 The fault ldo_vref_filter_cap_missing leaves the LDO's VREF filter capacitor out of its schematic. On a patched
 copy at tt the model gave 43.7 nV/√Hz at VREG and -76.5 dBc/Hz at the worst point (VREG term -77.8 dBc/Hz,
-reference term -82.4 dBc/Hz), so the phase_noise row fails, while the frequency agreement stayed at 0.20%.
+reference term -82.4 dBc/Hz), so the phase_noise row fails, while the frequency agreement stayed at 0.20%. In the CI run of commit 0c1d40c
+the patched copy gave -75.6 dBc/Hz at tt and -73.1 to -80.2 dBc/Hz at the other corners, and signoff
+counted the fault as caught.
