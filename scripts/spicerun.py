@@ -150,7 +150,8 @@ def signoff_sim(bench, corner, folder, config="signoff/records.toml"):
     (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"signoff sim exited with {result.returncode}, see {folder}.log")
-    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
+    # a deck leaves run.log, a command bench command.log
+    logs = sorted(folder.glob(f"spec/{bench}/*/run.log")) + sorted(folder.glob(f"spec/{bench}/*/command.log"))
     if not logs:
         raise RunError(f"signoff sim left no run log under {folder}")
     return "\n".join(log.read_text() for log in logs)
