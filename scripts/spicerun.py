@@ -4,27 +4,25 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
-# corner: MOS, resistor and capacitor sections, temperature, supply
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27, 1.2),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -20, 1.08),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 85, 1.08),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", -20, 1.32),
-    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 85, 1.32),
-}
 
-# crossed corners, run outside sign-off: passives against transistors, fast and hot at the low supply
-CROSSINGS = {
-    "ss_cold_bcs": ("mos_ss", "res_bcs", "cap_bcs", -20, 1.08),
-    "ff_hot_low_bcs": ("mos_ff", "res_bcs", "cap_bcs", 85, 1.08),
-    "ff_hot_low_wcs": ("mos_ff", "res_wcs", "cap_wcs", 85, 1.08),
-}
+def config_corners(path):
+    """The [[corner]] tables that one configuration file writes itself, as model sections, temperature and supply."""
+    with open(path, "rb") as file:
+        tables = tomllib.load(file).get("corner", [])
+    return {corner["name"]: (f"mos_{corner['process']}", f"res_{corner.get('res', 'typ')}",
+                             f"cap_{corner.get('cap', 'typ')}", corner["temp"], corner["vdd"]) for corner in tables}
+
+
+# the sign-off corners, and the crossed corners that the records configuration adds
+CORNERS = config_corners(ROOT / "signoff" / "sousplit.limits.toml")
+CROSSINGS = config_corners(ROOT / "signoff" / "records.toml")
 SETTINGS = {**CORNERS, **CROSSINGS}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
