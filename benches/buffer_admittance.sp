@@ -12,7 +12,7 @@
 * supplies and bias
 Vdd vdd 0 {vdd}
 Vreg vreg 0 0.9
-Ibias vdd ib 50u
+Ibias vdd ib 45u
 
 * differential drive at the drain-tap level
 Vinp inp 0 dc 0.9 ac 1

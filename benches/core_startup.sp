@@ -17,7 +17,7 @@ creg vreg 0 1n
 
 * buffer supply and its bias current
 vsup vdd 0 {vdd}
-ibias vdd ib_buf 50u
+ibias vdd ib_buf 45u
 
 * controls through their source impedance, range 0 at the lowest tuning voltage
 vtune vtune_src 0 {vtune_min}

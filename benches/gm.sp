@@ -16,7 +16,7 @@
 * ideal regulator and buffer bias
 vreg vreg 0 0.9
 vsup vdd 0 {vdd}
-ibias vdd ib 50u
+ibias vdd ib 45u
 
 * controls
 ven en 0 0.9

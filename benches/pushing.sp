@@ -31,14 +31,16 @@ foreach range 0 1
     alterparam range_pick=$range
     alterparam supply_pick=$supply
     reset
-    tran 1p 20n 0 1p
+    * read 10 to 14 ns: at tt the frequency there is within 0.2 MHz of the 15 to 20 ns window and 5 MHz of
+    * 40 to 45 ns, where the buffer's gate bias and VREG end their slow tail (45 ns hand run)
+    tran 1p 14n 0 1p
     let vout = v(outp)-v(outn)
-    meas tran period100 trig vout val=0 rise=1 td=15n targ vout val=0 rise=101 td=15n
-    meas tran vreg_early avg xdut.vreg from=15n to=17.5n
-    meas tran vreg_late avg xdut.vreg from=17.5n to=20n
-    meas tran outp_max max v(outp) from=15n to=20n
-    meas tran outn_max max v(outn) from=15n to=20n
-    let freq[point] = 100/period100/1e6
+    meas tran period80 trig vout val=0 rise=1 td=10n targ vout val=0 rise=81 td=10n
+    meas tran vreg_early avg xdut.vreg from=10n to=12n
+    meas tran vreg_late avg xdut.vreg from=12n to=14n
+    meas tran outp_max max v(outp) from=10n to=14n
+    meas tran outn_max max v(outn) from=10n to=14n
+    let freq[point] = 80/period80/1e6
     let drift[point] = 1000*abs(vreg_late-vreg_early)
     * keep the higher of the two outputs
     let out_peaks[point] = (outp_max+outn_max+abs(outp_max-outn_max))/2
@@ -47,52 +49,52 @@ foreach range 0 1
     let side_p = abs(v(outp)-v(xdut.xopen.xbuf.xp))
     let side_n = abs(v(outn)-v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let cascode_vds[point] = peak
     let side_p = abs(v(xdut.vreg)-v(outp))
     let side_n = abs(v(xdut.vreg)-v(outn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let cascode_vgd[point] = peak
     let side_p = abs(v(xdut.vreg)-v(xdut.xopen.xbuf.xp))
     let side_n = abs(v(xdut.vreg)-v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let cascode_vgs[point] = peak
     let side_p = abs(v(xdut.xopen.xbuf.xp))
     let side_n = abs(v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let input_vds[point] = peak
     let side_p = abs(v(xdut.xopen.xbuf.gp)-v(xdut.xopen.xbuf.xp))
     let side_n = abs(v(xdut.xopen.xbuf.gn)-v(xdut.xopen.xbuf.xn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let input_vgd[point] = peak
     let side_p = abs(v(xdut.xopen.xbuf.gp))
     let side_n = abs(v(xdut.xopen.xbuf.gn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let input_vgs[point] = peak
     let side_p = abs(v(xdut.xopen.dp)-v(xdut.xopen.xcore.cs))
     let side_n = abs(v(xdut.xopen.dn)-v(xdut.xopen.xcore.cs))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let pair_vds[point] = peak
     let side_p = abs(v(xdut.xopen.gn)-v(xdut.xopen.dp))
     let side_n = abs(v(xdut.xopen.gp)-v(xdut.xopen.dn))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let pair_vgd[point] = peak
     let side_p = abs(v(xdut.xopen.gn)-v(xdut.xopen.xcore.cs))
     let side_n = abs(v(xdut.xopen.gp)-v(xdut.xopen.xcore.cs))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let pair_vgs[point] = peak
     let side_p = abs(v(xdut.xopen.gn))
     let side_n = abs(v(xdut.xopen.gp))
     let both = (side_p+side_n+abs(side_p-side_n))/2
-    meas tran peak max both from=15n to=20n
+    meas tran peak max both from=10n to=14n
     let pair_vgb[point] = peak
     let f_point = freq[point]
     let d_point = drift[point]

@@ -37,10 +37,12 @@ echo "kick_mv = $kick_mv"
 * start the core from the settled point
 alterparam enable_on=1
 reset
-tran 1p 10n 0 1p
+* The final amplitude is read at 6 to 7 ns. It still sags by about 1% to 10 ns (vco deck at tt), so the
+* 90% point is read against a slightly larger amplitude and comes a little later than at 10 ns.
+tran 1p 7n 0 1p
 let vout = v(outp)-v(outn)
-meas tran vout_max max vout from=9n to=10n
-meas tran vout_min min vout from=9n to=10n
+meas tran vout_max max vout from=6n to=7n
+meas tran vout_min min vout from=6n to=7n
 let target = 0.45*(vout_max-vout_min)
 meas tran t90 when vout=target rise=1
 meas tran vref_f_start find xdut.xopen.vref_f at=0

@@ -21,17 +21,19 @@ foreach range 0 1
     alterparam range_pick=$range
     alterparam tune_pick=$tune
     reset
-    tran 1p 20n 0 1p
+    * read 10 to 14 ns: at tt the frequency there is within 0.2 MHz of the 15 to 20 ns window and 5 MHz of
+    * 40 to 45 ns, where the buffer's gate bias and VREG end their slow tail (45 ns hand run)
+    tran 1p 14n 0 1p
     let vout = v(outp)-v(outn)
-    meas tran period20 trig vout val=0 rise=1 td=15n targ vout val=0 rise=21 td=15n
-    meas tran vout_max max vout from=15n to=20n
-    meas tran vout_min min vout from=15n to=20n
+    meas tran period80 trig vout val=0 rise=1 td=10n targ vout val=0 rise=81 td=10n
+    meas tran vout_max max vout from=10n to=14n
+    meas tran vout_min min vout from=10n to=14n
     let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
-    meas tran vtap_max max vtap from=15n to=20n
-    meas tran vtap_min min vtap from=15n to=20n
-    meas tran vreg_early avg xdut.vreg from=15n to=17.5n
-    meas tran vreg_late avg xdut.vreg from=17.5n to=20n
-    let freq[point] = 20/period20/1e9
+    meas tran vtap_max max vtap from=10n to=14n
+    meas tran vtap_min min vtap from=10n to=14n
+    meas tran vreg_early avg xdut.vreg from=10n to=12n
+    meas tran vreg_late avg xdut.vreg from=12n to=14n
+    let freq[point] = 80/period80/1e9
     let swing[point] = 500*(vout_max-vout_min)
     let drift[point] = 1000*abs(vreg_late-vreg_early)
     let f_point = freq[point]

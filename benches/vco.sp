@@ -10,21 +10,22 @@ set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
 save vdd_src outp outn xdut.xopen.vref_f xdut.vreg xdut.xopen.gp xdut.xopen.gn vsup#branch
-tran 1p 20n 0 1p
+tran 1p 30n 0 1p
 
-* read the last 5 ns
+* read the last 5 ns; the supply current settles within 0.1% by 20 ns, as the buffer's gate bias and VREG
+* finish their slow tail after start-up (45 ns hand run at tt)
 let vout = v(outp)-v(outn)
-meas tran vout_max max vout from=15n to=20n
-meas tran vout_min min vout from=15n to=20n
-meas tran vreg_avg avg xdut.vreg from=15n to=20n
-meas tran vreg_early avg xdut.vreg from=15n to=17.5n
-meas tran vreg_late avg xdut.vreg from=17.5n to=20n
-meas tran vref_f_avg avg xdut.xopen.vref_f from=15n to=20n
-meas tran isup avg vsup#branch from=15n to=20n
-meas tran vsup_avg avg vdd_src from=15n to=20n
-meas tran gp_max max xdut.xopen.gp from=15n to=20n
-meas tran gn_max max xdut.xopen.gn from=15n to=20n
-meas tran period20 trig vout val=0 rise=1 td=15n targ vout val=0 rise=21 td=15n
+meas tran vout_max max vout from=25n to=30n
+meas tran vout_min min vout from=25n to=30n
+meas tran vreg_avg avg xdut.vreg from=25n to=30n
+meas tran vreg_early avg xdut.vreg from=25n to=27.5n
+meas tran vreg_late avg xdut.vreg from=27.5n to=30n
+meas tran vref_f_avg avg xdut.xopen.vref_f from=25n to=30n
+meas tran isup avg vsup#branch from=25n to=30n
+meas tran vsup_avg avg vdd_src from=25n to=30n
+meas tran gp_max max xdut.xopen.gp from=25n to=30n
+meas tran gn_max max xdut.xopen.gn from=25n to=30n
+meas tran period20 trig vout val=0 rise=1 td=25n targ vout val=0 rise=21 td=25n
 meas tran vref_f_start find xdut.xopen.vref_f at=0
 
 * judge the run itself before the figures

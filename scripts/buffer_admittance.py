@@ -26,7 +26,7 @@ def write_record(rows, failures):
         "which is about 3 MHz of pushing.",
         "",
         "The table gives the capacitance per side seen at INP at 24 GHz under a differential drive at 0.9 V DC,",
-        "with the load coil and the mixer-gate load on both outputs, VREG at an ideal 0.9 V and an ideal 50 uA",
+        "with the load coil and the mixer-gate load on both outputs, VREG at an ideal 0.9 V and an ideal 45 uA",
         "into IB_BUF at every corner (the bias block gives 44 uA at ss and 59 uA at ff).",
         "The figures come from the schematic with its estimated wire loads, made by `make buffer-admittance`.",
         "",

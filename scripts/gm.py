@@ -85,7 +85,7 @@ def write_record(results, failures):
         "# Start-up margin of the split core",
         "",
         "The core, its tank coil and the LO buffer are run in .ac with an ideal 0.9 V regulator and an ideal",
-        "50 uA into the buffer's IB_BUF at every corner, once with",
+        "45 uA into the buffer's IB_BUF at every corner, once with",
         "EN high and once with EN low. The pair, the varactors, the bank switch and the buffer's input devices",
         "use the PDK's RF model (rfmode = 1) as single-finger instances, as in the schematic.",
         "The differential admittance at the drain taps gives the tank's own",

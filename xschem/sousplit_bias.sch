@@ -65,7 +65,7 @@ T {follower bias
 C {sg13g2_pr/rhigh.sym} 630 -290 3 0 {name=R4 w=0.5e-6 l=20e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 520 -290 600 -290 {lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -360 0 0 {name=M3 l=8u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -360 0 0 {name=M4 l=8u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -360 0 0 {name=M4 l=8u w=288u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 660 -290 700 -290 {lab=GO}
 N 700 -290 700 -360 {lab=GO}
 N 700 -360 720 -360 {lab=GO}
@@ -90,7 +90,7 @@ N 980 -200 1080 -200 {lab=IB_BUF}
 C {sg13g2_pr/cap_cpara.sym} 980 -140 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 N 980 -200 980 -170 {lab=IB_BUF}
 C {lab_pin.sym} 980 -110 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {five units: 50 uA} 1000 -420 0 0 0.2 0.2 {}
+T {4.5 units: 45 uA, power margin} 1000 -420 0 0 0.2 0.2 {}
 T {wire load} 1000 -100 0 0 0.2 0.2 {}
 N -300 -440 20 -440 {lab=VDD}
 N 20 -440 520 -440 {lab=VDD}

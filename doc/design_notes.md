@@ -177,6 +177,17 @@ tank it read 12.08 mW, and a 44 um enable device brought it to 11.42 mW with sta
 so the enable device stays at 48 um and the power meets its limit with almost no margin. The 44 um device is
 the first step if the power must come down.
 
+**Power read before it settled.** A 45 ns hand run of the vco deck at tt (extracted core) showed the supply
+current still rising after 20 ns: the power was 11.57 mW at 8 to 10 ns, 11.99 mW in the deck's 15 to 20 ns
+window and 12.07 mW from 25 ns on, over the limit. The buffer's gate bias (IB_BUF and the gates behind their
+bias resistors) and VREG settle with a tail of about 10 ns after start-up, and the buffer's current follows
+it. The buffer's bias now comes from 4.5 units (45 uA) instead of 5, and its gate-bias resistors are 2 um
+long instead of 8 um (6.5 kOhm, 13 kOhm across the taps, far above the taps' own resistance). In the same
+45 ns run the supply current then settles at 9.88 mA by 20 ns (11.86 mW), the peak single-ended output at OUTP
+at 40 to 45 ns falls from 425 mV to 410 mV and the frequency moves up by about 10 MHz. The vco deck now runs 30 ns and reads 25 to
+30 ns. The shorter bias resistors did not shorten the tail much: IB_BUF itself still moves 1.4 mV over
+20 ns.
+
 **Kick sized on the models' first picoseconds.** With a mismatch sample the RF models move off their operating
 point for the first few picoseconds of a run, which alone put 1.07 mV across the taps in the kick-sizing run,
 so one sample's kick came out at 0.93 mV and the bench voided its figure. Both start-up benches now read the
@@ -387,6 +398,15 @@ CPU-minutes (tuning point at ss_hot in a CI run on 8 cores), and the first whole
 for one supply-step run alone. The supply-step bench left the CI configuration, the vco and pushing benches
 read 15 to 20 ns of 20 ns runs, and the start-up benches size their kick in 0.5 ns runs (the tap's peak
 comes within the first 50 ps after the kick).
+
+**Shorter read windows for CI.** A whole-circuit transient of the extracted core costs about 7 CPU-seconds per
+simulated nanosecond at every corner when run alone (3 ns decks at tt, ss_hot, ss_cold and ff_hot, and 8
+copies at once at tt took the same time each), so the 105 minutes of the clean-clone CI run of commit 0c1d40c
+came mostly from two record runs sharing the machine. The tuning and pushing decks now run 14 ns and read 10
+to 14 ns: in the 45 ns run at tt the frequency read there was 24.0316 GHz against 24.0318 GHz at 15 to 20 ns
+and 24.0268 GHz at 40 to 45 ns. The start-up deck's last run is 7 ns and reads the final amplitude at 6 to
+7 ns; the amplitude still sags by about 1% to 10 ns, so the 90% point is read against a slightly larger
+amplitude and comes a little later.
 
 **Transient method.** Gear integration with reltol 1e-4 took about 40 CPU-seconds per simulated nanosecond of
 the whole circuit with the extracted core (12 ns vco deck at tt, hand run, 48,500 time points), so the first
