@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists layout layout-png sim signoff test gm kvco buffer-admittance coil plots crossings characteristics clean
+.PHONY: all netlists layout layout-png sim signoff test pydeps gm kvco buffer-admittance coil plots crossings characteristics clean
 
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -40,7 +40,11 @@ layout-png: $(LAYOUT)
 sim: all
 	signoff sim $(CONFIG) vco --corner tt
 
-signoff: all
+# the model bench of the sign-off imports numpy and scipy
+pydeps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+signoff: all pydeps
 	signoff run $(CONFIG)
 
 clean:
@@ -56,8 +60,7 @@ gm: build/sousplit_core.spice build/sousplit_buffer.spice
 kvco: all
 	python3 scripts/kvco.py
 
-test:
-	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+test: pydeps
 	python3 -m pytest -q tests
 
 coil:
