@@ -51,34 +51,34 @@ pair, where the coil attaches. The picture is made by `make layout-png` from the
 The table gives each row of the specification over every corner (tt; ss at -20 C and 85 C with 1.08 V; ff at
 -20 C and 85 C with 1.32 V; passives with the transistors), with the start-up rows over 8 mismatch samples at
 each corner. The figures come from the whole sign-off run of CI on a clean clone (both configurations,
-commit 0c1d40c). The core is its extracted layout and the other blocks are schematics; the phase noise and
+commit 00437f5). The core is its extracted layout and the other blocks are schematics; the phase noise and
 the model's frequency agreement are model figures. doc/characteristics.md holds the same table with every
 row's full wording, made by `make characteristics`.
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|---|
-| Lowest frequency of both ranges | at most 23.4 | 22.87 | 23.06 | 23.06 | GHz |
-| Highest frequency of both ranges | at least 24.6 | 24.93 | 25.36 | 25.56 | GHz |
-| Overlap of the ranges | at least 0 | 306 | 514 | 701 | MHz |
+| Lowest frequency of both ranges | at most 23.4 | 22.88 | 23.06 | 23.06 | GHz |
+| Highest frequency of both ranges | at least 24.6 | 24.95 | 25.37 | 25.57 | GHz |
+| Overlap of the ranges | at least 0 | 308 | 517 | 704 | MHz |
 | Span of range 0 | at least 1.1 | 1.31 | 1.36 | 1.36 | GHz |
-| Span of range 1 | at least 1.1 | 1.41 | 1.46 | 1.54 | GHz |
-| LO output, least of the four tuning ends, peak differential | at least 250 | 404 | 644 | 801 | mV |
-| LO output, range 0, mid-tune | at least 250 (tt) | | 840 | | mV |
-| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 1.7 | 3.2 | 5.6 | MHz |
-| Start-up from EN, 1.08 V | at most 5 | 1.22 | 1.78 | 3.30 | ns |
-| Start-up of the core alone, 1.08 V | at most 5 | 1.33 | 1.88 | 3.40 | ns |
-| VREG in steady oscillation, 1.08 V | 0.882 to 0.918 | 0.900 | 0.901 | 0.904 | V |
-| Total power, 1.2 V | at most 12 (tt) | | 11.99 | | mW |
+| Span of range 1 | at least 1.1 | 1.42 | 1.47 | 1.54 | GHz |
+| LO output, least of the four tuning ends, peak differential | at least 250 | 394 | 621 | 771 | mV |
+| LO output, range 0, mid-tune | at least 250 (tt) | | 817 | | mV |
+| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 1.3 | 1.8 | 4.2 | MHz |
+| Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.22 | 1.91 | 3.35 | ns |
+| Start-up of the core alone, 1.08 V | at most 5 | 1.33 | 1.93 | 3.40 | ns |
+| VREG in steady oscillation, 1.08 V | 0.882 to 0.918 | 0.901 | 0.902 | 0.904 | V |
+| Total power, 1.2 V | at most 12 (tt) | | 11.87 | | mW |
 | Regulator phase margin, every load | at least 45 | 50.6 | 53.9 | 83.1 | deg |
 | Regulator rejection from VDD at 1 MHz | at least 30 | 30.4 | 35.9 | 38.5 | dB |
 | Bias loop phase margin | at least 45 | 71.7 | 73.7 | 75.0 | deg |
-| Phase noise at 1 MHz, worst point (model) | at most -95 | -99.3 | -97.5 | -96.1 | dBc/Hz |
-| Model frequency against the transistors (model) | at most 1 | 0.02 | 0.44 | 0.82 | % |
+| Phase noise at 1 MHz, worst point (model) | at most -95 | -99.3 | -97.5 | -96.0 | dBc/Hz |
+| Model frequency against the transistors (model) | at most 1 | 0.01 | 0.44 | 0.81 | % |
 | Extracted tap capacitance, DP against DN | at most 1 | | 0.50 | | % |
 | Extracted gate-end capacitance, GP against GN | at most 1 | | 0.10 | | % |
 
 The phase noise misses the -100 dBc/Hz stretch goal at every corner (best -99.3 dBc/Hz). The total power
-meets its limit by only 0.01 mW (see Limitations).
+meets its limit by 0.13 mW (see Limitations).
 
 ## Tuning
 
@@ -106,9 +106,9 @@ term at most corners. VTUNE is taken as noiseless, so add your loop filter's noi
 
 ## Limitations
 
-- Total power at tt and 1.2 V is 11.99 mW against the 12 mW limit, which leaves almost no margin. A 44 um
-  enable device measured 11.42 mW on the previous tank (vco bench, tt, extracted core) and is the first step
-  if the power must come down.
+- Total power at tt and 1.2 V is 11.87 mW against the 12 mW limit, read at 25 to 30 ns of the vco run,
+  after the buffer's bias settles; the margin is about 1%. A 44 um enable device measured 11.42 mW on the
+  previous tank (vco bench, tt, extracted core) and is the next step if the power must come down.
 - The steepest Kvco exceeds 2.5 GHz/V at the slow corners (see Tuning).
 - At the slow corner with fast passives (ss, -20 C, 1.08 V, bcs) the bottom of range 0 sits at 23.389 GHz,
   only 11 MHz inside the 23.4 GHz limit (tuning bench, extracted core, run outside CI).

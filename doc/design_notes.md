@@ -408,6 +408,12 @@ and 24.0268 GHz at 40 to 45 ns. The start-up deck's last run is 7 ns and reads t
 7 ns; the amplitude still sags by about 1% to 10 ns, so the 90% point is read against a slightly larger
 amplitude and comes a little later.
 
+**Model bench without its packages.** The first clean-clone CI run with the shorter windows (commit 2590169, a
+fresh machine) failed phase_noise and model_agreement at every corner: the model bench's Python found no scipy,
+because CI installed requirements.txt only for the tests, after the sign-off. `make pydeps` now installs them,
+and CI and `make signoff` run it before the sign-off. That run took 22 minutes on 8 cores with the model bench
+failing at once; its transient benches' ngspice times added up to 137 CPU-minutes.
+
 **Transient method.** Gear integration with reltol 1e-4 took about 40 CPU-seconds per simulated nanosecond of
 the whole circuit with the extracted core (12 ns vco deck at tt, hand run, 48,500 time points), so the first
 clean-clone CI run overran its two hours. The transient decks now integrate with the trapezoidal rule at the

@@ -56,7 +56,7 @@ point, which assumes that the swing is limited by the pair's voltage range rathe
 
 ## Figures
 
-Made by the model bench at each corner in the whole sign-off run of CI on a clean clone (commit 0c1d40c), on
+Made by the model bench at each corner in the whole sign-off run of CI on a clean clone (commit 0c1d40c, before the buffer's bias went to 45 uA), on
 the extracted core with the larger varactor groups (view: model).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
