@@ -47,8 +47,8 @@ T {16.5u square, 408 fF: gate keeps
 C {sg13g2_pr/rhigh.sym} -230 -100 2 0 {name=R1 w=0.5e-6 l=2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N -230 -200 -230 -130 {lab=GP}
 N -230 -70 -230 -40 {lab=IB_BUF}
-T {6.5 kOhm bias feed: gate DC
-settles in 3 ns, 13 kOhm across taps} -380 0 0 0 0.2 0.2 {}
+T {6.5 kOhm bias feed: corner near
+50 MHz, 13 kOhm across taps} -380 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 400 -430 0 0 {name=R4 w=0.5e-6 l=77.3e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
 N 400 -460 400 -520 {lab=VDD}
 N 400 -400 400 -380 {lab=OUTN}
@@ -83,8 +83,8 @@ T {16.5u square, 408 fF: gate keeps
 C {sg13g2_pr/rhigh.sym} 230 -100 2 1 {name=R2 w=0.5e-6 l=2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 230 -200 230 -130 {lab=GN}
 N 230 -70 230 -40 {lab=IB_BUF}
-T {6.5 kOhm bias feed: gate DC
-settles in 3 ns, 13 kOhm across taps} 260 0 0 0 0.2 0.2 {}
+T {6.5 kOhm bias feed: corner near
+50 MHz, 13 kOhm across taps} 260 0 0 0 0.2 0.2 {}
 N -230 -40 -80 -40 {lab=IB_BUF}
 N -80 -40 0 -40 {lab=IB_BUF}
 N 0 -40 120 -40 {lab=IB_BUF}
