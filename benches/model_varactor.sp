@@ -1,29 +1,36 @@
 * sousplit model: varactor capacitance against gate voltage
-* One finger of each group's size at each of five VTUNE levels, source and drain on VTUNE, body on VSS
-* as in the core. The model sets the sizes from the netlist.
+* One finger of each group's size at each of five VTUNE levels, body on VSS as in the core: the gate-end
+* group's source and drain on VTUNE, the tap groups' on the follower's output VTS at that VTUNE, which
+* the model reads from the whole circuit (model_shift). The model sets the sizes and levels.
 .param w_end=3u l_end=0.15u w_tap1=4.5u l_tap1=0.15u w_tap2=4.5u l_tap2=0.15u
+.param vts0=0 vts1=0 vts2=0 vts3=0 vts4=0
 
 vg g 0 dc 0 ac 1
 
-.subckt varactor_set G T w_end=3u l_end=0.15u w_tap1=4.5u l_tap1=0.15u w_tap2=4.5u l_tap2=0.15u
+.subckt varactor_set G T S w_end=3u l_end=0.15u w_tap1=4.5u l_tap1=0.15u w_tap2=4.5u l_tap2=0.15u
 vend G g_end 0
 xend T g_end T 0 sg13_lv_nmos w={w_end} l={l_end} ng=1 m=1 rfmode=1
 vtap1 G g_tap1 0
-xtap1 T g_tap1 T 0 sg13_lv_nmos w={w_tap1} l={l_tap1} ng=1 m=1 rfmode=1
+xtap1 S g_tap1 S 0 sg13_lv_nmos w={w_tap1} l={l_tap1} ng=1 m=1 rfmode=1
 vtap2 G g_tap2 0
-xtap2 T g_tap2 T 0 sg13_lv_nmos w={w_tap2} l={l_tap2} ng=1 m=1 rfmode=1
+xtap2 S g_tap2 S 0 sg13_lv_nmos w={w_tap2} l={l_tap2} ng=1 m=1 rfmode=1
 .ends varactor_set
 
 vt0 t0 0 {vtune_min}
+vs0 s0 0 {vts0}
 vt1 t1 0 {vtune_min+(vtune_max-vtune_min)/4}
+vs1 s1 0 {vts1}
 vt2 t2 0 {vtune_min+(vtune_max-vtune_min)/2}
+vs2 s2 0 {vts2}
 vt3 t3 0 {vtune_min+3*(vtune_max-vtune_min)/4}
+vs3 s3 0 {vts3}
 vt4 t4 0 {vtune_max}
-xset0 g t0 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
-xset1 g t1 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
-xset2 g t2 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
-xset3 g t3 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
-xset4 g t4 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
+vs4 s4 0 {vts4}
+xset0 g t0 s0 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
+xset1 g t1 s1 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
+xset2 g t2 s2 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
+xset3 g t3 s3 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
+xset4 g t4 s4 varactor_set w_end={w_end} l_end={l_end} w_tap1={w_tap1} l_tap1={l_tap1} w_tap2={w_tap2} l_tap2={l_tap2}
 
 .control
 set num_threads=1

@@ -117,10 +117,14 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - No gate level at or below 0.9 V moves a group's step above 0.8 V, so spans of 1.5 and 1.7 GHz need more
        than a 2 GHz/V ceiling allows.
      - the Kvco ceiling and the span targets conflict
-     - Three varactor groups at 0.9 V (gate ends), about 0.72 V and 0.52 V spread the steps over the tuning range, with
-       the ceiling at 2.5 GHz/V.
+     - Three varactor groups spread the steps over the tuning range, with the ceiling at 2.5 GHz/V: the gate-end
+       group at VREG (0.9 V) on VTUNE, and two tap groups at 0.87 V and 0.70 V whose channels sit on VTS, the
+       output of an NMOS follower of VTUNE inside the core. The follower lifts their steps by about one
+       threshold, which no gate level at or below 0.9 V could do, and its threshold tracks the varactors' over
+       the corners. Without it the slow corners reached 2.65 to 3.05 GHz/V on the drawn core.
      - ``make kvco`` (0.1 V steps, every corner, extracted core), rows span_range0 and span_range1. On the drawn
-       core the wiring diluted the varactors and the spans fell to 1.0 GHz, so every group grew by a third.
+       core the wiring diluted the varactors and the spans fell to 1.0 GHz, so every group grew by a third; the
+       follower came after that (design notes, "Tuning reach too short at the slow corners").
    * - DR14
      - The kit's MOS model runs quasi-static without rfmode, so the tank's device losses were invisible and the
        whole circuit did not oscillate with the pair in RF mode.

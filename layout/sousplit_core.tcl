@@ -168,7 +168,7 @@ proc wing {s taps} {
         rect metal5 [expr {$s*($x_cap+$cap_size/2.0-0.2)}] [expr {$y-0.25}] [expr {$s*($x_plate+0.25)}] [expr {$y+0.25}]
         cut via4 [expr {$s*$x_plate}] $y 0.4
 
-        # varactor group: source and drain strips to VTUNE on the outer bus, gate inward to the gate line
+        # varactor group: source and drain strips to VTS on the outer bus, gate inward to the gate line
         set info [rfnmos v$side$index [expr {$s*$x_var}] $y $var_w $var_nf $var_l]
         set y_up [expr {$y+$var_half+0.5}]
         set y_down [expr {$y-$var_half-0.5}]
@@ -224,10 +224,10 @@ set pair_w 5.0
 set pair_nf 12
 set dummy_nf 2
 set end_var_w 3.0
-set end_var_nf 8
+set end_var_nf 7
 set var_w 4.5
 set var_l 0.15
-set var_nf 4
+set var_nf 6
 set cap_size 21.0
 set bank_size 11.0
 set gate_res_l 1.8
@@ -431,7 +431,7 @@ up $x_vss_sw $y_sw 1 5
 
 # lanes under the floor, joined across the axis and run out to pins on the left edge
 set x_edge [expr {$wing_x(edge)+2.0}]
-set lanes {VTUNE VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE}
+set lanes {VTUNE VTS VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE}
 set index 0
 foreach net $lanes {
     set lane($net) [expr {$y_floor-1.0-0.8*$index}]
@@ -439,7 +439,7 @@ foreach net $lanes {
 }
 set x_f0 $wing_x(f0)
 foreach s {-1 1} {
-    foreach net {VTUNE VB1 VB2} x [list $x_tune $x_f0 [expr {$x_f0+0.8}]] {
+    foreach net {VTS VB1 VB2} x [list $x_tune $x_f0 [expr {$x_f0+0.8}]] {
         rect metal5 [expr {$s*$x-0.2}] $lane($net) [expr {$s*$x+0.2}] $y_floor
         cut via4 [expr {$s*$x}] $lane($net) 0.4
     }
@@ -468,7 +468,7 @@ foreach s {-1 1} {
     drop [expr {$s*$x_rail}] [expr {$y_floor-0.2}] VSS
 }
 
-# inverters and replica load in a row under the lanes: name, type, finger width, fingers, upper strips,
+# inverters, replica load and the tuning follower in a row under the lanes: name, type, finger width, fingers, upper strips,
 # lower strips, gate, guard ring
 set logic {
     m7  pmos 2.0 4  EN_B    VREG EN    VREG
@@ -479,6 +479,7 @@ set logic {
     m10 nmos 1.0 1  RANGE_B VSS  RANGE VSS
     m4  nmos 2.0 38 VREG    REP  VREG  VSS
     m5  nmos 2.0 34 VSS     REP  EN_B  VSS
+    m15 nmos 2.0 8  VREG    VTS  VTUNE VSS
 }
 set tallest 0.0
 foreach {name type w nf upper lower gate_net ring} $logic { set tallest [expr {max($tallest,$w)}] }
@@ -520,7 +521,7 @@ foreach xv [list $x4 $x5] yv [list $y4 $y5] {
 }
 
 # local lanes under the logic row, each joined once to its lane near the right edge
-set local {VREG T1 T2 VB1 VB2 VSS}
+set local {VREG T1 T2 VB1 VB2 VSS VTS}
 set y_local [expr {$y_rep-1.2}]
 set index 0
 foreach net $local {
@@ -537,7 +538,7 @@ foreach net $local {
     }
 }
 
-# ladder and tap filters as chains of equal rhigh segments, joined alternately at their feet and heads
+# ladder, tap filters and the follower's load as chains of equal rhigh segments, joined alternately at their feet and heads
 proc chain {name from to total x y} {
     global lane
     set count [expr {int(ceil($total/37.0))}]
@@ -566,10 +567,11 @@ proc chain {name from to total x y} {
 
 set ladder {
     r13 T1   VB1 368.0
-    r10 VREG T1  13.2
+    r10 VREG T1  2.2
     r16 T2   VB2 368.0
-    r11 T1   T2  14.7
-    r12 T2   VSS 38.2
+    r11 T1   T2  12.5
+    r12 T2   VSS 51.4
+    r19 VSS  VTS 3.4
 }
 set y_chain [expr {$lane(local_VSS)-2.5}]
 set x_first [expr {-$x_edge+2.0}]
@@ -586,23 +588,29 @@ foreach {name from to total} $ladder {
     set x [expr {$x_next+0.4}]
 }
 
-# tap filter capacitors as columns of units under their chains, bottom plates joined on VSS
+# tap filter capacitors and the VTS capacitor as columns of units under their chains, bottom plates
+# joined on VSS
 set y_unit [expr {$y_chain_bottom-3.0-$filter_unit/2.0}]
 set pitch [expr {$filter_unit+1.6}]
-foreach net $ladder_taps {
+set x_free -1e9
+foreach {net units} [list VB1 $filter_units VB2 $filter_units VTS 1] {
     lassign $chain_end($net) x_last y_last x_centre
-    for {set k 0} {$k < $filter_units} {incr k} {
+    # a column under a short chain moves right, clear of the column before it
+    set x_centre [expr {max($x_centre, $x_free+$filter_unit/2.0)}]
+    set chain_end($net) [list $x_last $y_last $x_centre]
+    set x_free [expr {$x_centre+$filter_unit/2.0+1.6}]
+    for {set k 0} {$k < $units} {incr k} {
         mim f$net$k $x_centre [expr {$y_unit-$k*$pitch}] $filter_unit
     }
     set y_link [expr {$y_unit+$filter_unit/2.0+2.4}]
     rect metal5 [expr {$x_last-0.2}] $y_link [expr {$x_last+0.2}] $y_last
     up $x_last $y_link 5 6
-    rect metal6 [expr {$x_last-1.0}] [expr {$y_unit-($filter_units-1)*$pitch}] [expr {$x_last+1.0}] $y_link
-    rect metal5 [expr {$x_centre-1.0}] [expr {$y_unit-($filter_units-1)*$pitch}] [expr {$x_centre+1.0}] $y_unit
+    rect metal6 [expr {$x_last-1.0}] [expr {$y_unit-($units-1)*$pitch}] [expr {$x_last+1.0}] $y_link
+    rect metal5 [expr {$x_centre-1.0}] [expr {$y_unit-($units-1)*$pitch}] [expr {$x_centre+1.0}] $y_unit
 }
 lassign $chain_end(VB1) x_last y_last x_centre
 set x_filter_left [expr {$x_centre-$filter_unit/2.0-0.6}]
-lassign $chain_end(VB2) x_last y_last x_centre
+lassign $chain_end(VTS) x_last y_last x_centre
 set x_filter_right [expr {$x_centre+$filter_unit/2.0+0.6}]
 set y_filter $y_unit
 rect metal5 $x_filter_left [expr {$y_filter-3.0}] $x_filter_right [expr {$y_filter+3.0}]

@@ -61,9 +61,24 @@ def oscillation(setting, name, vref_offset=0.0):
     return {"vtune": vtune, "freq": freq, "amplitude": amplitude, "cs": common_source, "vreg": vreg}
 
 
-def capacitance_table(setting, groups):
+def shift_points(setting, tunes):
+    """Level and noise density of VTS, the tap groups' source and drain, at each tuning point."""
+    levels, densities, grid = [], [], None
+    for index, vtune in enumerate(tunes):
+        folder, log = run_deck(setting, "model_shift.sp", f"shift_{index}",
+                               {"vtune_set": f"{vtune:.4f}", "range_set": "0"})
+        levels.append(values(log, ["vts_op_v", "shift_runs"])["vts_op_v"])
+        freq, data = table(folder / "noise_vts.txt", 1, rows=21)
+        if grid is not None and not np.allclose(freq, grid):
+            raise ModelError("noise at VTS is on another frequency grid")
+        grid = freq
+        densities.append(data[:, 0])
+    return levels, grid, densities
+
+
+def capacitance_table(setting, groups, shift_levels):
     """Capacitance of one finger of each group against gate voltage at each tuning point."""
-    params = {}
+    params = {f"vts{index}": f"{level:.5f}" for index, level in enumerate(shift_levels)}
     for name, (_, width, length) in groups.items():
         params[f"w_{name}"] = f"{width * 1e6:.4f}u"
         params[f"l_{name}"] = f"{length * 1e6:.4f}u"
@@ -184,6 +199,8 @@ def spectrum(point, noise_freq, densities, vreg_gain, temp):
         "fm_tap1": terms.frequency_modulation(np.maximum(densities["vgp1"], densities["vgn1"]), point["k_tap1"], noise_freq),
         "fm_tap2": terms.frequency_modulation(np.maximum(densities["vgp2"], densities["vgn2"]), point["k_tap2"], noise_freq),
         "fm_vreg": terms.frequency_modulation(densities["vreg"], point["k_vreg"], noise_freq),
+        # VTS moves both tap groups' gate-to-channel voltage at once, against their gate sensitivities
+        "fm_shift": terms.frequency_modulation(point["vn_vts"], point["k_tap1"] + point["k_tap2"], noise_freq),
         "fm_vref": terms.frequency_modulation(REFERENCE_NOISE * vreg_gain, point["k_vreg"], noise_freq),
     }
     curves["total"] = terms.total(curves.values())
@@ -219,21 +236,28 @@ def main():
     minus = oscillation(setting, "transient_down", -VREF_STEP)
     k_measured = terms.supply_sensitivity(plus["freq"], minus["freq"], plus["vreg"], minus["vreg"])
 
-    # varactor C-V and node noise
-    volts, caps = capacitance_table(setting, groups)
+    # the tap groups' shifted tuning level, varactor C-V and node noise
+    tunes = np.linspace(setting.vtune_min, setting.vtune_max, TUNE_POINTS)
+    shift_levels, shift_freq, shift_noise = shift_points(setting, tunes)
+    volts, caps = capacitance_table(setting, groups, shift_levels)
     noise_freq, densities, vreg_gain, levels = node_noise(setting)
+    if not np.allclose(shift_freq, noise_freq):
+        raise ModelError("noise at VTS and at the other nodes are on different frequency grids")
     say(f"C-V and node noise done ({cpu_seconds():.0f} CPU-s so far)")
     index_1m = offset_index(noise_freq, OFFSET)
     for node in NOISE_NODES:
         figure(f"vn_{node}_1m_nv", densities[node][index_1m] * 1e9, 3)
 
+    for index, level in enumerate(shift_levels):
+        figure(f"vts_t{index}_v", level, 4)
+        figure(f"vn_vts_t{index}_1m_nv", shift_noise[index][index_1m] * 1e9, 3)
+
     # tank at every point
-    tunes = np.linspace(setting.vtune_min, setting.vtune_max, TUNE_POINTS)
     points = []
     for range_pick in RANGES:
         for index, vtune in enumerate(tunes):
             freq, runs = tank_point(setting, range_pick, vtune, swing["cs"])
-            point = {"range": range_pick, "index": index, "vtune": vtune}
+            point = {"range": range_pick, "index": index, "vtune": vtune, "vn_vts": shift_noise[index]}
             points.append(evaluate(point, freq, runs, swing, volts, caps, groups, levels, temp))
             say(f"range {range_pick}, VTUNE {vtune:.3f} V: small-signal {point['f_small'] / 1e9:.3f} GHz, "
                 f"model {point['f_osc'] / 1e9:.3f} GHz, Q {point['q']:.2f}, F {point['factor']:.2f}, "
@@ -288,13 +312,13 @@ def report(points, tunes, swing, noise_freq, index_1m, setting):
     figure("k_vreg_ghz_per_v", worst["k_vreg"] / 1e9, 3)
     figure("k_tap1_ghz_per_v", worst["k_tap1"] / 1e9, 3)
     figure("k_tap2_ghz_per_v", worst["k_tap2"] / 1e9, 3)
-    for name in ("leeson", "fm_tap1", "fm_tap2", "fm_vreg", "fm_vref"):
+    for name in ("leeson", "fm_tap1", "fm_tap2", "fm_shift", "fm_vreg", "fm_vref"):
         figure(f"{name}_dbc", float(terms.dbc(curves[name][index_1m])), 2)
     figure("fm_varactor_bias_dbc", float(terms.dbc(curves["fm_tap1"][index_1m] + curves["fm_tap2"][index_1m])), 2)
     figure("pn_1mhz_dbc", worst["pn"], 2)
 
     # phase-noise curve at the noisiest point
-    names = ("total", "leeson", "fm_tap1", "fm_tap2", "fm_vreg", "fm_vref")
+    names = ("total", "leeson", "fm_tap1", "fm_tap2", "fm_shift", "fm_vreg", "fm_vref")
     rows = np.column_stack([noise_freq] + [terms.dbc(curves[name]) for name in names])
     np.savetxt(setting.folder / "pn_curve.txt", rows, fmt="%.6g",
                header="offset_hz " + " ".join(f"{name}_dbc" for name in names))

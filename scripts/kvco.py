@@ -21,7 +21,7 @@ PLOT = ROOT / "doc" / "kvco.png"
 TUNE_VOLTS = tuple(round(0.1 * step, 1) for step in range(1, 11))
 RANGES = (0, 1)
 KVCO_LIMIT = 2.5
-WORKERS = 2
+WORKERS = 5
 
 
 def sweep(corner):

@@ -18,6 +18,7 @@ TERMS = {
     "fm_vreg_dbc": "VREG",
     "fm_tap1_dbc": "tap group T1",
     "fm_tap2_dbc": "tap group T2",
+    "fm_shift_dbc": "follower (VTS)",
     "fm_vref_dbc": "reference",
 }
 

@@ -65,11 +65,11 @@ C {lab_pin.sym} -420 -250 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -840 -800 0 0 {name=C31 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N -840 -900 -840 -830 {lab=DP}
 N -840 -770 -840 -700 {lab=VGP1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -760 -700 0 0 {name=M30[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-N -740 -730 -740 -750 {lab=VTUNE}
-C {lab_pin.sym} -740 -750 0 1 {name=l9 sig_type=std_logic lab=VTUNE}
-N -740 -670 -740 -650 {lab=VTUNE}
-C {lab_pin.sym} -740 -650 0 1 {name=l10 sig_type=std_logic lab=VTUNE}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -760 -700 0 0 {name=M30[5:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+N -740 -730 -740 -750 {lab=VTS}
+C {lab_pin.sym} -740 -750 0 1 {name=l9 sig_type=std_logic lab=VTS}
+N -740 -670 -740 -650 {lab=VTS}
+C {lab_pin.sym} -740 -650 0 1 {name=l10 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} -740 -700 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N -840 -700 -780 -700 {lab=VGP1}
 C {lab_pin.sym} -840 -700 0 0 {name=l12 sig_type=std_logic lab=VGP1}
@@ -79,11 +79,11 @@ C {lab_pin.sym} -840 -600 0 0 {name=l13 sig_type=std_logic lab=VB1}
 C {sg13g2_pr/cap_cmim.sym} -1260 -800 0 0 {name=C41 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N -1260 -900 -1260 -830 {lab=DP}
 N -1260 -770 -1260 -700 {lab=VGP2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1180 -700 0 0 {name=M40[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-N -1160 -730 -1160 -750 {lab=VTUNE}
-C {lab_pin.sym} -1160 -750 0 1 {name=l14 sig_type=std_logic lab=VTUNE}
-N -1160 -670 -1160 -650 {lab=VTUNE}
-C {lab_pin.sym} -1160 -650 0 1 {name=l15 sig_type=std_logic lab=VTUNE}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1180 -700 0 0 {name=M40[5:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+N -1160 -730 -1160 -750 {lab=VTS}
+C {lab_pin.sym} -1160 -750 0 1 {name=l14 sig_type=std_logic lab=VTS}
+N -1160 -670 -1160 -650 {lab=VTS}
+C {lab_pin.sym} -1160 -650 0 1 {name=l15 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} -1160 -700 0 1 {name=l16 sig_type=std_logic lab=VSS}
 N -1260 -700 -1200 -700 {lab=VGP2}
 C {lab_pin.sym} -1260 -700 0 0 {name=l17 sig_type=std_logic lab=VGP2}
@@ -91,7 +91,7 @@ C {sg13g2_pr/rppd.sym} -1260 -520 0 1 {name=R17 w=0.5u l=1.8u model=rppd body=VS
 N -1260 -700 -1260 -550 {lab=VGP2}
 C {lab_pin.sym} -1260 -490 0 0 {name=l18 sig_type=std_logic lab=VB2}
 N -1600 -1040 -1600 -700 {lab=GP}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1520 -700 0 0 {name=M20[7:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -1520 -700 0 0 {name=M20[6:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N -1500 -730 -1500 -750 {lab=VTUNE}
 C {lab_pin.sym} -1500 -750 0 1 {name=l19 sig_type=std_logic lab=VTUNE}
 N -1500 -670 -1500 -650 {lab=VTUNE}
@@ -114,11 +114,11 @@ C {lab_pin.sym} 420 -250 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 840 -800 0 1 {name=C32 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N 840 -900 840 -830 {lab=DN}
 N 840 -770 840 -700 {lab=VGN1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 760 -700 0 1 {name=M31[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-N 740 -730 740 -750 {lab=VTUNE}
-C {lab_pin.sym} 740 -750 0 0 {name=l24 sig_type=std_logic lab=VTUNE}
-N 740 -670 740 -650 {lab=VTUNE}
-C {lab_pin.sym} 740 -650 0 0 {name=l25 sig_type=std_logic lab=VTUNE}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 760 -700 0 1 {name=M31[5:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+N 740 -730 740 -750 {lab=VTS}
+C {lab_pin.sym} 740 -750 0 0 {name=l24 sig_type=std_logic lab=VTS}
+N 740 -670 740 -650 {lab=VTS}
+C {lab_pin.sym} 740 -650 0 0 {name=l25 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} 740 -700 0 0 {name=l26 sig_type=std_logic lab=VSS}
 N 840 -700 780 -700 {lab=VGN1}
 C {lab_pin.sym} 840 -700 0 1 {name=l27 sig_type=std_logic lab=VGN1}
@@ -128,11 +128,11 @@ C {lab_pin.sym} 840 -600 0 1 {name=l28 sig_type=std_logic lab=VB1}
 C {sg13g2_pr/cap_cmim.sym} 1260 -800 0 1 {name=C42 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 N 1260 -900 1260 -830 {lab=DN}
 N 1260 -770 1260 -700 {lab=VGN2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 -700 0 1 {name=M41[3:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-N 1160 -730 1160 -750 {lab=VTUNE}
-C {lab_pin.sym} 1160 -750 0 0 {name=l29 sig_type=std_logic lab=VTUNE}
-N 1160 -670 1160 -650 {lab=VTUNE}
-C {lab_pin.sym} 1160 -650 0 0 {name=l30 sig_type=std_logic lab=VTUNE}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 -700 0 1 {name=M41[5:0] l=0.15u w=4.5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+N 1160 -730 1160 -750 {lab=VTS}
+C {lab_pin.sym} 1160 -750 0 0 {name=l29 sig_type=std_logic lab=VTS}
+N 1160 -670 1160 -650 {lab=VTS}
+C {lab_pin.sym} 1160 -650 0 0 {name=l30 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} 1160 -700 0 0 {name=l31 sig_type=std_logic lab=VSS}
 N 1260 -700 1200 -700 {lab=VGN2}
 C {lab_pin.sym} 1260 -700 0 1 {name=l32 sig_type=std_logic lab=VGN2}
@@ -140,7 +140,7 @@ C {sg13g2_pr/rppd.sym} 1260 -520 0 0 {name=R18 w=0.5u l=1.8u model=rppd body=VSS
 N 1260 -700 1260 -550 {lab=VGN2}
 C {lab_pin.sym} 1260 -490 0 1 {name=l33 sig_type=std_logic lab=VB2}
 N 1600 -1020 1600 -700 {lab=GN}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1520 -700 0 1 {name=M21[7:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1520 -700 0 1 {name=M21[6:0] l=0.15u w=3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 1500 -730 1500 -750 {lab=VTUNE}
 C {lab_pin.sym} 1500 -750 0 0 {name=l34 sig_type=std_logic lab=VTUNE}
 N 1500 -670 1500 -650 {lab=VTUNE}
@@ -155,13 +155,13 @@ T {C31: 650 fF coupling, the group
 keeps over 0.9 of the tap swing} -820 -560 0 0 0.2 0.2 {}
 T {R14: 1 kOhm gate bias, noise
 through Kvco and Q budget} -820 -520 0 0 0.2 0.2 {}
-T {M30: 4 RF fingers of 4.5u x 0.15u per side,
-gates at 0.72 V: step near VTUNE 0.3 V} -820 -480 0 0 0.2 0.2 {}
-T {C41, R17: as the T1 group. M40: as the
-T1 group, gates at 0.52 V: step near VTUNE 0.15 V} -1240 -440 0 0 0.2 0.2 {}
-T {M20: 8 RF fingers of 3u per side on the gate ends, gates at VREG
+T {M30: 6 RF fingers of 4.5u x 0.15u per side, gates at
+0.87 V, source and drain on VTS: step near VTUNE 0.8 V} -820 -480 0 0 0.2 0.2 {}
+T {C41, R17: as the T1 group. M40: as the T1 group,
+gates at 0.70 V: step near VTUNE 0.6 V} -1240 -440 0 0 0.2 0.2 {}
+T {M20: 7 RF fingers of 3u per side on the gate ends, gates at VREG
 through the coil: twice the tap swing spreads the step from
-VTUNE 0.2 V to 0.8 V. L 0.15u in every group: more swing
+VTUNE 0.2 V to 0.7 V. L 0.15u in every group: more swing
 per finger than 0.13u at about the same Q} -1600 -960 0 0 0.2 0.2 {}
 T {C5: as C4. R4: as R3} 440 -210 0 0 0.2 0.2 {}
 T {C32, R15, M31, C42, R18, M41, M21:
@@ -240,17 +240,17 @@ T {M6, M7: EN inverter on VREG, 4u and 8u, sized with the driver so that M3 turn
 on near EN's 50% point. M8, M9: enable driver, 8u and 24u: CS down to 0.35 V before
 the kick has died (with 1u and 2u inverters CS took 753 ps at ss_cold).
 M10, M11: RANGE inverter on VREG, M11 2u pulls RANGE_B up as fast as M10 pulls down.} -1400 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1300 -300 0 0 {name=R10 w=0.5u l=13.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -300 0 0 {name=R10 w=0.5u l=2.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -330 0 1 {name=l53 sig_type=std_logic lab=VREG}
-C {sg13g2_pr/rhigh.sym} 1300 -180 0 0 {name=R11 w=0.5u l=14.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 1300 -60 0 0 {name=R12 w=0.5u l=38.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -180 0 0 {name=R11 w=0.5u l=12.5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -60 0 0 {name=R12 w=0.5u l=51.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l54 sig_type=std_logic lab=VSS}
 N 1300 -270 1300 -225 {lab=T1}
 N 1300 -225 1300 -210 {lab=T1}
 N 1300 -150 1300 -105 {lab=T2}
 N 1300 -105 1300 -90 {lab=T2}
 T {Ladder on VREG, 180 kOhm in all: 5 uA.
-T1 at 0.80 of VREG (0.72 V), T2 at 0.58 of VREG (0.52 V)} 1400 -380 0 0 0.2 0.2 {}
+T1 at 0.967 of VREG (0.87 V), T2 at 0.778 of VREG (0.70 V)} 1400 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 -190 0 1 {name=R13 w=0.5u l=368u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1300 -225 1100 -225 {lab=T1}
 N 1100 -225 1100 -220 {lab=T1}
@@ -272,3 +272,22 @@ N 2100 -40 2100 -10 {lab=VB2}
 C {lab_pin.sym} 2100 -25 0 0 {name=l59 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 2100 50 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {R16, C40: as the T1 filter} 2200 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -560 0 0 {name=M15 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 -590 0 1 {name=l61 sig_type=std_logic lab=VREG}
+C {lab_pin.sym} 1660 -560 0 0 {name=l62 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1700 -560 0 1 {name=l63 sig_type=std_logic lab=VSS}
+N 1700 -530 1700 -490 {lab=VTS}
+N 1700 -490 1860 -490 {lab=VTS}
+C {lab_pin.sym} 1780 -490 0 1 {name=l64 sig_type=std_logic lab=VTS}
+C {sg13g2_pr/rhigh.sym} 1700 -430 0 0 {name=R19 w=0.5u l=3.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 1700 -490 1700 -460 {lab=VTS}
+C {lab_pin.sym} 1700 -400 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1860 -430 0 0 {name=C50 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
+N 1860 -490 1860 -460 {lab=VTS}
+C {lab_pin.sym} 1860 -400 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {M15: follower from VTUNE, 16u in 8 fingers against
+its flicker noise. VTS sits one Vgs below VTUNE, so the
+tap groups step about one threshold higher in VTUNE, and
+the follower's threshold tracks the varactors' over the
+corners. R19: 11 kOhm, up to 40 uA at VTUNE 1.0 V.
+C50: 1.7 pF, the tap groups' common-mode return} 1940 -620 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ sits on a tap and the opposite gate on the coil's end, so the gate sees twice th
 divider splits the pair's capacitance across the coil and balances the gate and drain impedances, so the pair
 can be about half as wide for the same loop gain (see "A 60 GHz CMOS VCO using an inductive-division LC tank",
 Sections III and IV). A low-noise LDO feeds the core 0.9 V from the bench reference. A switched MIM bank
-selects one of two frequency ranges, three groups of MOS varactors at staggered gate levels tune within each
-range, and a cascode buffer with a tuned load drives the mixer's LO port. Every device that carries the tank's
+selects one of two frequency ranges, three groups of MOS varactors at staggered levels tune within each
+range (two of them on a follower of VTUNE, which lifts their steps by a threshold), and a cascode buffer with a tuned load drives the mixer's LO port. Every device that carries the tank's
 current is an RF device, and the core is drawn in Magic and simulated from its extracted layout.
 
 ```
@@ -25,7 +25,8 @@ current is an RF device, and the core is drawn in Magic and simulated from its e
    |                   |
    +------------> sousplit_core (drawn): pair, enable and common-source bias, replica load,
                   gate-end varactors, two coupled varactor groups biased from a filtered
-                  ladder on VREG, MIM range bank and its switch, inverters on VREG.
+                  ladder on VREG with their channels on a follower of VTUNE, MIM range
+                  bank and its switch, inverters on VREG.
                   Inputs EN, RANGE, VTUNE
 ```
 

@@ -33,11 +33,14 @@ step the regulator's load. The enable inverters on VREG switch the pair's common
 few hundred picoseconds, so the start-up kick meets a pair that already conducts.
 
 The cross-coupled pair sits on a tapped coil, so each gate sees about twice the opposite drain's swing. Three
-groups of MOS varactors tune the tank. The first group (8 fingers of 3 um per side) sits on the coil's gate
-ends with its gates biased at VREG through the coil. The other two (4 fingers of 4.5 um per side each) are
-coupled to the drain taps by MIM capacitors, with their gates at about 0.72 V and 0.52 V from a filtered
-resistor ladder on VREG, so their steps from inversion to depletion fall at different VTUNE. RANGE switches
-a MIM bank onto the drain taps for range 0.
+groups of MOS varactors tune the tank. The first group (7 fingers of 3 um per side) sits on the coil's gate
+ends with its gates biased at VREG through the coil and its sources and drains on VTUNE. The other two
+(6 fingers of 4.5 um per side each) are coupled to the drain taps by MIM capacitors, with their gates at
+about 0.87 V and 0.70 V from a filtered resistor ladder on VREG. Their sources and drains sit on VTS, one
+NMOS threshold below VTUNE, from a follower inside the core, so their steps from inversion to depletion fall
+near VTUNE 0.6 V and 0.8 V, above the gate-end group's, at every corner. VTUNE drives that follower's gate
+and the gate-end varactors' channels, so it draws no DC current. RANGE switches a MIM bank onto the drain
+taps for range 0.
 
 The core is drawn with the pair interdigitated on a common centroid between dummies, its drain and gate
 tracks crossing over at the axis so that each net runs inner on one half and outer on the other, and the
@@ -83,10 +86,12 @@ meets its limit by 0.13 mW (see Limitations).
 ## Tuning
 
 The tuning curve of the extracted core at every corner is recorded by `make kvco` in doc/kvco.md, from 0.1 V
-steps of VTUNE in both ranges. The steepest Kvco is 2.28 and 2.38 GHz/V at tt (ranges 0 and 1) and rises to
-2.65 to 3.05 GHz/V at the slow corners, above the 2.5 GHz/V that the design plan allows, because the
-varactor steps sharpen when the threshold rises. Most of the range lies below VTUNE 0.7 V, and the curve
-flattens above 0.8 V. If your loop filter can only swing part of the range, use VTUNE from 0.1 V to 0.8 V.
+steps of VTUNE in both ranges. The steepest Kvco is 2.04 GHz/V at tt in both ranges, 2.20 to 2.25 GHz/V at
+the slow corners and 1.88 to 1.90 GHz/V at the fast corners, within the 2.5 GHz/V that the design plan
+allows, and the curve rises over the whole of 0.1 V to 1.0 V at every corner. The gate-end group carries the
+lower half of the range and the two tap groups, whose channels follow VTUNE one threshold lower, the upper
+half. Kvco is least in the first and last 0.1 V (0.8 to 1.6 GHz/V), which your loop's design should allow
+for.
 
 ![Tuning curves at every corner (extracted core, make kvco)](kvco.png)
 
@@ -109,7 +114,6 @@ term at most corners. VTUNE is taken as noiseless, so add your loop filter's noi
 - Total power at tt and 1.2 V is 11.87 mW against the 12 mW limit, read at 25 to 30 ns of the vco run,
   after the buffer's bias settles; the margin is about 1%. A 44 um enable device measured 11.42 mW on the
   previous tank (vco bench, tt, extracted core) and is the next step if the power must come down.
-- The steepest Kvco exceeds 2.5 GHz/V at the slow corners (see Tuning).
 - At the slow corner with fast passives (ss, -20 C, 1.08 V, bcs) the bottom of range 0 sits at 23.389 GHz,
   only 11 MHz inside the 23.4 GHz limit (tuning bench, extracted core, run outside CI).
 - The lead inductance of the tank pins is an estimate lumped at the pins (16 pH at each tap, 19 pH at each

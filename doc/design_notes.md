@@ -203,13 +203,53 @@ and the coil winding was scaled by a further 0.909 to bring the band back. Range
 24.38 GHz and range 1 from 23.86 to 25.33 GHz at tt (tuning-curve deck, 3 ns runs, extracted). The pins
 still balance within 0.50% at the taps and 0.10% at the gate ends (tank_caps), and DRC and LVS pass.
 
-**Kvco over the ceiling at the slow corners.** With the larger groups the steepest Kvco at 0.1 V steps is 2.28
+**Kvco over the ceiling at the slow corners.** With the larger groups the steepest Kvco at 0.1 V steps was 2.28
 and 2.38 GHz/V at tt and 1.95 to 2.11 GHz/V at the fast corners, but 2.65 to 3.05 GHz/V at ss_hot and ss_cold
-(`make kvco`, extracted core). The groups' steps sharpen as the threshold rises, and every step lies below
+(`make kvco`, extracted core, before the follower below). The groups' steps sharpen as the threshold rises, and every step lies below
 VTUNE 0.7 V, so the top of each range is flat and the middle carries the span. The first tuning-curve record
 read its window from 2 ns to 3 ns with the kick before the pair conducted, and at ss_cold it caught the core
 still starting (range 1 topped out at 24.41 GHz against 25.48 GHz from the tuning bench). The record now
 kicks at 400 ps and reads from 3 ns to 4 ns, and agrees with the tuning bench within 10 MHz at ss_cold.
+
+**Tuning reach too short at the slow corners.** At ss_cold the curve rose from VTUNE 0.1 V to 0.7 V and was
+flat above, so a span of 1.54 GHz in range 1 needed 2.45 GHz/V on average over that reach, and the steepest
+step could not come under 2.5 GHz/V by re-sizing the groups on the same levels. No gate level above VREG is
+quiet, so the tap groups' step was moved up from the other side: their sources and drains now sit on VTS, the
+output of an NMOS follower whose gate is VTUNE (16 um in 8 fingers, 11 kOhm of rhigh to VSS, 1.7 pF of MIM on
+VTS, all inside the core). A tap group steps where its gate level less its threshold equals VTS, that is near
+VTUNE = level + the follower's overdrive, since the follower's threshold rises and falls with the varactors'
+over the corners. The gate-end group stays on VTUNE. The attempts, each the kvco points as their own 4 ns
+transients on the extracted netlist of the earlier core with its lines edited (range 1, steepest Kvco at
+ss_cold and span at ff_hot):
+
+| Gate-end fingers | Tap fingers | Tap levels (V) | Follower | Steepest at ss_cold (GHz/V) | Span at ff_hot (GHz) |
+|---|---|---|---|---|---|
+| 8 | 4 | 0.72, 0.52 (the drawn core then) | none | 3.06 | 1.41 (make kvco record) |
+| 8 | 4 | 0.72, 0.52 | 2 um | 2.89 | 1.39 |
+| 5 | 6 | 0.85, 0.68 | 2 um | 1.94 | 1.13 |
+| 6 | 5 | 0.82, 0.62 | 2 um | 2.18 | 1.20 |
+| 6 | 6 | 0.80, 0.60 | 2 um | 2.35 | 1.26 |
+| 7 | 6 | 0.85, 0.66 | 2 um | 2.38 | 1.37 |
+| 7 | 7 | 0.85, 0.66 | 2 um | 2.43 | 1.41 |
+| 7 | 6 | 0.87, 0.70 | 2 um | 2.28 | 1.36 |
+| 7 | 6 | 0.89, 0.75 | 2 um, 0.13 um | 2.16 | 1.33 |
+| 7 | 6 | 0.87, 0.70 | 16 um, 0.13 um | 2.24 | 1.36 |
+
+The 2 um follower had 0.15 um channels unless noted. Higher levels gave flatter curves at ss_cold for the same
+span at ff_hot, and more tap fingers gave span at both at the cost of the steepest slope. The last row is the
+drawn core's choice; at all five corners it gave 1.89 to 2.27 GHz/V with spans of 1.29 to 1.59 GHz on the
+edited netlist, before the core was drawn again. One point of the 6-and-6 attempt (ss_cold, range 1,
+VTUNE 0.3 V) stopped at 1.1 ns with "timestep too small" at the bias block's node GO, and has no figure.
+
+**Follower noise.** The 2 um follower put 14 nV/sqrt(Hz) at 1 MHz on VTS (hand .noise runs of the follower
+alone at VTUNE 0.6 V, ss_cold, tt and ff_hot), mostly flicker; 16 um in 8 fingers brought it to 5.8 nV. The
+core's tap groups turn that into frequency through their own gate sensitivity, so the model now runs the whole
+circuit's .noise at VTS at each tuning point (model_shift) and adds the term fm_shift. A filter between the
+follower and VTS would have put a pole into your PLL's tuning path, so there is none.
+
+**Filter columns overlapped.** With the follower's 3.4 um load resistor as the last chain, the VTS capacitor's
+column was centred under its short chain and overlapped the VB2 column, and LVS found VB1, VB2 and VTS as one
+net. Each column now starts clear of the one before it.
 
 ## Regulator and bias
 

@@ -18,7 +18,8 @@ in pn_curve.txt and the tuning curve in tuning.txt.
 | Run | Deck | Setting | Gives |
 |---|---|---|---|
 | Transient, 2 ns, kicked to full swing | benches/model_tran.sp | range 0, mid-tune, VREF at 0.9 V and at 0.9 V ± 10 mV | frequency, tap swing, average of the pair's common source (CS), VREG |
-| Varactor C-V, .ac at 24 GHz | benches/model_varactor.sp | one finger of each group, gate from -0.4 V to 2.0 V, five VTUNE levels | capacitance against gate voltage |
+| Operating point and .noise, 100 kHz to 10 MHz | benches/model_shift.sp | whole circuit enabled, range 0, at each of the five VTUNE points | level of VTS, the tap groups' sources and drains, and its noise |
+| Varactor C-V, .ac at 24 GHz | benches/model_varactor.sp | one finger of each group, gate from -0.4 V to 2.0 V, five VTUNE levels, the tap groups' channels at that point's VTS | capacitance against gate voltage |
 | .noise, 100 kHz to 10 MHz | benches/model_noise.sp | whole circuit enabled, range 0, mid-tune | noise at VREG, VREF_F, T1, T2, VB1, VB2 and each varactor gate, and the bias levels |
 | .ac and .noise, 17 to 32 GHz | benches/model_tank.sp | both ranges, five VTUNE points from vtune_min to vtune_max | differential admittance at the taps with CS held at its oscillating average, with the pair quiescent and with EN low, node ratios, and the tank's input noise current |
 
@@ -43,7 +44,7 @@ differential tank capacitance from the susceptance slope, A the peak differentia
 | VREG sensitivity | k = (f+ - f-) / (VREG+ - VREG-), moved to the other points by the varactor biases that follow VREG | transients at VREF ± 10 mV |
 | Kvco | df/dVTUNE along the model's curve | the five points of each range |
 | Leeson | L = (2FkT / P)(1 + (f / 2Q fm)²) | Q, F, P |
-| FM, each noise source | L = (K vn)² / (2 fm²) | tap group gates (vn at one gate, taken as common to both sides), VREG (its own noise), reference (50 nV/√Hz carried to VREG) |
+| FM, each noise source | L = (K vn)² / (2 fm²) | tap group gates (vn at one gate, taken as common to both sides), VTS (its noise at the point, against the sum of both tap groups' gate sensitivities, since it moves their channels together), VREG (its own noise), reference (50 nV/√Hz carried to VREG) |
 
 The phase noise at 1 MHz is the sum of the terms, and pn_1mhz_dbc is the worst point, which the bench names.
 freq_error_pct compares the model's frequency with the transient's at range 0 and mid-tune.
