@@ -2,8 +2,9 @@
 
 The sign-off corners move the passives with the transistors and put the fast corners at the high supply.
 The specification's ranges also allow the crossings below, so `make crossings` runs each block's shortest
-bench once at each of them, outside CI. The runs use the schematic netlists (leaf cells with estimated
-wire loads) with no mismatch, at the crossing's supply.
+bench once at each of them, outside CI, through `signoff sim` on signoff/records.toml, which holds the
+crossings as corners. The core is the extracted layout and the other blocks are schematics, with no
+mismatch, at the crossing's supply.
 
 | Crossing | MOS | Resistors, capacitors | Temperature | Supply |
 |---|---|---|---|---|
@@ -20,24 +21,30 @@ ldo_regulation row, which the vco bench reads in steady oscillation.
 
 | Block | Bench | Figure | Limit | ss_cold_bcs | ff_hot_low_bcs | ff_hot_low_wcs |
 |---|---|---|---|---|---|---|
-| LDO | ldo_loop | LDO phase margin, least of its loads | at least 45 deg (ldo_stability) | 61.02 | 64.77 | 63.2 |
-| LDO | ldo_loop | LDO crossover, nominal load | at least 20 MHz (budget) | 36.48 | 24.33 | 26.82 |
-| LDO | ldo_loop | VREG, nominal load (operating point) | 0.882 to 0.918 V (ldo_regulation) | 0.8974 | 0.9074 | 0.9073 |
-| LDO | ldo_loop | VREG, 10% load (operating point) | none | 0.9057 | 0.9215 | 0.9215 |
-| LDO | ldo_loop | VREG, 150% load (operating point) | none | 0.8946 | 0.904 | 0.904 |
-| bias | bias_loop | Bias follower loop phase margin | at least 45 deg (bias_stability) | 69.29 | 72.01 | 74.73 |
+| LDO | ldo_loop | LDO phase margin, least of its loads | at least 45 deg (ldo_stability) | 55.91 | 53.8 | 59.24 |
+| LDO | ldo_loop | LDO crossover, nominal load | at least 20 MHz (budget) | **19.05 missed** | **13.17 missed** | **15.11 missed** |
+| LDO | ldo_loop | VREG, nominal load (operating point) | 0.882 to 0.918 V (ldo_regulation) | 0.9035 | 0.9074 | 0.9074 |
+| LDO | ldo_loop | VREG, 10% load (operating point) | none | 0.9058 | 0.9136 | 0.9136 |
+| LDO | ldo_loop | VREG, 150% load (operating point) | none | 0.9029 | 0.9065 | 0.9065 |
+| bias | bias_loop | Bias follower loop phase margin | at least 45 deg (bias_stability) | 69.29 | 72 | 74.73 |
 | bias | bias_loop | Bias follower loop crossover | none | 4.191 | 3.58 | 2.638 |
-| bias | bias_loop | IB_OTA into the LDO | none | 41.75 | 45.79 | 38.97 |
-| bias | bias_loop | IB_BUF into the buffer | none | 51.79 | 57.07 | 48.58 |
-| bias | bias_loop | Bias block supply current | at most 200 uA (budget) | 108.6 | 121.6 | 101.8 |
-| core and buffer | tuning | Lowest frequency of both ranges | at most 23.4 GHz (coverage_low) | 23.33 | 22.82 | 22.44 |
-| core and buffer | tuning | Highest frequency of both ranges | at least 24.6 GHz (coverage_high) | 25.68 | 24.97 | 24.87 |
-| core and buffer | tuning | Overlap of the ranges | at least 0 MHz (coverage_overlap) | 763.2 | 813.3 | 685.6 |
-| core and buffer | tuning | Span of range 0 | at least 1.1 GHz (span_range0) | 1.451 | 1.397 | 1.437 |
-| core and buffer | tuning | Span of range 1 | at least 1.1 GHz (span_range1) | 1.665 | 1.569 | 1.678 |
-| core and buffer | tuning | Least output swing of the four tuning ends | at least 250 mV (buffer_swing) | 321.4 | 649.8 | 558.1 |
-| core and buffer | startup | Start-up from EN, no mismatch | at most 5 ns (startup) | 2.347 | 1.386 | 1.455 |
+| bias | bias_loop | IB_OTA into the LDO | none | 41.86 | 45.9 | 39.07 |
+| bias | bias_loop | IB_BUF into the buffer | none | 46.65 | 51.39 | 43.75 |
+| bias | bias_loop | Bias block supply current | at most 200 uA (budget) | 103.6 | 116.1 | 97.11 |
+| core and buffer | tuning | Lowest frequency of both ranges | at most 23.4 GHz (coverage_low) | 23.28 | 22.91 | 22.49 |
+| core and buffer | tuning | Highest frequency of both ranges | at least 24.6 GHz (coverage_high) | 25.66 | 24.9 | 24.69 |
+| core and buffer | tuning | Overlap of the ranges | at least 0 MHz (coverage_overlap) | 702.9 | 657.3 | 402.5 |
+| core and buffer | tuning | Span of range 0 | at least 1.1 GHz (span_range0) | 1.474 | 1.293 | 1.257 |
+| core and buffer | tuning | Span of range 1 | at least 1.1 GHz (span_range1) | 1.612 | 1.358 | 1.34 |
+| core and buffer | tuning | Least output swing of the four tuning ends | at least 250 mV (buffer_swing) | 414.6 | 775.1 | 705.4 |
+| core and buffer | startup | Start-up from EN, no mismatch | at most 5 ns (startup) | 2.723 | 1.525 | 1.598 |
 
 ## Misses
 
 Every row is met at every crossing.
+
+Budgets missed:
+
+- LDO crossover, nominal load is 19.05 at ss_cold_bcs, against at least 20 MHz (budget).
+- LDO crossover, nominal load is 13.17 at ff_hot_low_bcs, against at least 20 MHz (budget).
+- LDO crossover, nominal load is 15.11 at ff_hot_low_wcs, against at least 20 MHz (budget).

@@ -114,8 +114,10 @@ term at most corners. VTUNE is taken as noiseless, so add your loop filter's noi
 - Total power at tt and 1.2 V is 11.87 mW against the 12 mW limit, read at 25 to 30 ns of the vco run,
   after the buffer's bias settles; the margin is about 1%. A 44 um enable device measured 11.42 mW on the
   previous tank (vco bench, tt, extracted core) and is the next step if the power must come down.
-- At the slow corner with fast passives (ss, -20 C, 1.08 V, bcs) the bottom of range 0 sits at 23.389 GHz,
-  only 11 MHz inside the 23.4 GHz limit (tuning bench, extracted core, run outside CI).
+- At the crossed corners, which sign-off does not run (`make crossings`, doc/crossings.md, extracted core),
+  every row holds, but with less margin: the bottom of range 0 sits at 23.28 GHz with ss transistors at
+  -20 C and fast passives (120 MHz inside the limit), and the top of range 1 at 24.69 GHz with ff
+  transistors at 85 C, 1.08 V and slow passives (90 MHz inside).
 - The lead inductance of the tank pins is an estimate lumped at the pins (16 pH at each tap, 19 pH at each
   gate end), because the extraction holds capacitance only.
 - The supply-step figures on the extracted core cover only the 1 ns step at tt (20.4 mV on VREG) and
