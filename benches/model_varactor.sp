@@ -1,19 +1,20 @@
 * sousplit model: varactor capacitance against gate voltage
 * One finger of each group's size at each of five VTUNE levels, body on VSS as in the core: the gate-end
 * group's source and drain on VTUNE, the tap groups' on the follower's output VTS at that VTUNE, which
-* the model reads from the whole circuit (model_shift). The model sets the sizes and levels.
+* the model reads from the whole circuit (model_shift). The model sets the sizes and levels, and the kit's
+* pre_layout flag as the netlist has it (0 on the extracted core, whose wiring capacitance is drawn).
 .param w_end=3u l_end=0.15u w_tap1=4.5u l_tap1=0.15u w_tap2=4.5u l_tap2=0.15u
-.param vts0=0 vts1=0 vts2=0 vts3=0 vts4=0
+.param vts0=0 vts1=0 vts2=0 vts3=0 vts4=0 pre_layout_set=1
 
 vg g 0 dc 0 ac 1
 
 .subckt varactor_set G T S w_end=3u l_end=0.15u w_tap1=4.5u l_tap1=0.15u w_tap2=4.5u l_tap2=0.15u
 vend G g_end 0
-xend T g_end T 0 sg13_lv_nmos w={w_end} l={l_end} ng=1 m=1 rfmode=1
+xend T g_end T 0 sg13_lv_nmos w={w_end} l={l_end} ng=1 m=1 rfmode=1 pre_layout={pre_layout_set}
 vtap1 G g_tap1 0
-xtap1 S g_tap1 S 0 sg13_lv_nmos w={w_tap1} l={l_tap1} ng=1 m=1 rfmode=1
+xtap1 S g_tap1 S 0 sg13_lv_nmos w={w_tap1} l={l_tap1} ng=1 m=1 rfmode=1 pre_layout={pre_layout_set}
 vtap2 G g_tap2 0
-xtap2 S g_tap2 S 0 sg13_lv_nmos w={w_tap2} l={l_tap2} ng=1 m=1 rfmode=1
+xtap2 S g_tap2 S 0 sg13_lv_nmos w={w_tap2} l={l_tap2} ng=1 m=1 rfmode=1 pre_layout={pre_layout_set}
 .ends varactor_set
 
 vt0 t0 0 {vtune_min}

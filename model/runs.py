@@ -156,3 +156,24 @@ def varactors(text, gates):
             raise ModelError(f"varactors on {gate} differ in size: {sorted(sizes)} nm")
         groups[gate] = (sum(count for count, _, _ in devices), devices[0][1], devices[0][2])
     return groups
+
+
+def pre_layout(text, gates):
+    """The kit's pre_layout flag of the varactors on the named gates: 0 on an extracted netlist, whose wiring is
+    drawn, and the kit's default of 1 on a schematic; the C-V run must use the same, because the flag moves the
+    device's overlap and fringe capacitance."""
+    flags = set()
+    for line in core_lines(text):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or "sg13_lv_nmos" not in line.lower():
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        if drain != source or gate not in {name.lower() for name in gates}:
+            continue
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        flags.add(int(spice_number(params.get("pre_layout", "1"))))
+    if not flags:
+        raise ModelError("no varactor to read pre_layout from")
+    if len(flags) != 1:
+        raise ModelError(f"varactors differ in pre_layout: {sorted(flags)}")
+    return flags.pop()

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 import terms
-from runs import Setting, run_deck, table, values, varactors
+from runs import Setting, pre_layout, run_deck, table, values, varactors
 from terms import ModelError
 
 RANGES = (0, 1)
@@ -76,9 +76,10 @@ def shift_points(setting, tunes):
     return levels, grid, densities
 
 
-def capacitance_table(setting, groups, shift_levels):
+def capacitance_table(setting, groups, shift_levels, layout_flag):
     """Capacitance of one finger of each group against gate voltage at each tuning point."""
     params = {f"vts{index}": f"{level:.5f}" for index, level in enumerate(shift_levels)}
+    params["pre_layout_set"] = str(layout_flag)
     for name, (_, width, length) in groups.items():
         params[f"w_{name}"] = f"{width * 1e6:.4f}u"
         params[f"l_{name}"] = f"{length * 1e6:.4f}u"
@@ -239,7 +240,9 @@ def main():
     # the tap groups' shifted tuning level, varactor C-V and node noise
     tunes = np.linspace(setting.vtune_min, setting.vtune_max, TUNE_POINTS)
     shift_levels, shift_freq, shift_noise = shift_points(setting, tunes)
-    volts, caps = capacitance_table(setting, groups, shift_levels)
+    layout_flag = pre_layout(setting.netlist.read_text(), [gate for pair in GATES.values() for gate in pair])
+    say(f"varactors simulated with pre_layout = {layout_flag}, as in the netlist")
+    volts, caps = capacitance_table(setting, groups, shift_levels, layout_flag)
     noise_freq, densities, vreg_gain, levels = node_noise(setting)
     if not np.allclose(shift_freq, noise_freq):
         raise ModelError("noise at VTS and at the other nodes are on different frequency grids")

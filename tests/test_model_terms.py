@@ -227,3 +227,15 @@ def test_varactor_groups_missing_or_mixed_fail():
 def test_setting_needs_signoff_environment(tmp_path):
     with pytest.raises(ModelError):
         runs.Setting({"SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_pre_layout_flag_of_the_varactors():
+    assert runs.pre_layout(NETLIST, ["GP", "GN", "vgp1"]) == 1
+    extracted = NETLIST.replace("rfmode=1", "pre_layout=0 rfmode=1")
+    assert runs.pre_layout(extracted, ["GP", "GN", "vgp1"]) == 0
+    mixed = NETLIST.replace("X1 VTUNE GP VTUNE VSS sg13_lv_nmos w=3u l=0.15u rfmode=1",
+                            "X1 VTUNE GP VTUNE VSS sg13_lv_nmos w=3u l=0.15u pre_layout=0 rfmode=1")
+    with pytest.raises(ModelError):
+        runs.pre_layout(mixed, ["GP"])
+    with pytest.raises(ModelError):
+        runs.pre_layout(NETLIST, ["vgp2"])

@@ -556,11 +556,16 @@ comparison of femtofarads passed whatever the value, and a factor of two in the 
 **Model frequency 1% low at ss_cold.** With the tap groups on the follower, the model's frequency at range 0
 and mid-tune came out 1.038% below the whole-circuit transient at ss_cold, over the 1% limit, and 0.846% at
 tt, 0.77% at ss_hot and 0.53% at ff_cold (model bench through `signoff sim`, extracted core); on the earlier
-core it was 0.82% at ss_cold. At ss_cold the .ac resonance with CS held is already 23.468 GHz against the
-transient's 23.653 GHz, and the varactor average moves it a further 60 MHz down. Three hand runs on the model's
-own ss_cold decks looked for the cause: VTS in the transient stayed within 3 mV of its operating point and
-VB1 within 0.3 mV of T1; VTUNE moved by 12 mV either way at the core's own swing; and with every tap finger replaced by a fixed
-capacitor of its C-V value (10.07 fF and 9.15 fF) the .ac resonance fell to 23.177 GHz and the transient to
-23.415 GHz, still 1.0% apart. So the gap does not come from the new groups' averaging, but from the .ac and
-C-V parts that the groups share with the rest of the tank, and the fixed-capacitor run also shows that a tap
-finger adds less capacitance in the tank than its C-V value. Not fixed yet; the row stands in signoff/pending.
+core it was 0.82% at ss_cold. At ss_cold the .ac resonance with CS held was 23.468 GHz against the
+transient's 23.653 GHz, and the varactor average moved it a further 60 MHz down. Hand runs on the model's own
+ss_cold decks looked for the cause. VTS in the transient stayed within 3 mV of its operating point and VB1
+within 0.3 mV of T1, and VTUNE swung by 12 mV either way while the core oscillated. With every tap finger
+replaced by a fixed capacitor of its C-V value (10.07 fF and 9.15 fF) the .ac resonance fell to 23.177 GHz,
+so a finger added less in the tank than the C-V run said. A single finger in .ac at 23.5 GHz showed why:
+10.08 fF as the C-V deck placed it, 7.39 fF as the extraction writes it. The extracted devices carry the kit's
+pre_layout = 0, which drops the overlap and fringe capacitance that the schematic device estimates for its
+wiring, and the C-V deck used the kit's default of 1. The model now reads the flag from the netlist's varactors
+and runs the C-V deck with it. Its frequency then agreed within 0.999% at ss_cold and 0.686% at tt (model
+bench, extracted core): the row is met, with no margin at ss_cold, and the rest of the gap lies in the .ac at
+the oscillating bias, which the fixed-capacitor run also showed (23.177 GHz against 23.415 GHz in its own
+transient).
