@@ -104,8 +104,9 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - The pass-device gate carries 238 pF of MIM returned to VDD through 390 Ohm, the OTA has a thick-oxide
        NMOS input pair and strong-inversion mirror loads, and VREG carries about 1 nF of MOS decoupling.
      - supply_step bench, ldo_loop. Schematic, second LDO design: 14.0 to 18.4 mV for the step and 4.2 to 5.3 mV
-       for the ramp at every corner. The bench is outside CI with the extracted core (too long), as
-       signoff/pending says.
+       for the ramp at every corner. Extracted core with the follower of VTUNE: 18.0 to 22.7 mV for the step at
+       every corner; the ramp was not run to its end. The bench is outside CI with the extracted core (too long),
+       as signoff/pending says.
    * - DR12
      - A varactor bias ladder on VREF_F pulls VREG down through the VREF filter resistor (0.794 V with a 1 MOhm
        ladder).

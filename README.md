@@ -32,7 +32,7 @@ current is an RF device, and the core is drawn in Magic and simulated from its e
 
 ## Results
 
-The whole sign-off run of CI on a clean clone (commit 00437f5) ends SIGNOFF PASS for both configurations:
+The whole sign-off run of CI on a clean clone (commit 729c488) ends SIGNOFF PASS for both configurations:
 every row holds at every corner, the start-up rows over 8 mismatch samples at each corner, and every planted
 fault is caught. The core is simulated from its extracted layout (capacitance only, with the lead inductance
 estimated at its pins), the other blocks from their schematics. The phase-noise rows are model figures
@@ -41,30 +41,31 @@ doc/characteristics.md (`make characteristics`) gives every row.
 
 | Row | Limit | Least | Greatest | Bench | View |
 |---|---|---|---|---|---|
-| coverage_low, union bottom | at most 23.4 GHz | 22.88 GHz | 23.06 GHz | tuning | extracted |
-| coverage_high, union top | at least 24.6 GHz | 24.95 GHz | 25.57 GHz | tuning | extracted |
-| coverage_overlap | at least 0 MHz | 308 MHz | 704 MHz | tuning | extracted |
-| span_range0, span_range1 | at least 1.1 GHz | 1.31 and 1.42 GHz | 1.36 and 1.54 GHz | tuning | extracted |
-| buffer_swing | at least 250 mV | 394 mV | 771 mV | tuning | extracted |
-| lo_typ (tt) | at least 250 mV | 817 mV | | vco | extracted |
-| power (tt, 1.2 V) | at most 12 mW | 11.87 mW | | vco | extracted |
+| coverage_low, union bottom | at most 23.4 GHz | 22.81 GHz | 23.02 GHz | tuning | extracted |
+| coverage_high, union top | at least 24.6 GHz | 24.87 GHz | 25.50 GHz | tuning | extracted |
+| coverage_overlap | at least 0 MHz | 350 MHz | 657 MHz | tuning | extracted |
+| span_range0, span_range1 | at least 1.1 GHz | 1.29 and 1.35 GHz | 1.41 and 1.59 GHz | tuning | extracted |
+| buffer_swing | at least 250 mV | 385 mV | 789 mV | tuning | extracted |
+| lo_typ (tt) | at least 250 mV | 790 mV | | vco | extracted |
+| power (tt, 1.2 V) | at most 12 mW | 11.91 mW | | vco | extracted |
 | ldo_regulation (1.08 V) | 0.882 to 0.918 V | 0.901 V | 0.904 V | vco | extracted |
-| pushing | at most 12 MHz | 1.3 MHz | 4.2 MHz | pushing | extracted |
-| startup (1.08 V, 40 runs) | at most 5 ns | 1.22 ns | 3.35 ns | startup | extracted |
-| core_startup (1.08 V) | at most 5 ns | 1.33 ns | 3.40 ns | core_startup | extracted |
-| tap_balance, gate_end_balance | at most 1% | 0.50% and 0.10% | | tank_caps | extracted |
+| pushing | at most 12 MHz | 1.7 MHz | 3.3 MHz | pushing | extracted |
+| startup (1.08 V, 40 runs) | at most 5 ns | 1.31 ns | 3.51 ns | startup | extracted |
+| core_startup (1.08 V) | at most 5 ns | 1.37 ns | 3.56 ns | core_startup | extracted |
+| tap_balance, gate_end_balance | at most 1% | 0.50% and 0.11% | | tank_caps | extracted |
 | ldo_stability | at least 45 deg | 50.6 deg | 83.1 deg | ldo_loop | extracted core as load |
 | bias_stability | at least 45 deg | 71.7 deg | 75.0 deg | bias_loop | schematic |
 | ldo_psrr (1 MHz) | at least 30 dB | 30.4 dB | 38.5 dB | ldo_noise | extracted core as load |
-| phase_noise (1 MHz, worst point) | at most -95 dBc/Hz | -99.3 dBc/Hz | -96.0 dBc/Hz | model | model |
-| phase_noise_stretch | at most -100 dBc/Hz (stretch) | missed at every corner | | model | model |
-| model_agreement | at most 1% | 0.01% | 0.81% | model | model |
+| phase_noise (1 MHz, worst point) | at most -95 dBc/Hz | -100.05 dBc/Hz | -96.54 dBc/Hz | model | model |
+| phase_noise_stretch | at most -100 dBc/Hz (stretch) | met at ss_cold only | | model | model |
+| model_agreement | at most 1% | 0.31% | 0.999% | model | model |
 
-Three items of the project's own stand open in signoff/pending, which CI prints: the steepest Kvco is over
-the design's 2.5 GHz/V at the slow corners (`make kvco`, doc/kvco.md), the crossed corners were only partly
-rerun on the extracted core, and the supply-step bench runs outside CI because each corner costs about
-1.5 CPU-hours (1 ns step: 20.4 mV at tt and 21.2 mV at ss_cold on the extracted core, against the design's
-25 mV). Those records were made before the buffer's bias went from 50 uA to 45 uA (design notes).
+The steepest Kvco at 0.1 V steps is 1.88 to 2.25 GHz/V over both ranges and every corner, within the
+design's 2.5 GHz/V (`make kvco`, doc/kvco.md, extracted core, run outside CI), and every row holds at the
+crossed corners (`make crossings`, doc/crossings.md). Two items of the project's own stand open in
+signoff/pending, which CI prints: the supply-step bench runs outside CI because each corner costs about
+1.5 CPU-hours, and only its 1 ns step has figures on this core (18.0 to 22.7 mV on VREG against the design's
+25 mV); and this CI run took 65 minutes, over the 30-minute target.
 
 sousplit has no clocked logic: the enable and range inverters are part of the analog core, so it owes no
 logic bench, reset test or OpenROAD flow.
@@ -82,8 +83,9 @@ Run the tests (this installs the Python packages that they use):
 The whole sign-off is `make signoff` for the whole circuit and `signoff run signoff/sousplit_core.toml` for
 the drawn core. CI (`.ci/run`) builds everything from source, runs both sign-off configurations side by side,
 prints signoff/pending and each bench's run time, and then runs `make test`. With the core in RF mode and
-extracted, the whole-circuit run is long: on 8 cores the clean-clone run of commit 00437f5 took 28 minutes,
-and its transient benches' ngspice times added up to 154 CPU-minutes.
+extracted, the whole-circuit run is long: on 8 cores the clean-clone run of commit 729c488 took 65 minutes,
+and its transient benches' ngspice times added up to 380 CPU-minutes (the run of commit 00437f5 took 28
+minutes and 154 CPU-minutes; see signoff/pending).
 
 ## Tools
 

@@ -54,34 +54,34 @@ pair, where the coil attaches. The picture is made by `make layout-png` from the
 The table gives each row of the specification over every corner (tt; ss at -20 C and 85 C with 1.08 V; ff at
 -20 C and 85 C with 1.32 V; passives with the transistors), with the start-up rows over 8 mismatch samples at
 each corner. The figures come from the whole sign-off run of CI on a clean clone (both configurations,
-commit 00437f5). The core is its extracted layout and the other blocks are schematics; the phase noise and
+commit 729c488). The core is its extracted layout and the other blocks are schematics; the phase noise and
 the model's frequency agreement are model figures. doc/characteristics.md holds the same table with every
 row's full wording, made by `make characteristics`.
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|---|
-| Lowest frequency of both ranges | at most 23.4 | 22.88 | 23.06 | 23.06 | GHz |
-| Highest frequency of both ranges | at least 24.6 | 24.95 | 25.37 | 25.57 | GHz |
-| Overlap of the ranges | at least 0 | 308 | 517 | 704 | MHz |
-| Span of range 0 | at least 1.1 | 1.31 | 1.36 | 1.36 | GHz |
-| Span of range 1 | at least 1.1 | 1.42 | 1.47 | 1.54 | GHz |
-| LO output, least of the four tuning ends, peak differential | at least 250 | 394 | 621 | 771 | mV |
-| LO output, range 0, mid-tune | at least 250 (tt) | | 817 | | mV |
-| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 1.3 | 1.8 | 4.2 | MHz |
-| Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.22 | 1.91 | 3.35 | ns |
-| Start-up of the core alone, 1.08 V | at most 5 | 1.33 | 1.93 | 3.40 | ns |
+| Lowest frequency of both ranges | at most 23.4 | 22.81 | 23.02 | 23.02 | GHz |
+| Highest frequency of both ranges | at least 24.6 | 24.87 | 25.29 | 25.50 | GHz |
+| Overlap of the ranges | at least 0 | 350 | 512 | 657 | MHz |
+| Span of range 0 | at least 1.1 | 1.29 | 1.36 | 1.41 | GHz |
+| Span of range 1 | at least 1.1 | 1.35 | 1.43 | 1.59 | GHz |
+| LO output, least of the four tuning ends, peak differential | at least 250 | 385 | 629 | 789 | mV |
+| LO output, range 0, mid-tune | at least 250 (tt) | | 790 | | mV |
+| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 1.7 | 1.7 | 3.3 | MHz |
+| Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.31 | 1.88 | 3.51 | ns |
+| Start-up of the core alone, 1.08 V | at most 5 | 1.37 | 1.98 | 3.56 | ns |
 | VREG in steady oscillation, 1.08 V | 0.882 to 0.918 | 0.901 | 0.902 | 0.904 | V |
-| Total power, 1.2 V | at most 12 (tt) | | 11.87 | | mW |
+| Total power, 1.2 V | at most 12 (tt) | | 11.91 | | mW |
 | Regulator phase margin, every load | at least 45 | 50.6 | 53.9 | 83.1 | deg |
 | Regulator rejection from VDD at 1 MHz | at least 30 | 30.4 | 35.9 | 38.5 | dB |
 | Bias loop phase margin | at least 45 | 71.7 | 73.7 | 75.0 | deg |
-| Phase noise at 1 MHz, worst point (model) | at most -95 | -99.3 | -97.5 | -96.0 | dBc/Hz |
-| Model frequency against the transistors (model) | at most 1 | 0.01 | 0.44 | 0.81 | % |
+| Phase noise at 1 MHz, worst point (model) | at most -95 | -100.05 | -98.92 | -96.54 | dBc/Hz |
+| Model frequency against the transistors (model) | at most 1 | 0.31 | 0.69 | 0.999 | % |
 | Extracted tap capacitance, DP against DN | at most 1 | | 0.50 | | % |
-| Extracted gate-end capacitance, GP against GN | at most 1 | | 0.10 | | % |
+| Extracted gate-end capacitance, GP against GN | at most 1 | | 0.11 | | % |
 
-The phase noise misses the -100 dBc/Hz stretch goal at every corner (best -99.3 dBc/Hz). The total power
-meets its limit by 0.13 mW (see Limitations).
+The phase noise meets the -100 dBc/Hz stretch goal at ss_cold only (-100.05 dBc/Hz) and misses it at the
+other corners. The total power meets its limit by 0.09 mW (see Limitations).
 
 ## Tuning
 
@@ -99,9 +99,10 @@ for.
 
 The phase noise comes from the model bench (doc/model.md), which runs .ac, .noise and three short transients
 of the whole circuit with the extracted core at each corner. It is an estimate, because ngspice has no
-periodic noise analysis. The worst point lies in range 1 near VTUNE 0.325 V, where the varactor groups'
-steps make the core most sensitive to VREG, and the noise of VREG through that sensitivity is the largest
-term at most corners. VTUNE is taken as noiseless, so add your loop filter's noise through Kvco.
+periodic noise analysis. The worst point lies in range 1 near VTUNE 0.775 V at every corner, where the tap
+groups step. The tank's own noise (Leeson term) is the largest term at the slow corners and the noise of
+VREG through the core's sensitivity to it at tt and the fast corners; the noise of the tuning follower's
+output VTS lies 2 to 9 dB below the largest term. VTUNE is taken as noiseless, so add your loop filter's noise through Kvco.
 
 ![Phase noise at tt with its terms (model, make plots)](phase_noise.png)
 
@@ -111,8 +112,8 @@ term at most corners. VTUNE is taken as noiseless, so add your loop filter's noi
 
 ## Limitations
 
-- Total power at tt and 1.2 V is 11.87 mW against the 12 mW limit, read at 25 to 30 ns of the vco run,
-  after the buffer's bias settles; the margin is about 1%. A 44 um enable device measured 11.42 mW on the
+- Total power at tt and 1.2 V is 11.91 mW against the 12 mW limit, read at 25 to 30 ns of the vco run,
+  after the buffer's bias settles; the margin is under 1%. A 44 um enable device measured 11.42 mW on the
   previous tank (vco bench, tt, extracted core) and is the next step if the power must come down.
 - At the crossed corners, which sign-off does not run (`make crossings`, doc/crossings.md, extracted core),
   every row holds, but with less margin: the bottom of range 0 sits at 23.28 GHz with ss transistors at
@@ -120,7 +121,9 @@ term at most corners. VTUNE is taken as noiseless, so add your loop filter's noi
   transistors at 85 C, 1.08 V and slow passives (90 MHz inside).
 - The lead inductance of the tank pins is an estimate lumped at the pins (16 pH at each tap, 19 pH at each
   gate end), because the extraction holds capacitance only.
-- The supply-step figures on the extracted core cover only the 1 ns step at tt (20.4 mV on VREG) and
-  ss_cold (21.2 mV), against the design's 25 mV target. The 100 ns ramp was run on the schematic core only.
+- The supply-step figures on the extracted core cover only the 1 ns step from 1.08 V to 1.32 V: VREG
+  moves by 18.0 to 22.7 mV over the five corners against the design's 25 mV target, and the output stays
+  above 521 mV (supply_step bench through `signoff sim`, outside CI). The 100 ns ramp was run to its end on
+  the schematic core of the first design only.
 - The outputs are centred on VDD. With VDD at 1.32 V they peak near 1.8 V, so your LO port must be AC
   coupled. Inside the macro only the drain junctions see this.

@@ -454,6 +454,14 @@ because CI installed requirements.txt only for the tests, after the sign-off. `m
 and CI and `make signoff` run it before the sign-off. That run took 22 minutes on 8 cores with the model bench
 failing at once; its transient benches' ngspice times added up to 137 CPU-minutes.
 
+**CI time doubled with the follower.** The clean-clone CI run of commit 729c488 (the follower of VTUNE and the
+model's C-V with pre_layout) took 65 minutes on 8 cores, and its transient benches' ngspice times added up to
+380 CPU-minutes (pushing 85, startup 127, tuning 98, vco 60), against 28 minutes and 154 CPU-minutes for
+commit 00437f5. One 4 ns tuning point at ss_cold, run by hand on each core's extracted netlist, took 46 s on
+the new core against 43 s on the previous one, so the six added varactor fingers and the follower explain
+about 7%. The rest is not explained: nothing else ran on the machine during that CI run as far as was seen,
+and the run was not repeated. The item stands in signoff/pending.
+
 **Transient method.** Gear integration with reltol 1e-4 took about 40 CPU-seconds per simulated nanosecond of
 the whole circuit with the extracted core (12 ns vco deck at tt, hand run, 48,500 time points), so the first
 clean-clone CI run overran its two hours. The transient decks now integrate with the trapezoidal rule at the

@@ -57,35 +57,38 @@ point, which assumes that the swing is limited by the pair's voltage range rathe
 
 ## Figures
 
-Made by the model bench at each corner in the whole sign-off run of CI on a clean clone (commit 0c1d40c, before the buffer's bias went to 45 uA), on
-the extracted core with the larger varactor groups (view: model).
+Made by the model bench at each corner in the whole sign-off run of CI on a clean clone (commit 729c488), on
+the extracted core with the tap groups on the follower of VTUNE (view: model).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Phase noise at 1 MHz, worst point (dBc/Hz) | -97.47 | -99.29 | -96.71 | -97.17 | -96.06 |
-| Leeson term (dBc/Hz) | -105.59 | -103.10 | -101.70 | -108.24 | -106.01 |
-| VREG term (dBc/Hz) | -98.33 | -101.70 | -98.48 | -97.71 | -96.74 |
-| Varactor bias and ladder term (dBc/Hz) | -115.10 | -119.81 | -114.79 | -115.03 | -112.57 |
-| Reference term, through VREF_F (dBc/Hz) | -118.23 | -124.90 | -121.90 | -113.40 | -112.71 |
-| Loaded Q | 9.15 | 9.16 | 9.34 | 9.05 | 9.19 |
-| Noise factor | 1.67 | 1.73 | 1.80 | 1.67 | 1.87 |
-| Signal power (mW) | 0.89 | 0.43 | 0.45 | 1.37 | 1.26 |
+| Phase noise at 1 MHz, worst point (dBc/Hz) | -98.92 | -100.05 | -98.57 | -97.69 | -96.54 |
+| Leeson term (dBc/Hz) | -105.31 | -102.66 | -101.15 | -108.01 | -105.65 |
+| VREG term (dBc/Hz) | -102.08 | -121.55 | -108.67 | -99.06 | -98.05 |
+| Follower term, through VTS (dBc/Hz) | -105.87 | -104.73 | -104.51 | -107.33 | -106.66 |
+| Varactor bias and ladder term (dBc/Hz) | -109.84 | -109.84 | -108.87 | -110.74 | -109.16 |
+| Reference term, through VREF_F (dBc/Hz) | -121.95 | -144.72 | -132.05 | -114.73 | -113.99 |
+| Loaded Q | 9.33 | 9.43 | 9.56 | 9.19 | 9.30 |
+| Noise factor | 1.71 | 1.78 | 1.87 | 1.71 | 1.93 |
+| Signal power (mW) | 0.85 | 0.39 | 0.41 | 1.34 | 1.22 |
 | VREG noise at 1 MHz (nV/√Hz) | 3.69 | 3.47 | 4.58 | 3.04 | 4.04 |
-| VREG sensitivity, transient pair (GHz/V) | -3.94 | -1.92 | -2.54 | -5.54 | -4.67 |
-| Least start-up margin Gm·Rp | 1.94 | 1.63 | 1.51 | 2.36 | 2.13 |
-| Transient frequency, range 0, mid-tune (GHz) | 24.015 | 24.074 | 24.099 | 23.708 | 23.729 |
-| Model frequency there (GHz) | 23.908 | 23.877 | 23.956 | 23.720 | 23.734 |
-| Model against transient (%) | 0.44 | 0.82 | 0.59 | 0.05 | 0.02 |
-| CPU time of the run (s) | 282 | 286 | 254 | 350 | 329 |
+| VREG sensitivity, transient pair (GHz/V) | -3.07 | -0.55 | -1.60 | -4.94 | -4.17 |
+| Least start-up margin Gm·Rp | 1.89 | 1.58 | 1.47 | 2.32 | 2.09 |
+| Transient frequency, range 0, mid-tune (GHz) | 23.710 | 23.653 | 23.715 | 23.456 | 23.489 |
+| Model frequency there (GHz) | 23.547 | 23.417 | 23.552 | 23.383 | 23.414 |
+| Model against transient (%) | 0.69 | 1.00 (0.999) | 0.68 | 0.31 | 0.32 |
+| CPU time of the run (s) | 334 | 355 | 298 | 357 | 311 |
 
-The worst point is range 1 at VTUNE 0.325 V at every corner, where the tap groups' steps fall and the VREG
-sensitivity is largest. The VREG term is the largest at every corner, so the -100 dBc/Hz stretch goal needs
-less noise at VREG or a core that is less sensitive to it, not a better tank.
+The worst point is range 1 at VTUNE 0.775 V at every corner, where the tap groups step. The Leeson term is
+the largest at the slow corners and the VREG term at tt and the fast corners; the follower's term through
+VTS lies 2 to 9 dB below the largest. The -100 dBc/Hz stretch goal is met at ss_cold only. The model's
+frequency meets the 1% agreement with no margin at ss_cold (design notes, "Model frequency 1% low at
+ss_cold").
 
 ## Planted fault
 
 The fault ldo_vref_filter_cap_missing leaves the LDO's VREF filter capacitor out of its schematic. On a patched
-copy at tt the model gave 43.7 nV/√Hz at VREG and -76.5 dBc/Hz at the worst point (VREG term -77.8 dBc/Hz,
-reference term -82.4 dBc/Hz), so the phase_noise row fails, while the frequency agreement stayed at 0.20%. In the CI run of commit 0c1d40c
-the patched copy gave -75.6 dBc/Hz at tt and -73.1 to -80.2 dBc/Hz at the other corners, and signoff
-counted the fault as caught.
+copy at tt, on an earlier core, the model gave 43.7 nV/√Hz at VREG and -76.5 dBc/Hz at the worst point (VREG
+term -77.8 dBc/Hz, reference term -82.4 dBc/Hz), so the phase_noise row fails, while the frequency agreement
+stayed at 0.20%. In the CI run of commit 729c488 the patched copy gave -74.38 to -89.98 dBc/Hz over the five
+corners, and signoff counted the fault as caught by phase_noise.
