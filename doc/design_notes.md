@@ -459,8 +459,11 @@ model's C-V with pre_layout) took 65 minutes on 8 cores, and its transient bench
 380 CPU-minutes (pushing 85, startup 127, tuning 98, vco 60), against 28 minutes and 154 CPU-minutes for
 commit 00437f5. One 4 ns tuning point at ss_cold, run by hand on each core's extracted netlist, took 46 s on
 the new core against 43 s on the previous one, so the six added varactor fingers and the follower explain
-about 7%. The rest is not explained: nothing else ran on the machine during that CI run as far as was seen,
-and the run was not repeated. The item stands in signoff/pending.
+about 7%. The vco bench at tt, run afterwards through `signoff sim` for both cores side by side on the idle
+machine, took 372 and 380 s a deck on the previous core (commit 0e92c89) against 395 and 394 s on the new one,
+about 5% more. The previous core's deck took about 225 s in the CI run of 00437f5 (22.5 CPU-minutes over six
+decks), so this machine ran the same deck about 1.65 times slower, which accounts for most of the rest. The
+CI run was not repeated, and the item stands in signoff/pending.
 
 **Transient method.** Gear integration with reltol 1e-4 took about 40 CPU-seconds per simulated nanosecond of
 the whole circuit with the extracted core (12 ns vco deck at tt, hand run, 48,500 time points), so the first
