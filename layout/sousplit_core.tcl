@@ -468,8 +468,8 @@ foreach s {-1 1} {
     drop [expr {$s*$x_rail}] [expr {$y_floor-0.2}] VSS
 }
 
-# inverters, replica load and the tuning follower in a row under the lanes: name, type, finger width, fingers, upper strips,
-# lower strips, gate, guard ring
+# inverters, replica load and the tuning follower in a row under the lanes: name, type, finger width,
+# fingers, upper strips, lower strips, gate, guard ring
 set logic {
     m7  pmos 2.0 4  EN_B    VREG EN    VREG
     m6  nmos 2.0 2  EN_B    VSS  EN    VSS
@@ -538,7 +538,8 @@ foreach net $local {
     }
 }
 
-# ladder, tap filters and the follower's load as chains of equal rhigh segments, joined alternately at their feet and heads
+# ladder, tap filters and the follower's load as chains of equal rhigh segments, joined alternately at
+# their feet and heads
 proc chain {name from to total x y} {
     global lane
     set count [expr {int(ceil($total/37.0))}]

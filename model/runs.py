@@ -133,17 +133,23 @@ def core_lines(text):
     return lines
 
 
-def varactors(text, gates):
-    """Fingers, width and length of the MOS varactors (drain on source) whose gate is each named node."""
-    found = {gate.lower(): [] for gate in gates}
+def varactor_lines(text, gates):
+    """Each MOS varactor (drain on source) of the core whose gate is one of the named nodes: its gate and parameters."""
+    wanted = {gate.lower() for gate in gates}
     for line in core_lines(text):
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x") or "sg13_lv_nmos" not in line.lower():
             continue
         drain, gate, source = (word.lower() for word in words[1:4])
-        if drain != source or gate not in found:
+        if drain != source or gate not in wanted:
             continue
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        yield gate, dict(word.lower().split("=", 1) for word in words if "=" in word)
+
+
+def varactors(text, gates):
+    """Fingers, width and length of the MOS varactors (drain on source) whose gate is each named node."""
+    found = {gate.lower(): [] for gate in gates}
+    for gate, params in varactor_lines(text, gates):
         per_device = int(spice_number(params.get("ng", "1")))
         copies = int(spice_number(params.get("m", "1")))
         found[gate].append((per_device * copies, spice_number(params["w"]) / per_device, spice_number(params["l"])))
@@ -162,16 +168,7 @@ def pre_layout(text, gates):
     """The kit's pre_layout flag of the varactors on the named gates: 0 on an extracted netlist, whose wiring is
     drawn, and the kit's default of 1 on a schematic; the C-V run must use the same, because the flag moves the
     device's overlap and fringe capacitance."""
-    flags = set()
-    for line in core_lines(text):
-        words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x") or "sg13_lv_nmos" not in line.lower():
-            continue
-        drain, gate, source = (word.lower() for word in words[1:4])
-        if drain != source or gate not in {name.lower() for name in gates}:
-            continue
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        flags.add(int(spice_number(params.get("pre_layout", "1"))))
+    flags = {int(spice_number(params.get("pre_layout", "1"))) for _, params in varactor_lines(text, gates)}
     if not flags:
         raise ModelError("no varactor to read pre_layout from")
     if len(flags) != 1:
