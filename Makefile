@@ -53,7 +53,9 @@ clean:
 buffer-admittance: build/sousplit_buffer.spice
 	python3 scripts/buffer_admittance.py
 
-gm: build/sousplit_core.spice build/sousplit_buffer.spice
+# the core as extracted by its own configuration, with wire resistance
+gm: all
+	signoff extract signoff/sousplit_core.toml sousplit_core
 	python3 scripts/gm.py
 
 # Slow: the tuning curve of the extracted core at every corner, outside CI

@@ -2,7 +2,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../build/sousplit_core.spice
+* the core as its own configuration extracts it (make gm runs signoff extract first)
+.include ../build/extracted/sousplit_core.spice
 .include ../build/sousplit_buffer.spice
 .include ../spice/sousplit_coil.sp
 .include ../spice/sousplit_load_coil.sp

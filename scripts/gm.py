@@ -87,12 +87,13 @@ def write_record(results, failures):
         "The core, its tank coil and the LO buffer are run in .ac with an ideal 0.9 V regulator and an ideal",
         "45 uA into the buffer's IB_BUF at every corner, once with",
         "EN high and once with EN low. The pair, the varactors, the bank switch and the buffer's input devices",
-        "use the PDK's RF model (rfmode = 1) as single-finger instances, as in the schematic.",
+        "use the PDK's RF model (rfmode = 1) as single-finger instances.",
         "The differential admittance at the drain taps gives the tank's own",
         "conductance (EN low) and the pair's negative conductance Gm (the difference). The loop gain is",
         "Gm over the tank conductance at the resonance, where the susceptance with EN high crosses zero.",
         "It is a small-signal figure at the non-oscillating operating point.",
-        "The figures come from the schematic, made by `make gm`.",
+        "The core is the drawn one, extracted by its own configuration (signoff/sousplit_core.toml) with",
+        "wire resistance, and the other blocks are schematics. The figures are made by `make gm`.",
         "",
         "## Loop gain over the tuning range",
         "",
@@ -126,7 +127,7 @@ def write_plot(results):
         axes.plot(curve[3] / 1e9, curve[4], label=f"{corner} (range {curve[1]}, {curve[2]:.2f} V)")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("negative Gm (mS, differential)")
-    axes.set_title("Split core at its least loop gain (schematic)")
+    axes.set_title("Split core at its least loop gain (extracted core)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
