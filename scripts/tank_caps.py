@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 PAIRS = (("DP", "DN"), ("GP", "GN"))
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -15,17 +15,21 @@ class NetlistError(Exception):
     pass
 
 
-def farads(text):
-    """A SPICE value such as 2.3e-16, 0.23f or 12fF, in farads."""
+def spice_value(text, quantity):
+    """A SPICE value such as 2.3e-16, 0.23f, 12fF or 0.13u, in base units."""
     match = NUMBER.match(text)
     if not match:
-        raise NetlistError(f"capacitance {text!r} is no number")
+        raise NetlistError(f"{quantity} {text!r} is no number")
     value, suffix = float(match.group(1)), match.group(2).lower()
     if not suffix:
         return value
     if suffix.startswith("meg") or suffix[0] not in SCALE:
-        raise NetlistError(f"capacitance {text!r} has an unexpected unit")
+        raise NetlistError(f"{quantity} {text!r} has an unexpected unit")
     return value * SCALE[suffix[0]]
+
+
+def farads(text):
+    return spice_value(text, "capacitance")
 
 
 def joined_lines(text):
