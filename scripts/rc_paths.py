@@ -10,17 +10,12 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import spsolve
 
-from tank_caps import NetlistError, joined_lines, spice_value
+from tank_caps import NetlistError, joined_lines, net_of, spice_value
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 MIM_MODELS = {"cap_cmim", "cap_rfcmim"}
 PAIR_LENGTH = 0.13e-6
 PINS = ("DP", "DN", "GP", "GN")
-
-
-def net_of(node):
-    """The schematic net of an extracted node (NET or NET__piece)."""
-    return node.split("__", 1)[0]
 
 
 class Device:

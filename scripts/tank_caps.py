@@ -32,6 +32,11 @@ def farads(text):
     return spice_value(text, "capacitance")
 
 
+def net_of(node):
+    """The schematic net of an extracted node, which wire resistance splits into pieces NET__label."""
+    return node.split("__", 1)[0]
+
+
 def joined_lines(text):
     """Netlist lines with continuations joined and comments dropped."""
     lines = []
@@ -49,7 +54,10 @@ def joined_lines(text):
 
 
 def node_capacitance(text, nets):
-    """Sum of every capacitor touching each net, in fF. A capacitor between two listed nets counts for both."""
+    """Sum of every capacitor touching each net or its pieces, in fF.
+
+    A capacitor between two listed nets counts for both, and one between two pieces of a net counts once.
+    """
     totals = {net: 0.0 for net in nets}
     wanted = {net.upper(): net for net in nets}
     for line in joined_lines(text):
@@ -62,9 +70,9 @@ def node_capacitance(text, nets):
         if value is None:
             raise NetlistError(f"capacitor line has no value: {line}")
         femto = farads(value) * 1e15
-        for node in {fields[1].upper(), fields[2].upper()}:
-            if node in wanted:
-                totals[wanted[node]] += femto
+        for net in {net_of(fields[1]).upper(), net_of(fields[2]).upper()}:
+            if net in wanted:
+                totals[wanted[net]] += femto
     return totals
 
 

@@ -26,6 +26,18 @@ def test_sums_every_capacitor_at_each_pin():
     assert totals["GN"] == pytest.approx(3.0)
 
 
+def test_pieces_of_a_net_add_up():
+    pieces = """Rw0 DP DP__label0xt1 1.5
+Cw0 DP__label0xt1 VSS__label5xt2 2f
+Cw1 dp__label0xn3 DN__label2xt0 0.5f
+Cw2 DP__label0xt1 DP__label0xn3 1f
+Cw3 DPX VSS 7f
+"""
+    totals = tank_caps.node_capacitance(pieces, ["DP", "DN"])
+    assert totals["DP"] == pytest.approx(3.5)
+    assert totals["DN"] == pytest.approx(0.5)
+
+
 def test_mismatch_is_a_share_of_the_smaller_in_both_orders():
     assert tank_caps.mismatch_pct(2.5, 2.0) == pytest.approx(25.0)
     assert tank_caps.mismatch_pct(2.0, 2.5) == pytest.approx(25.0)
