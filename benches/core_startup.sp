@@ -70,6 +70,8 @@ let vtap = v(dp)-v(dn)
 meas tran vtap_max max vtap from=9n to=10n
 meas tran vtap_min min vtap from=9n to=10n
 let target = 0.45*(vtap_max-vtap_min)
+* Preset t90 so that a target the taps never reach leaves it before EN, which voids the figure below.
+let t90 = 0
 meas tran t90 when vtap=target rise=1
 meas tran vdd_start find v(en) at=10n
 let en_half = vdd_start/2
@@ -77,10 +79,20 @@ meas tran t_en50 when v(en)=en_half rise=1
 let t_start = 1e9*(t90-t_en50)
 let tap_pk = 500*(vtap_max-vtap_min)
 echo "tap_pk_mv = $&tap_pk"
-if abs($kick_mv - 1) <= 0.05
+
+* judge the start
+* A core that never starts has a target near zero that the kick alone crosses, at about 0 ns. So the
+* figure stands only with at least 100 mV peak across the taps at the end and a crossing after EN.
+let kicked = abs($kick_mv - 1) <= 0.05
+let started = tap_pk >= 100 & t90 > t_en50
+if kicked & started
   echo "startup_ns = $&t_start"
 else
-  echo "core_startup: kick not sized to 1 mV, figure void"
+  if kicked
+    echo "core_startup: taps under 100 mV peak at the end or no rise after EN, so the core did not start"
+  else
+    echo "core_startup: kick not sized to 1 mV, figure void"
+  end
   echo "startup_ns = failed"
 end
 rusage totalcputime

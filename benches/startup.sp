@@ -44,6 +44,8 @@ let vout = v(outp)-v(outn)
 meas tran vout_max max vout from=6n to=7n
 meas tran vout_min min vout from=6n to=7n
 let target = 0.45*(vout_max-vout_min)
+* Preset t90 so that a target the output never reaches leaves it before EN, which voids the figure below.
+let t90 = 0
 meas tran t90 when vout=target rise=1
 meas tran vref_f_start find xdut.xopen.vref_f at=0
 meas tran vreg_start find xdut.vreg at=0
@@ -57,11 +59,22 @@ meas tran vsup_start find vdd_src at=0
 let en_half = vsup_start/2
 meas tran t_en50 when en=en_half rise=1
 let t_start = 1e9*(t90-t_en50)
+let out_pk = 500*(vout_max-vout_min)
+echo "out_pk_mv = $&out_pk"
+
+* judge the start
+* A circuit that never starts has a target near zero that the kick alone crosses, at about 0 ns. So the
+* figure stands only with at least 250 mV peak at the output at the end and a crossing after EN.
 let settled = abs(ref_err_mv) <= 1 & abs(vreg_err_mv) <= 1 & abs($kick_mv - 1) <= 0.05
-if settled
+let started = out_pk >= 250 & t90 > t_en50
+if settled & started
   echo "startup_ns = $&t_start"
 else
-  echo "startup: reference, regulator or kick not as required, figure void"
+  if settled
+    echo "startup: output under 250 mV peak at the end or no rise after EN, so the circuit did not start"
+  else
+    echo "startup: reference, regulator or kick not as required, figure void"
+  end
   echo "startup_ns = failed"
 end
 rusage totalcputime
