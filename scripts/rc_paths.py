@@ -57,7 +57,8 @@ def read_netlist(text):
             ohms = spice_value(positional[2], "resistance")
             if ohms < 0:
                 raise NetlistError(f"negative resistance: {line}")
-            # Leave out ties to the global ground: they hold floating nodes and are no wire of the core.
+            # Leave out ties to the global ground, because they only hold floating nodes and are no wire
+            # of the core.
             if "0" not in positional[:2]:
                 wires.append((positional[0], positional[1], ohms))
         elif kind == "X":
@@ -69,6 +70,8 @@ def read_netlist(text):
                     key, _, value = field.partition("=")
                     params[key] = value
             model = positional[-1].lower()
+            if model in MOS_MODELS and len(positional) != 5:
+                raise NetlistError(f"MOS line without drain, gate, source and bulk: {line}")
             devices.append(Device(fields[0], model, positional[:-1], params))
         else:
             raise NetlistError(f"unexpected element: {line}")
@@ -91,7 +94,7 @@ def effective_resistance(wires, first, second):
     if first & second:
         return 0.0
 
-    # zero-ohm wires join their nodes
+    # join the groups and every zero-ohm wire
     parent = {}
 
     def root(node):
@@ -114,7 +117,7 @@ def effective_resistance(wires, first, second):
     if root("\0first") == root("\0second"):
         return 0.0
 
-    # adjacency of the merged nodes
+    # list the wires between merged nodes
     neighbours = {}
     edges = []
     for a, b, ohms in wires:
@@ -127,7 +130,7 @@ def effective_resistance(wires, first, second):
         neighbours.setdefault(a, set()).add(b)
         neighbours.setdefault(b, set()).add(a)
 
-    # part of the network reached from the first group
+    # find what the first group reaches
     start, end = root("\0first"), root("\0second")
     reached = {start}
     queue = deque([start])
@@ -140,7 +143,7 @@ def effective_resistance(wires, first, second):
     if end not in reached:
         raise NetlistError("no wire joins the two terminal groups")
 
-    # node voltages for 1 A from the first group into the second, which is ground
+    # drive 1 A from the first group into the grounded second
     index = {node: number for number, node in enumerate(sorted(reached - {end}))}
     rows, columns, values = [], [], []
     for a, b, conductance in edges:
@@ -202,7 +205,7 @@ def pair_devices(netlist, tap):
 
 
 def mim_nodes(netlist, net, other=None):
-    """Plates on a net of every MIM capacitor there, optionally only those whose other plate is on another net."""
+    """Plates on a net of every MIM capacitor there, optionally only those with the other plate on another net."""
     nodes = set()
     for device in netlist.mims():
         plates = device.nodes[:2]
@@ -231,7 +234,7 @@ def paths(netlist):
     check_wired(netlist)
     figures = {}
 
-    # varactor groups, P channels against N channels
+    # measure each varactor group, P channels against N
     for name, plus, minus, channel in (
         ("r_var1_ohm", "VGP1", "VGN1", None),
         ("r_var2_ohm", "VGP2", "VGN2", None),
@@ -244,12 +247,12 @@ def paths(netlist):
             channel_nodes(gated_by(netlist, minus, channel)),
         )
 
-    # bank plates to the switch, both sides
+    # add both bank plates to the switch
     plate_a = path(netlist, "r_bank_ohm (BA)", mim_nodes(netlist, "BA", "DP"), switch_nodes(netlist, "BA"))
     plate_b = path(netlist, "r_bank_ohm (BB)", mim_nodes(netlist, "BB", "DN"), switch_nodes(netlist, "BB"))
     figures["r_bank_ohm"] = plate_a + plate_b
 
-    # pair drains and gates from the pins
+    # measure the pair's drains and gates from the pins
     on_dp, on_dn = pair_devices(netlist, "DP"), pair_devices(netlist, "DN")
     figures["r_dp_drain_ohm"] = path(netlist, "r_dp_drain_ohm", {"DP"}, channel_nodes(on_dp, "DP"))
     figures["r_dn_drain_ohm"] = path(netlist, "r_dn_drain_ohm", {"DN"}, channel_nodes(on_dn, "DN"))
@@ -258,10 +261,10 @@ def paths(netlist):
     figures["r_gp_gate_ohm"] = path(netlist, "r_gp_gate_ohm", {"GP"}, gates_gp)
     figures["r_gn_gate_ohm"] = path(netlist, "r_gn_gate_ohm", {"GN"}, gates_gn)
 
-    # common source between the halves
+    # measure the common source between the halves
     figures["r_cs_ohm"] = path(netlist, "r_cs_ohm", channel_nodes(on_dp, "CS"), channel_nodes(on_dn, "CS"))
 
-    # MIM plates on the taps
+    # measure the MIM plates from the taps
     figures["r_dp_mim_ohm"] = path(netlist, "r_dp_mim_ohm", {"DP"}, mim_nodes(netlist, "DP"))
     figures["r_dn_mim_ohm"] = path(netlist, "r_dn_mim_ohm", {"DN"}, mim_nodes(netlist, "DN"))
     return figures

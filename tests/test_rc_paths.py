@@ -107,6 +107,8 @@ def test_capacitance_only_or_garbled_netlist_fails():
         netlist(NETLIST.replace("Rw9 DP DP__d 2", "Rw9 DP"))
     with pytest.raises(NetlistError):
         netlist(NETLIST + "M1 a b c d nmos\n")
+    with pytest.raises(NetlistError, match="MOS"):
+        netlist(NETLIST.replace("X12 cs__p cs__p cs__p VSS", "X12 cs__p cs__p VSS"))
 
 
 def test_net_names_ignore_case_and_pieces():
