@@ -7,7 +7,7 @@ CELLS := sousplit_core sousplit_ldo sousplit_buffer sousplit_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/sousplit.toml
 
-.PHONY: all netlists layout layout-png sim signoff test pydeps gm kvco buffer-admittance coil plots crossings characteristics clean
+.PHONY: all netlists layout layout-png sim signoff test pydeps gm kvco buffer-admittance coil plots crossings characteristics rc-record clean
 
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -59,6 +59,10 @@ gm: build/sousplit_core.spice build/sousplit_buffer.spice
 # Slow: the tuning curve of the extracted core at every corner, outside CI
 kvco: all
 	python3 scripts/kvco.py
+
+# Slow: the tuning ends at tt with the core extracted rc and c, side by side, outside CI
+rc-record: all
+	python3 scripts/rc_record.py
 
 test: pydeps
 	python3 -m pytest -q tests
