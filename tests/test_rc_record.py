@@ -43,8 +43,8 @@ def test_difference_is_rc_against_c_with_its_sign():
 
 def test_summary_names_the_largest_difference_in_either_order():
     c = {end: (24.0, 600.0) for end in rc_record.ENDS}
-    first = dict(c, **{(0, 0): (23.0, 500.0), (1, 1): (23.9, 500.0)})
-    last = dict(c, **{(0, 0): (23.9, 500.0), (1, 1): (23.0, 500.0)})
+    first = {**c, (0, 0): (23.0, 500.0), (1, 1): (23.9, 500.0)}
+    last = {**c, (0, 0): (23.9, 500.0), (1, 1): (23.0, 500.0)}
     assert "4.17% (range 0, VTUNE 0.1 V)" in rc_record.summary({"c": c, "rc": first})
     assert "4.17% (range 1, VTUNE 1.0 V)" in rc_record.summary({"c": c, "rc": last})
     dead = {end: (None, 4e-6) for end in rc_record.ENDS}
