@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 PAIRS = (("DP", "DN"), ("GP", "GN"))
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -15,17 +15,26 @@ class NetlistError(Exception):
     pass
 
 
-def farads(text):
-    """A SPICE value such as 2.3e-16, 0.23f or 12fF, in farads."""
+def spice_value(text, quantity):
+    """A SPICE value such as 2.3e-16, 0.23f, 12fF or 0.13u, in base units."""
     match = NUMBER.match(text)
     if not match:
-        raise NetlistError(f"capacitance {text!r} is no number")
+        raise NetlistError(f"{quantity} {text!r} is no number")
     value, suffix = float(match.group(1)), match.group(2).lower()
     if not suffix:
         return value
     if suffix.startswith("meg") or suffix[0] not in SCALE:
-        raise NetlistError(f"capacitance {text!r} has an unexpected unit")
+        raise NetlistError(f"{quantity} {text!r} has an unexpected unit")
     return value * SCALE[suffix[0]]
+
+
+def farads(text):
+    return spice_value(text, "capacitance")
+
+
+def net_of(node):
+    """The schematic net of an extracted node, which wire resistance splits into pieces NET__label."""
+    return node.split("__", 1)[0]
 
 
 def joined_lines(text):
@@ -45,7 +54,10 @@ def joined_lines(text):
 
 
 def node_capacitance(text, nets):
-    """Sum of every capacitor touching each net, in fF. A capacitor between two listed nets counts for both."""
+    """Sum of every capacitor touching each net or its pieces, in fF.
+
+    A capacitor between two listed nets counts for both, and one between two pieces of a net counts once.
+    """
     totals = {net: 0.0 for net in nets}
     wanted = {net.upper(): net for net in nets}
     for line in joined_lines(text):
@@ -58,9 +70,9 @@ def node_capacitance(text, nets):
         if value is None:
             raise NetlistError(f"capacitor line has no value: {line}")
         femto = farads(value) * 1e15
-        for node in {fields[1].upper(), fields[2].upper()}:
-            if node in wanted:
-                totals[wanted[node]] += femto
+        for net in {net_of(fields[1]).upper(), net_of(fields[2]).upper()}:
+            if net in wanted:
+                totals[wanted[net]] += femto
     return totals
 
 
