@@ -491,6 +491,25 @@ is meant to be low. The record now reads the crossover at the nominal load (24.3
 load sits at 0.921 V at ff_hot_low_bcs and at ff_hot (ldo_loop operating point, schematic), above the window
 that ldo_regulation sets at the nominal load. No row reads it there, so it is recorded only.
 
+**Start-up benches that called a dead oscillator met.** Both start-up benches read the 90% point against
+the amplitude of their last nanosecond, with no floor. A core that never starts has a target near zero, which
+the kick crosses at once, so the figure came out near 0 ns and the row read met: on the landed core extracted
+with wire resistance, core_startup at tt printed startup_ns = -0.02 ns with 0.2 nV across the taps. The figure
+is now void (startup_ns = failed) unless the final amplitude is at least 100 mV peak differential across the
+taps (core_startup) or 250 mV at the output (startup), and the 90% point comes after EN's 50% point. Both benches
+print the final amplitude (tap_pk_mv, out_pk_mv). On that same extraction `signoff sim
+signoff/sousplit_core.toml core_startup --corner tt` now prints failed with 0.39 nV across the taps (its
+crossing lay at 0.0002 ps, before EN's 50% point at 21 ps), and a whole run of the core's configuration gave
+failed at every corner with 0.34 to 0.50 nV. On the capacitance-only extraction the same bench printed 1.98 ns
+with 407 mV at tt and 1.08 V. The whole circuit's startup bench at tt and 1.2 V with no mismatch sample printed
+1.84 ns with 635 mV on the capacitance-only core, and failed with 5.6 nV at the output with wire resistance.
+
+**Tank-pin capacitance lost on the rc extraction.** With the core's configuration extracted with wire
+resistance, tank_caps stopped with "no capacitance at a pin", because that extraction splits each net into
+pieces named NET__label and the script read only the node named after the pin. It now sums every capacitor
+on any piece of the net, and gives 0.5037% (DP against DN) and 0.1059% (GP against GN) on both extractions of
+the landed core.
+
 ## Schematic drawings
 
 The four leaf schematics are drawn as circuits. The tank signal path, the OTA and the bias loop are wired, and
