@@ -23,6 +23,10 @@ xdut vdd 0 vref vtune range en outp outn sousplit
 xloadp outp lo_load
 xloadn outn lo_load
 
+* half-sum of the buffer's input gates, for their common noise
+egate_p gate_half 0 xdut.xopen.xbuf.gp 0 0.5
+egate_n gate_common gate_half xdut.xopen.xbuf.gn 0 0.5
+
 .control
 set num_threads=1
 * KLU stays off here, because it breaks .noise
@@ -56,6 +60,20 @@ if abs(f_read/1e6-1) < 1e-3
 else
   echo "ldo_noise: 1 MHz is not point 10 of the noise run, figure void"
   echo "vreg_noise_nv = failed"
+end
+
+* common noise of the buffer's input gates
+* Each noise run leaves a spectrum plot and an integrated plot, so this spectrum is noise3.
+noise v(gate_common) vref dec 10 100k 10meg
+setplot noise3
+let gate_1m = onoise_spectrum[10]
+let f_gate = real(frequency[10])
+if abs(f_gate/1e6-1) < 1e-3
+  let gate_nv = 1e9*gate_1m
+  echo "buffer_gate_noise_nv = $&gate_nv"
+else
+  echo "ldo_noise: 1 MHz is not point 10 of the gate noise run, figure void"
+  echo "buffer_gate_noise_nv = failed"
 end
 
 * supply rejection from the supply pin to VREG

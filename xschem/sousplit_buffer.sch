@@ -6,8 +6,8 @@ S {}
 E {}
 T {sousplit buffer} -700 -680 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -520 0 0 {name=p1 lab=VDD}
-C {ipin.sym} -160 30 0 0 {name=p2 lab=VREG}
-C {ipin.sym} -140 -80 0 0 {name=p3 lab=IB_BUF}
+C {ipin.sym} -160 80 0 0 {name=p2 lab=VREG}
+C {ipin.sym} -140 35 0 0 {name=p3 lab=IB_BUF}
 C {ipin.sym} -100 -300 0 1 {name=p4 lab=INP}
 C {ipin.sym} 100 -300 0 0 {name=p5 lab=INN}
 C {opin.sym} -600 -380 0 1 {name=p6 lab=OUTP}
@@ -33,8 +33,8 @@ C {lab_pin.sym} -400 -260 0 0 {name=l3 sig_type=std_logic lab=XP}
 N -400 -200 -400 -170 {lab=VSS}
 N -400 -170 -400 200 {lab=VSS}
 T {7 RF instances of one
-4.5u finger: 21 x the
-1.5u of M7, 1.08 mA} -660 -240 0 0 0.2 0.2 {}
+4.5u finger: 12.6 x the
+2.5u of M7, 0.6 mA idle} -660 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -170 -250 0 0 {name=C1 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 N -100 -300 -170 -300 {lab=INP}
 N -170 -300 -170 -280 {lab=INP}
@@ -44,11 +44,11 @@ N -230 -200 -170 -200 {lab=GP}
 C {lab_pin.sym} -230 -200 0 0 {name=l4 sig_type=std_logic lab=GP}
 T {16.5u square, 408 fF: gate keeps
 0.87 of the input, Cin 53 fF} -330 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -230 -100 2 0 {name=R1 w=0.5e-6 l=2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -230 -100 2 0 {name=R1 w=1e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -230 -200 -230 -130 {lab=GP}
-N -230 -70 -230 -40 {lab=IB_BUF}
-T {6.5 kOhm bias feed: corner near
-50 MHz, 13 kOhm across taps} -380 0 0 0 0.2 0.2 {}
+N -230 -70 -230 -40 {lab=BF}
+T {0.5 kOhm: its thermal noise
+stays near 1.4 nV on the gates} -400 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 400 -430 0 0 {name=R4 w=0.5e-6 l=77.3e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
 N 400 -460 400 -520 {lab=VDD}
 N 400 -400 400 -380 {lab=OUTN}
@@ -69,8 +69,8 @@ C {lab_pin.sym} 400 -260 0 1 {name=l7 sig_type=std_logic lab=XN}
 N 400 -200 400 -170 {lab=VSS}
 N 400 -170 400 200 {lab=VSS}
 T {7 RF instances of one
-4.5u finger: 21 x the
-1.5u of M7, 1.08 mA} 490 -240 0 0 0.2 0.2 {}
+4.5u finger: 12.6 x the
+2.5u of M7, 0.6 mA idle} 490 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 170 -250 0 1 {name=C2 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 N 100 -300 170 -300 {lab=INN}
 N 170 -300 170 -280 {lab=INN}
@@ -80,32 +80,39 @@ N 230 -200 170 -200 {lab=GN}
 C {lab_pin.sym} 230 -200 0 1 {name=l8 sig_type=std_logic lab=GN}
 T {16.5u square, 408 fF: gate keeps
 0.87 of the input, Cin 53 fF} 180 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 230 -100 2 1 {name=R2 w=0.5e-6 l=2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 230 -100 2 1 {name=R2 w=1e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 230 -200 230 -130 {lab=GN}
-N 230 -70 230 -40 {lab=IB_BUF}
-T {6.5 kOhm bias feed: corner near
-50 MHz, 13 kOhm across taps} 260 0 0 0 0.2 0.2 {}
-N -230 -40 -80 -40 {lab=IB_BUF}
-N -80 -40 0 -40 {lab=IB_BUF}
-N 0 -40 120 -40 {lab=IB_BUF}
-N 120 -40 230 -40 {lab=IB_BUF}
-N -140 -80 -80 -80 {lab=IB_BUF}
-N -80 -80 -80 -40 {lab=IB_BUF}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 30 0 0 {name=M8 l=0.13u w=1.71u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 0 -40 0 0 {lab=IB_BUF}
-N -160 30 -40 30 {lab=VREG}
-C {lab_pin.sym} 0 30 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 120 0 1 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 0 60 0 90 {lab=NB}
-C {lab_pin.sym} 0 75 0 0 {name=l10 sig_type=std_logic lab=NB}
-N 40 120 120 120 {lab=IB_BUF}
-N 120 120 120 -40 {lab=IB_BUF}
-N 0 120 0 150 {lab=VSS}
-N 0 150 0 200 {lab=VSS}
-T {w 1.71u = 36u/21: M3
-density, NB tracks XP} 140 40 0 0 0.2 0.2 {}
-T {one 1.5u finger:
-1/21 of M1 and M2} -200 110 0 0 0.2 0.2 {}
+N 230 -70 230 -40 {lab=BF}
+T {0.5 kOhm: its thermal noise
+stays near 1.4 nV on the gates} 250 -120 0 0 0.2 0.2 {}
+N -230 -40 0 -40 {lab=BF}
+N 0 -40 160 -40 {lab=BF}
+N 160 -40 230 -40 {lab=BF}
+C {sg13g2_pr/rhigh.sym} 0 -10 0 0 {name=R5 w=0.5e-6 l=84e-6 model=rhigh body=VSS spiceprefix=X b=7 m=1}
+T {2.2 MOhm, 8 bends: with C6 a
+4.3 kHz pole, 0.8 nV at 1 MHz} -260 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 -10 0 0 {name=C6 model=cap_cmim w=75e-6 l=75e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 160 20 0 0 {name=l29 sig_type=std_logic lab=VSS}
+T {17 pF: the gates draw no DC, so
+the pole costs no settling in use} 190 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 160 -40 0 1 {name=l30 sig_type=std_logic lab=BF}
+N 0 20 0 35 {lab=IB_BUF}
+N 0 35 0 50 {lab=IB_BUF}
+N -140 35 0 35 {lab=IB_BUF}
+N 0 35 120 35 {lab=IB_BUF}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 80 0 0 {name=M8 l=0.13u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -160 80 -40 80 {lab=VREG}
+C {lab_pin.sym} 0 80 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 170 0 1 {name=M7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 0 110 0 140 {lab=NB}
+C {lab_pin.sym} 0 125 0 0 {name=l10 sig_type=std_logic lab=NB}
+N 40 170 120 170 {lab=IB_BUF}
+N 120 170 120 35 {lab=IB_BUF}
+N 0 170 0 200 {lab=VSS}
+T {w 2.86u = 36u/12.6: M3
+density, NB tracks XP} 140 90 0 0 0.2 0.2 {}
+T {one 2.5u finger: 45 uA sets
+0.6 mA per side, for the power limit} -280 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 80 0 0 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 N 1000 50 1000 -520 {lab=VDD}
 N 1000 110 1000 200 {lab=VSS}
