@@ -418,6 +418,25 @@ gate oxide and channel stays within 1.5 V at every corner (pushing, schematic):
 
 The figures are in volts. Supply steps are not part of this bench.
 
+**Power over the limit at the top of the band.** The power was read only at range 0 mid-tune, while the
+buffer's input devices run class AB and draw most at the largest tap swing. At range 1 and VTUNE 1.0 V the
+whole circuit settled at 12.50 mW at tt (40 ns hand run, extracted core, c), and the buffer drew 3.19 mA
+against 2.39 mA idle. The buffer's mirror is now 12.6:1 (M7 2.5 um, M8 2.86 um), which halves its idle current,
+and the load coil's halves are 0.239 nH, so the load is centred lower and the band's bottom keeps its swing.
+The tuning bench at tt then read 10.25 to 11.01 mW at the four ends in its 10 to 14 ns window, buffer_swing at
+ss_cold was 310 mV (hand run of the sign-off deck) and the vco bench read 10.66 mW and lo_typ 599 mV (all on
+the landed core, extracted c). The tuning bench now prints the power at each end and holds the worst at 12 mW
+at tt (own row power_tuning_ends).
+
+**Buffer gate bias noise.** IB_BUF carried the reference device's flicker noise straight to the buffer's input
+gates, 26.6 nV/sqrt(Hz) of common noise at 1 MHz at tt (ldo_noise bench, whole circuit enabled). The gate
+resistors were rhigh of about 6.8 kOhm and added 7.5 nV/sqrt(Hz) of their own. A 2.19 MOhm rhigh and 17 pF
+MIM filter (pole near 4.3 kHz) now sits between IB_BUF and the gate resistors, and the gate resistors are
+0.53 kOhm of rppd, because a gate resistor's thermal noise reaches the gate unfiltered at 1 MHz. Both resistor
+kinds make their thermal noise in .noise (hand runs). The common noise is 1.95 to 2.40 nV/sqrt(Hz) over the
+corners (own row buffer_gate_noise, at most 3). Start-up at ss_hot with no mismatch sample rose from 3.26 ns
+to 3.85 ns, from the lower resistors' load on the taps.
+
 ## Testbenches
 
 **Measures of an earlier run not found.** A `meas` result lives in the plot of its own transient, so the
