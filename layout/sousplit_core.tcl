@@ -25,13 +25,30 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# via arrays over one rectangle from one metal up to another
+# TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's own border, so it is grown over every TopVia1 area.
+proc stack {x1 y1 x2 y2 from to} {
+    set names {via1 via2 via3 via4 via5 via6}
+    for {set layer $from} {$layer < $to} {incr layer} {
+        rect [lindex $names [expr {$layer-1}]] $x1 $y1 $x2 $y2
+        if {$layer == 5} {
+            rect metal6 [expr {min($x1,$x2)-0.35}] [expr {min($y1,$y2)-0.35}] [expr {max($x1,$x2)+0.35}] [expr {max($y1,$y2)+0.35}]
+        }
+    }
+}
+
 # place a MOS centred on x y, and return strip 0, strip spacing, centre y and its box
 proc device {kind name x y w nf {l 0.13}} {
     box 0 0 0 0
 
-    # a plain device drawn with the RF device's rings, so that it extracts without RF mode
-    set rings [expr {[string match rf* $kind] ? {} : {guard 1 gate_ring 1 conn_gates 1}}]
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf {*}$rings
+    # a plain device is drawn with the RF device's rings, so that it extracts without RF mode; a varactor
+    # group keeps every gate apart, so that its fingers can alternate between two gate nets
+    switch -glob $kind {
+        rf* { set generator sg13_lv_$kind; set options {} }
+        varactor { set generator sg13_lv_nmos; set options {guard 1 gate_ring 0 conn_gates 0} }
+        default { set generator sg13_lv_$kind; set options {guard 1 gate_ring 1 conn_gates 1} }
+    }
+    magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$options
     # a single finger is labelled D and S, more fingers D0, S1 and so on
     set first [expr {$nf == 1 ? "D" : "D0"}]
     set second [expr {$nf == 1 ? "S" : "S1"}]
@@ -48,7 +65,6 @@ proc device {kind name x y w nf {l 0.13}} {
 
 # RF devices for the tank, plain ones for the rest
 proc rfnmos {name x y w nf {l 0.13}} { device rfnmos $name $x $y $w $nf $l }
-proc rfpmos {name x y w nf {l 0.13}} { device rfpmos $name $x $y $w $nf $l }
 proc nmos {name x y w nf {l 0.13}} { device nmos $name $x $y $w $nf $l }
 proc pmos {name x y w nf {l 0.13}} { device pmos $name $x $y $w $nf $l }
 
@@ -75,7 +91,7 @@ proc poly {type name x y l} {
     list {*}$bottom [box values]
 }
 
-# stack vias from one metal to another on a point, with top-metal pads wide enough for their rules
+# stack single vias from one metal to another on a point, with top-metal pads wide enough for their rules
 proc up {x y from to} {
     set names {via1 via2 via3 via4 via5 via6}
     for {set layer $from} {$layer < $to} {incr layer} {
@@ -84,6 +100,15 @@ proc up {x y from to} {
     }
     if {$from <= 6 && $to >= 6} { cut metal6 $x $y 2.0 }
     if {$to == 7} { cut metal7 $x $y 2.6 }
+}
+
+# via2 along the whole of strip k, which paints metal3 over it, and return the strip's x
+proc column {info w k} {
+    lassign $info x0 spacing yc
+    set x [expr {$x0+$k*$spacing}]
+    set reach [expr {$w/2.0-0.185}]
+    rect via2 [expr {$x-0.1}] [expr {$yc-$reach}] [expr {$x+0.1}] [expr {$yc+$reach}]
+    return $x
 }
 
 # strap even strips to one metal4 track and odd strips to another on metal3
@@ -107,7 +132,7 @@ proc track {info nf y {reach {}}} {
     rect metal4 [expr {$x0-0.2}] [expr {$y-0.2}] [expr {$x1+0.2}] [expr {$y+0.2}]
 }
 
-# half height of an RF MOS from its centre to its guard ring's outer edge
+# half height of a MOS from its centre to its guard ring's outer edge
 proc half {w} { expr {$w/2.0+1.05} }
 
 # take the gate from its top or bottom bar sideways on metal2 and up to a metal4 track
@@ -127,96 +152,19 @@ proc gate {info nf w bar xout y} {
     cut via3 $xout $y 0.4
 }
 
-# tie a device's guard ring sideways on metal1
-proc guard {info side x} {
+# tie a device's guard ring sideways on metal1, dy above its centre
+proc guard {info side x {dy 0.0}} {
     lassign [lindex $info 3] x1 y1 x2 y2
-    set yc [lindex $info 2]
+    set yc [expr {[lindex $info 2]+$dy}]
     set edge [expr {$side < 0 ? $x1+0.46 : $x2-0.46}]
     rect metal1 $edge [expr {$yc-0.3}] $x [expr {$yc+0.3}]
 }
 
-# varactor and capacitor wings, the P side to the left and its N twin mirrored to the right
-
-proc wing {s taps} {
-    global var_l y_floor x_end x_track x_tap_pin y_lead var_w var_nf cap_size bank_size gate_res_l bank_res_l rows bank_y
-    global wing_x ladder_taps
-    set side [expr {$s < 0 ? "p" : "n"}]
-    set var_x [expr {$var_nf*0.51+2.6}]
-    set var_half [expr {$var_w/2.0+1.05}]
-    set x_cap [expr {$x_track+8.6+$cap_size/2.0}]
-    set x_plate [expr {$x_cap+$cap_size/2.0+1.2}]
-    set x_res [expr {$x_plate+2.0}]
-    set x_rail_res [expr {$x_res+1.6}]
-    set x_f0 [expr {$x_res+2.4}]
-    set x_var [expr {$x_f0+3.4+$var_x/2.0}]
-    set x_gate [expr {$x_var-$var_x/2.0-0.8}]
-    set x_tune [expr {$x_var+$var_x/2.0+1.0}]
-    set x_rail_var [expr {$x_tune+0.8}]
-    array set wing_x [list tune $x_tune f0 $x_f0 rail $x_rail_res edge [expr {$x_rail_var+1.0}]]
-
-    # tap lead from the pin's column to a TopMetal1 sheet over the coupling capacitors' top plates
-    set plate [expr {$cap_size/2.0-0.2}]
-    set y_sheet [expr {[lindex $rows end]-$cap_size/2.0}]
-    rect metal6 [expr {$s*($x_tap_pin-1.0)}] [expr {$y_lead-1.5}] [expr {$s*($x_cap+$plate)}] [expr {$y_lead+1.5}]
-    rect metal6 [expr {$s*($x_cap-$plate)}] $y_sheet [expr {$s*($x_cap+$plate)}] [expr {$y_lead+1.5}]
-
-    foreach y $rows f $taps {
-        set index [lsearch $rows $y]
-
-        # coupling capacitor, its bottom plate out to the gate line
-        mim c$side$index [expr {$s*$x_cap}] $y $cap_size
-        rect metal5 [expr {$s*($x_cap+$cap_size/2.0-0.2)}] [expr {$y-0.25}] [expr {$s*($x_plate+0.25)}] [expr {$y+0.25}]
-        cut via4 [expr {$s*$x_plate}] $y 0.4
-
-        # varactor group: source and drain strips to VTS on the outer bus, gate inward to the gate line
-        set info [rfnmos v$side$index [expr {$s*$x_var}] $y $var_w $var_nf $var_l]
-        set y_up [expr {$y+$var_half+0.5}]
-        set y_down [expr {$y-$var_half-0.5}]
-        strips $info $var_nf $y_up $y_down
-        foreach yt [list $y_up $y_down] {
-            rect metal4 [expr {$s*($x_var-$var_x/2.0+1.0)}] [expr {$yt-0.2}] [expr {$s*($x_tune+0.2)}] [expr {$yt+0.2}]
-            cut via4 [expr {$s*$x_tune}] $yt 0.4
-        }
-        gate $info $var_nf $var_w 1 [expr {$s*$x_gate}] $y
-        rect metal4 [expr {$s*($x_plate-0.2)}] [expr {$y-0.2}] [expr {$s*$x_gate}] [expr {$y+0.2}]
-
-        # gate bias resistor from the gate line down to its ladder tap's bus
-        lassign [poly rppd r$side$index [expr {$s*$x_res}] $y $gate_res_l] xb yb
-        up [expr {$s*$x_res}] $y 2 4
-        set x_f [expr {$x_f0+0.8*[lsearch $ladder_taps $f]}]
-        up [expr {$s*$x_res}] $yb 2 4
-        rect metal4 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_f+0.2)}] [expr {$yb+0.2}]
-        cut via4 [expr {$s*$x_f}] $yb 0.4
-        rect metal5 [expr {$s*($x_f-0.2)}] [expr {$yb+0.2}] [expr {$s*($x_f+0.2)}] $y_floor
-
-        # substrate ties to the metal2 rails
-        guard $info $s [expr {$s*$x_rail_var}]
-        up [expr {$s*$x_rail_var}] $y 1 2
-        rect metal1 [expr {$s*($x_res+0.75)}] [expr {$yb-0.3}] [expr {$s*$x_rail_res}] [expr {$yb+0.3}]
-        up [expr {$s*$x_rail_res}] $yb 1 2
-    }
-
-    # bank capacitor under the column: top plate on the sheet, bottom plate out and back under it to the switch
-    mim k$side [expr {$s*$x_cap}] $bank_y $bank_size
-    set bank_plate [expr {$bank_size/2.0-0.2}]
-    rect metal6 [expr {$s*($x_cap-$bank_plate)}] $bank_y [expr {$s*($x_cap+$bank_plate)}] $y_sheet
-    set x_bank_plate [expr {$x_cap+$bank_size/2.0+1.2}]
-    rect metal5 [expr {$s*($x_cap+$bank_size/2.0-0.2)}] [expr {$bank_y-0.25}] [expr {$s*($x_bank_plate+0.25)}] [expr {$bank_y+0.25}]
-    cut via4 [expr {$s*$x_bank_plate}] $bank_y 0.4
-    rect metal4 [expr {$s*($x_end-1.0)}] [expr {$bank_y-0.2}] [expr {$s*$x_res}] [expr {$bank_y+0.2}]
-    lassign [poly rhigh q$side [expr {$s*$x_res}] $bank_y $bank_res_l] xb yb
-    up [expr {$s*$x_res}] $bank_y 2 4
-    rect metal2 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_rail_res+0.2)}] [expr {$yb+0.2}]
-    rect metal1 [expr {$s*($x_res+0.75)}] [expr {$bank_y-0.3}] [expr {$s*$x_rail_res}] [expr {$bank_y+0.3}]
-    up [expr {$s*$x_rail_res}] $bank_y 1 2
-
-    # rails and buses down to the floor of the core
-    set y_top [expr {[lindex $rows 0]+$var_half+0.7}]
-    rect metal5 [expr {$s*($x_tune-0.2)}] $y_top [expr {$s*($x_tune+0.2)}] $y_floor
-    foreach x [list $x_rail_res $x_rail_var] {
-        rect metal2 [expr {$s*($x-0.2)}] $y_top [expr {$s*($x+0.2)}] $y_floor
-    }
-    rect metal2 [expr {$s*($x_rail_res-0.2)}] [expr {$y_floor-0.4}] [expr {$s*($x_rail_var+0.2)}] $y_floor
+# metal5 bus from a point down to its lane, with the via onto the lane
+proc drop {x y net} {
+    global lane
+    rect metal5 [expr {$x-0.2}] [expr {min($y,$lane($net))}] [expr {$x+0.2}] [expr {max($y,$lane($net))}]
+    cut via4 $x $lane($net) 0.4
 }
 
 # sizes, as in the schematic
@@ -243,12 +191,12 @@ set ladder_taps {VB1 VB2}
 
 # placement
 set gap 1.6
-set track 0.8
-set gate_track 1.6
-set rows {0.0 -25.0}
-set bank_y -50.0
+set x_edge 73.0
+set x_tap_pin 18.94
+set x_end_pin 24.24
+set lead_gap 2.0
 
-# pair row, outer to inner on each side: dummy, A (drain on the side's own tap), B (drain on the other tap)
+# pair row, outer to inner on each side: dummy, A (drains on DP, gates on GN), B (drains on DN, gates on GP)
 set half_nf [expr {$pair_nf/2}]
 set unit_x [expr {$half_nf*0.51+2.6}]
 set dummy_x [expr {$dummy_nf*0.51+2.6}]
@@ -261,32 +209,95 @@ set a1 [rfnmos ma1 -$xa 0 $pair_w $half_nf]
 set a2 [rfnmos ma2 $xa 0 $pair_w $half_nf]
 set d1 [nmos md1 -$xd 0 $pair_w $dummy_nf]
 set d2 [nmos md2 $xd 0 $pair_w $dummy_nf]
-
-# tracks: two drain tracks above, the common source below, then two gate tracks
 set reach [lindex $a1 3 3]
-set y_inner [expr {$reach+0.5}]
-set y_outer [expr {$y_inner+$track}]
-set y_cs [expr {-$reach-0.5}]
-set y_gate_in [expr {$y_cs-$track-0.4}]
-set y_gate_out [expr {$y_gate_in-$gate_track}]
 
-# A1 and B2 drain to the inner track, B1 and A2 to the outer one, every source down
-strips $a1 $half_nf $y_inner $y_cs
-strips $b1 $half_nf $y_outer $y_cs
-strips $b2 $half_nf $y_inner $y_cs
-strips $a2 $half_nf $y_outer $y_cs
-foreach info [list $d1 $d2] { strips $info $dummy_nf $y_cs $y_cs }
+# every strip carries a via2 column; drains rise to a comb over their unit, sources fall to the
+# common-source plate under the row, which also takes the dummies' strips and gates
+set strip_top [expr {$pair_w/2.0-0.185}]
+set y_comb [expr {$strip_top+0.3}]
+set y_cs_top [expr {-$strip_top-0.3}]
+set y_cs_bottom [expr {$y_cs_top-2.0}]
+foreach info [list $a1 $b1 $b2 $a2] {
+    for {set k 0} {$k <= $half_nf} {incr k} {
+        set x [column $info $pair_w $k]
+        if {$k % 2} {
+            rect metal3 [expr {$x-0.1}] $y_cs_top [expr {$x+0.1}] 0
+        } else {
+            rect metal3 [expr {$x-0.1}] 0 [expr {$x+0.1}] $y_comb
+        }
+    }
+}
+set bar [expr {$pair_w/2.0+0.22}]
+foreach info [list $d1 $d2] {
+    lassign $info x0 spacing
+    for {set k 0} {$k <= $dummy_nf} {incr k} {
+        set x [column $info $pair_w $k]
+        rect metal3 [expr {$x-0.1}] $y_cs_top [expr {$x+0.1}] 0
+    }
+    rect via2 $x0 [expr {-$bar-0.1}] [expr {$x0+$dummy_nf*$spacing}] [expr {-$bar+0.1}]
+}
+set x_cs [expr {[lindex $d2 0]+$dummy_nf*[lindex $d2 1]+0.1}]
+rect metal3 -$x_cs $y_cs_bottom $x_cs $y_cs_top
+stack -$x_cs $y_cs_bottom $x_cs $y_cs_top 3 4
 
-# gates from their lower bars, A1 and B2 to the inner gate track, B1 and A2 to the outer one
-set x_ga [expr {$xa+$unit_x/2.0+$gap/2.0}]
-set x_gb [expr {$xb+$unit_x/2.0+$gap/2.0}]
-set x_gd [expr {$xd+$dummy_x/2.0+0.5}]
-gate $a1 $half_nf $pair_w -1 -$x_ga $y_gate_in
-gate $b1 $half_nf $pair_w -1 -$x_gb $y_gate_out
-gate $b2 $half_nf $pair_w -1 $x_gb $y_gate_in
-gate $a2 $half_nf $pair_w -1 $x_ga $y_gate_out
-gate $d1 $dummy_nf $pair_w -1 -$x_gd $y_cs
-gate $d2 $dummy_nf $pair_w -1 $x_gd $y_cs
+# drain combs up to two TopMetal1 bars: DN on the lower band over the B units, DP on the upper band over
+# the A units, each bar mirrored about the axis in length
+set y_dn [list [expr {$reach+0.45}] [expr {$reach+4.45}]]
+set y_dp [list [expr {$reach+6.15}] [expr {$reach+10.15}]]
+set x_bar [expr {[lindex $a2 0]+$half_nf*[lindex $a2 1]+0.6}]
+foreach info [list $a1 $b1 $b2 $a2] band [list $y_dp $y_dn $y_dn $y_dp] {
+    lassign $info x0 spacing
+    lassign $band y_low y_high
+    set x1 [expr {$x0-0.1}]
+    set x2 [expr {$x0+$half_nf*$spacing+0.1}]
+    rect metal3 $x1 $y_comb $x2 $y_high
+    stack $x1 $y_comb $x2 $y_high 3 5
+    stack $x1 [expr {$y_low+0.42}] $x2 [expr {$y_high-0.42}] 5 6
+}
+set y_top [expr {[lindex $y_dp 1]+3.3}]
+rect metal6 [expr {-$x_tap_pin-2.0}] [lindex $y_dp 0] $x_bar [lindex $y_dp 1]
+rect metal6 -$x_bar [lindex $y_dn 0] [expr {$x_tap_pin+2.0}] [lindex $y_dn 1]
+
+# gates: both bars of each unit widened and run out on metal2 to a stack in the gap beside it, the B
+# units sharing the axis gap; the stacks fall on metal5 past the common-source plate to two
+# TopMetal1 bars under the row, GP above GN
+set y_gp [list [expr {$y_cs_bottom-3.6}] [expr {$y_cs_bottom-0.6}]]
+set y_gn [list [expr {[lindex $y_gp 0]-4.7}] [expr {[lindex $y_gp 0]-1.7}]]
+set y_fall [expr {$y_cs_bottom-0.3}]
+foreach info [list $a1 $b1 $b2 $a2] {
+    lassign $info x0 spacing
+    foreach side {-1 1} {
+        rect metal2 $x0 [expr {$side*($bar-0.1)}] [expr {$x0+$half_nf*$spacing}] [expr {$side*($bar+0.68)}]
+    }
+}
+set x_gap_b 1.75
+set x_gap_a [list [expr {[lindex $a2 0]+$half_nf*[lindex $a2 1]+0.35}] [expr {[lindex $d2 0]-0.35}]]
+set y_pad [expr {$bar+0.68}]
+foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
+    # GP on the axis
+    set xi [expr {$s > 0 ? [lindex $unit_b 0] : [lindex $unit_b 0]+$half_nf*[lindex $unit_b 1]}]
+    foreach side {-1 1} {
+        rect metal2 $xi [expr {$side*($bar-0.1)}] 0 [expr {$side*$y_pad}]
+    }
+    # GN in the outer gap
+    lassign $x_gap_a g1 g2
+    set xo [expr {$s > 0 ? [lindex $unit_a 0]+$half_nf*[lindex $unit_a 1] : [lindex $unit_a 0]}]
+    foreach side {-1 1} {
+        rect metal2 $xo [expr {$side*($bar-0.1)}] [expr {$s*$g2}] [expr {$side*$y_pad}]
+    }
+    rect metal2 [expr {$s*$g1}] -$y_pad [expr {$s*$g2}] $y_pad
+    stack [expr {$s*$g1}] [expr {$y_cs_top+0.3}] [expr {$s*$g2}] $y_pad 2 5
+    rect metal5 [expr {$s*$g1}] $y_fall [expr {$s*$g2}] $y_pad
+    rect metal5 [expr {$s*7.0}] [lindex $y_gn 0] [expr {$s*19.0}] $y_fall
+    stack [expr {$s*7.0}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*19.0}] [expr {[lindex $y_gn 1]-0.42}] 5 6
+}
+rect metal2 -$x_gap_b -$y_pad $x_gap_b $y_pad
+stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b $y_pad 2 5
+rect metal5 -$x_gap_b $y_fall $x_gap_b $y_pad
+rect metal5 -6.0 [lindex $y_gp 0] 6.0 $y_fall
+stack -6.0 [expr {[lindex $y_gp 0]+0.42}] 6.0 [expr {[lindex $y_gp 1]-0.42}] 5 6
+rect metal6 [expr {-$x_end_pin-1.5}] [lindex $y_gp 0] 19.5 [lindex $y_gp 1]
+rect metal6 -19.5 [lindex $y_gn 0] [expr {$x_end_pin+1.5}] [lindex $y_gn 1]
 
 # guard rings joined across the gaps
 guard $d1 1 [expr {[lindex $a1 3 0]+0.46}]
@@ -295,178 +306,264 @@ guard $b1 1 [expr {[lindex $b2 3 0]+0.46}]
 guard $b2 1 [expr {[lindex $a2 3 0]+0.46}]
 guard $a2 1 [expr {[lindex $d2 3 0]+0.46}]
 
-# two tracks that swap sides at the axis, so that each net runs inner on one half and outer on the other;
-# the first net crosses on metal5, the second on metal3
-proc twist {y_in y_out x_end width} {
-    set half [expr {$width/2.0}]
-    rect metal4 -$x_end [expr {$y_in-$half}] -0.4 [expr {$y_in+$half}]
-    rect metal4 0.4 [expr {$y_out-$half}] $x_end [expr {$y_out+$half}]
-    rect metal4 -$x_end [expr {$y_out-$half}] -0.8 [expr {$y_out+$half}]
-    rect metal4 0.8 [expr {$y_in-$half}] $x_end [expr {$y_in+$half}]
-    cut via4 -0.6 $y_in 0.4
-    cut via4 0.6 $y_out 0.4
-    rect metal5 -0.8 $y_in -0.4 $y_out
-    rect metal5 -0.8 [expr {$y_out-0.2}] 0.8 [expr {$y_out+0.2}]
-    cut via3 -1.0 $y_out 0.4
-    cut via3 1.0 $y_in 0.4
-    rect metal3 -1.2 $y_out -0.8 $y_in
-    rect metal3 -1.2 [expr {$y_in-0.2}] 1.2 [expr {$y_in+0.2}]
+# pins on the top edge, all on TopMetal1: taps from the drain bars, gate ends from the gate bars
+foreach s {-1 1} tap {DP DN} end {GP GN} band [list $y_gp $y_gn] {
+    set x [expr {$s*$x_tap_pin}]
+    rect metal6 [expr {$x-2.0}] [lindex $y_dn 0] [expr {$x+2.0}] $y_top
+    pin $tap metal6 [expr {$x-2.0}] [expr {$y_top-2.6}] [expr {$x+2.0}] $y_top
+    set x [expr {$s*$x_end_pin}]
+    rect metal6 [expr {$x-1.5}] [lindex $band 0] [expr {$x+1.5}] $y_top
+    pin $end metal6 [expr {$x-1.5}] [expr {$y_top-2.6}] [expr {$x+1.5}] $y_top
 }
 
-# metal4 tracks out to the gate-end pins, each mirrored about the axis in length
-set x_end [expr {$x_gd+0.5}]
-set x_tap_pin [expr {$x_end-1.0}]
-set x_end_pin [expr {$x_end+3.7}]
-set x_track [expr {$x_end_pin+0.3}]
-twist $y_inner $y_outer $x_track 0.4
-twist $y_gate_in $y_gate_out $x_track 1.2
-rect metal4 -$x_end [expr {$y_cs-0.2}] $x_end [expr {$y_cs+0.2}]
-
-# pins on the top edge: taps on TopMetal1 leads from the inner drain track, gate ends on TopMetal2
-# from the outer gate track, the P side left and the N side right
-set y_lead [expr {[lindex $rows 0]+$cap_size/2.0+0.6+1.64+1.5}]
-set y_top [expr {$y_lead+3.2}]
-foreach s {-1 1} tap {DP DN} end {GP GN} {
-    up [expr {$s*$x_tap_pin}] $y_inner 4 6
-    rect metal6 [expr {$s*$x_tap_pin-1.0}] $y_inner [expr {$s*$x_tap_pin+1.0}] $y_top
-    up [expr {$s*$x_tap_pin}] [expr {$y_top-1.3}] 6 7
-    pin $tap metal7 [expr {$s*$x_tap_pin-1.3}] [expr {$y_top-2.6}] [expr {$s*$x_tap_pin+1.3}] $y_top
-    up [expr {$s*$x_end_pin}] $y_gate_out 4 7
-    rect metal7 [expr {$s*$x_end_pin-1.3}] $y_gate_out [expr {$s*$x_end_pin+1.3}] $y_top
-    pin $end metal7 [expr {$s*$x_end_pin-1.3}] [expr {$y_top-2.6}] [expr {$s*$x_end_pin+1.3}] $y_top
-}
-
-# wings, with the floor under the bank switch and the bank rows
-set y_en [expr {$y_gate_out-1.8-[half $en_w]}]
-set y_en_on [expr {$y_en-[half $en_w]-1.3}]
-set y_bypass [expr {$y_en_on-3.0-$bypass_size/2.0-0.6}]
-set y_sw [expr {min($bank_y, $y_bypass-$bypass_size/2.0-0.6-2.5-[half $sw_w])}]
-set y_floor [expr {min($bank_y-max($bank_res_l+2.5, $bank_size/2.0+0.6), $y_sw-[half $sw_w]-0.5)-1.5}]
-wing -1 {VB1 VB2}
-wing 1 {VB1 VB2}
-set x_tune $wing_x(tune)
-set x_rail $wing_x(rail)
-
-# enable device under the pair: drains up to the common source, sources down, gate out to the right
+# enable device under the row: drains up into the common-source plate, sources down to a VSS plate, the
+# gate out to the right on metal4; the pair's rings reach its ring on metal1
 set h [half $en_w]
-set y_en_cs [expr {$y_en+$h+0.5}]
-set y_en_vss [expr {$y_en-$h-0.5}]
+set y_en [expr {-$reach-0.6-$h}]
 set en [nmos men 0 $y_en $en_w $en_nf]
-set en_right [lindex $en 3 2]
-set x_side [expr {$bypass_size/2.0+1.6}]
-strips $en $en_nf $y_en_cs $y_en_vss
-track $en $en_nf $y_en_cs -$xb
-track $en $en_nf $y_en_cs $xb
-foreach x [list -$xb $xb] {
-    rect metal5 [expr {$x-0.2}] $y_en_cs [expr {$x+0.2}] $y_cs
-    cut via4 $x $y_en_cs 0.4
-    cut via4 $x $y_cs 0.4
+lassign $en x0 spacing
+set en_reach [expr {$en_w/2.0-0.185}]
+set y_vss_top [expr {$y_en-$en_reach-0.3}]
+set y_vss_bottom [expr {$y_vss_top-1.8}]
+for {set k 0} {$k <= $en_nf} {incr k} {
+    set x [column $en $en_w $k]
+    set y [expr {$k % 2 ? $y_vss_top : $y_cs_bottom}]
+    rect metal3 [expr {$x-0.1}] $y_en [expr {$x+0.1}] $y
 }
-
-# sources and the gate's inverter run out beside the bypass capacitor below; the source vertical
-# also takes the pair's joined guard rings from the bar between D1 and A1
-track $en $en_nf $y_en_vss -$x_side
-cut via4 -$x_side $y_en_vss 0.4
-guard $en -1 -$x_side
-up -$x_side $y_en 1 5
-up -$x_side 0 1 5
-rect metal5 [expr {-$x_side-0.2}] $y_en_vss [expr {-$x_side+0.2}] 0
-set x_en_on [expr {$en_right+0.6}]
-gate $en $en_nf $en_w -1 $x_en_on $y_en_on
-rect metal4 [expr {$x_en_on-0.2}] [expr {$y_en_on-0.2}] [expr {$x_side+0.2}] [expr {$y_en_on+0.2}]
-cut via4 $x_side $y_en_on 0.4
-
-# gate-end varactors beside the pair's ends: gates inward to the outer gate track (GP left, GN right),
-# source and drain strips to two VTUNE tracks underneath, rings tied to the dummy's ring
-set h [half $end_var_w]
-set end_var_x [expr {$end_var_nf*0.51+2.6}]
-set y_end_var [expr {$y_gate_out-1.2-$h}]
-set x_end_var [expr {$x_end+1.2+$end_var_x/2.0}]
-set x_end_tune [expr {$x_end_var+$end_var_x/2.0+0.8}]
-foreach s {-1 1} side {p n} {
-    set info [rfnmos e$side [expr {$s*$x_end_var}] $y_end_var $end_var_w $end_var_nf $var_l]
-    set y_lower [expr {$y_end_var-$h-0.5}]
-    set y_lowest [expr {$y_end_var-$h-1.3}]
-    strips $info $end_var_nf $y_lower $y_lowest
-    foreach y [list $y_lower $y_lowest] {
-        track $info $end_var_nf $y [expr {$s*$x_end_tune}]
-        cut via4 [expr {$s*$x_end_tune}] $y 0.4
-    }
-    rect metal5 [expr {$s*$x_end_tune-0.2}] $y_lowest [expr {$s*$x_end_tune+0.2}] $y_lower
-    gate $info $end_var_nf $end_var_w 1 [expr {$s*($x_end+0.6)}] $y_gate_out
-    guard $info [expr {-$s}] [expr {$s*($x_end-1.46)}]
-    rect metal1 [expr {$s*($x_end-1.46)-0.15}] [expr {$y_end_var-0.3}] [expr {$s*($x_end-1.46)+0.15}] 0
-}
-
-# common-source bypass under the enable device: top plate up to its drains, bottom plate to the sources
-mim cbp 0 $y_bypass $bypass_size
-set y_link [expr {$y_bypass+$bypass_size/2.0+2.2}]
-rect metal5 -0.2 $y_link 0.2 $y_en_cs
-cut via4 0 $y_en_cs 0.4
-up 0 $y_link 5 6
-rect metal6 -1.0 $y_bypass 1.0 $y_link
-rect metal5 -$x_side [expr {$y_bypass-0.25}] [expr {-$bypass_size/2.0}] [expr {$y_bypass+0.25}]
-
-# bank switch on the axis under the bypass capacitor: BA strips up, BB strips down
-set h [half $sw_w]
-set sw [rfnmos msw 0 $y_sw $sw_w $sw_nf]
-set sw_left [expr {[lindex $sw 3 0]}]
-set sw_right [expr {[lindex $sw 3 2]}]
-set x_bank_link [expr {$x_end-1.0}]
-strips $sw $sw_nf [expr {$y_sw+$h+0.5}] [expr {$y_sw-$h-0.5}]
-track $sw $sw_nf [expr {$y_sw+$h+0.5}] -$x_bank_link
-track $sw $sw_nf [expr {$y_sw-$h-0.5}] $x_bank_link
+set x_en [expr {$x0+$en_nf*$spacing+0.3}]
+rect metal3 [expr {$x0-0.3}] $y_vss_bottom $x_en $y_vss_top
+stack [expr {$x0-0.3}] $y_vss_bottom $x_en $y_vss_top 3 4
+set x_en_on [expr {[lindex $en 3 2]+0.6}]
+gate $en $en_nf $en_w 1 $x_en_on $y_en
+set x_en_tie [expr {[lindex $en 3 0]-0.6}]
+guard $en -1 $x_en_tie
+up $x_en_tie $y_en 1 4
+rect metal4 [expr {$x_en_tie-0.2}] $y_vss_bottom [expr {$x_en_tie+0.2}] $y_en
 foreach s {-1 1} {
-    set y_link [expr {$y_sw-$s*($h+0.5)}]
-    rect metal5 [expr {$s*$x_bank_link-0.2}] [expr {min($bank_y,$y_link)}] [expr {$s*$x_bank_link+0.2}] [expr {max($bank_y,$y_link)}]
-    cut via4 [expr {$s*$x_bank_link}] $bank_y 0.4
-    cut via4 [expr {$s*$x_bank_link}] $y_link 0.4
+    rect metal1 [expr {$s*6.0-0.15}] [expr {$y_en+$h-0.61}] [expr {$s*6.0+0.15}] [expr {-$reach+0.61}]
 }
-set x_range_b [expr {$sw_left-0.6}]
-gate $sw $sw_nf $sw_w 1 $x_range_b [expr {$y_sw+$h+1.3}]
-cut via4 $x_range_b [expr {$y_sw+$h+1.3}] 0.4
-set x_vss_sw [expr {$sw_right+0.6}]
-guard $sw 1 $x_vss_sw
-up $x_vss_sw $y_sw 1 5
+
+# gate-end group on the axis under the enable device: fingers alternate GP and GN over shared strips on
+# VTUNE, the GP heads on a lower metal3 bar and the GN heads, raised on metal2, on an upper one
+set y_ge [expr {$y_vss_bottom-0.3-($end_var_w/2.0+0.22)-2.3}]
+set nf [expr {2*$end_var_nf}]
+set ge [device varactor mge 0 $y_ge $end_var_w $nf $var_l]
+lassign $ge x0 spacing
+set x_last [expr {$x0+$nf*$spacing}]
+set ge_reach [expr {$end_var_w/2.0-0.185}]
+for {set k 0} {$k <= $nf} {incr k} { column $ge $end_var_w $k }
+rect metal3 [expr {$x0-0.1}] [expr {$y_ge-$ge_reach}] [expr {$x_last+0.1}] [expr {$y_ge+$ge_reach}]
+stack $x0 [expr {$y_ge-0.6}] $x_last [expr {$y_ge+0.6}] 3 4
+set head [expr {$y_ge+$end_var_w/2.0+0.22}]
+for {set k 0} {$k < $nf} {incr k} {
+    set x [expr {$x0+($k+0.5)*$spacing}]
+    if {$k % 2} {
+        rect metal2 [expr {$x-0.1}] $head [expr {$x+0.1}] [expr {$head+2.2}]
+        cut via2 $x [expr {$head+2.0}] 0.2
+    } else {
+        cut via2 $x $head 0.2
+    }
+}
+set x_heads [expr {-$x0-0.5*$spacing+0.2}]
+rect metal3 -$x_heads [expr {$head-0.145}] $x_heads [expr {$head+1.0}]
+rect metal3 -$x_heads [expr {$head+1.4}] $x_heads [expr {$head+2.3}]
+stack [expr {-$x_heads+0.2}] [expr {$head-0.1}] -0.3 [expr {$head+0.95}] 3 5
+rect metal5 -4.5 [expr {$head-0.145}] -0.3 [lindex $y_gp 0]
+stack 0.3 [expr {$head+1.45}] [expr {$x_heads-0.2}] [expr {$head+2.25}] 3 5
+rect metal5 0.3 [lindex $y_gn 0] 4.5 [expr {$head+2.3}]
+stack 0.3 [expr {[lindex $y_gn 0]+0.42}] 4.5 [expr {[lindex $y_gn 1]-0.42}] 5 6
+
+# tap groups on the axis: fingers alternate VGP and VGN over shared strips on VTS, the VGP heads on top
+# and the VGN heads underneath, each taken on metal3 to metal5 into its coupling capacitor's bottom plate
+proc tap_group {name y} {
+    global var_w var_nf var_l x_vts x_cap
+    set nf [expr {2*$var_nf}]
+    set info [device varactor $name 0 $y $var_w $nf $var_l]
+    lassign $info x0 spacing yc
+    set x_last [expr {$x0+$nf*$spacing}]
+    set reach [expr {$var_w/2.0-0.185}]
+    set x_lead [expr {$x_cap-11.1}]
+
+    # channel strips on one metal3 plate, out on metal4 to the VTS buses on both sides
+    for {set k 0} {$k <= $nf} {incr k} { column $info $var_w $k }
+    rect metal3 [expr {$x0-0.1}] [expr {$yc-$reach}] [expr {$x_last+0.1}] [expr {$yc+$reach}]
+    stack $x0 [expr {$yc-0.6}] $x_last [expr {$yc+0.6}] 3 4
+    rect metal4 -$x_vts [expr {$yc-0.6}] $x_vts [expr {$yc+0.6}]
+    foreach s {-1 1} {
+        stack [expr {$s*$x_vts-0.3}] [expr {$yc-0.6}] [expr {$s*$x_vts+0.3}] [expr {$yc+0.6}] 4 5
+    }
+
+    # gates, even fingers up and odd fingers down
+    set head [expr {$var_w/2.0+0.22}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set side [expr {$k % 2 ? -1 : 1}]
+        cut via2 [expr {$x0+($k+0.5)*$spacing}] [expr {$yc+$side*$head}] 0.2
+    }
+    set x_inner [expr {$x0+($nf-1.5)*$spacing+0.2}]
+    foreach s {-1 1} {
+        set y_near [expr {$yc-$s*($head-0.145)}]
+        set y_far [expr {$yc-$s*($head+1.2)}]
+        rect metal3 [expr {$s*($x_lead+0.6)}] $y_near [expr {-$s*$x_inner}] $y_far
+        stack [expr {$s*($x_lead-0.3)}] [expr {$y_near-$s*0.05}] [expr {-$s*($x_inner-0.1)}] [expr {$y_far+$s*0.05}] 3 5
+        rect metal5 [expr {$s*($x_lead+0.6)}] $y_near [expr {-$s*$x_inner}] $y_far
+    }
+    return $info
+}
+
+# coupling capacitor, its bias resistor and the resistor's ladder bus on one side of a tap row
+# The resistor sits above the row's centre, clear of the VTS line along it.
+proc bias {s index y_row tap} {
+    global x_cap cap_size x_res x_rail x_bus gate_res_l
+    set side [expr {$s < 0 ? "p" : "n"}]
+    mim c$side$index [expr {$s*$x_cap}] $y_row $cap_size
+    set y [expr {$y_row+5.0}]
+    set x_plate [expr {$x_cap+$cap_size/2.0+1.2}]
+    rect metal5 [expr {$s*($x_cap+$cap_size/2.0-0.2)}] [expr {$y-0.25}] [expr {$s*($x_plate+0.25)}] [expr {$y+0.25}]
+    cut via4 [expr {$s*$x_plate}] $y 0.4
+    rect metal4 [expr {$s*($x_plate-0.2)}] [expr {$y-0.2}] [expr {$s*$x_res}] [expr {$y+0.2}]
+    lassign [poly rppd r$side$index [expr {$s*$x_res}] $y $gate_res_l] xb yb
+    up [expr {$s*$x_res}] $y 2 4
+    up [expr {$s*$x_res}] $yb 2 4
+    rect metal4 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_bus($tap)+0.2)}] [expr {$yb+0.2}]
+    cut via4 [expr {$s*$x_bus($tap)}] $yb 0.4
+    drop [expr {$s*$x_bus($tap)}] $yb $tap
+    rect metal1 [expr {$s*($x_res+0.75)}] [expr {$yb-0.3}] [expr {$s*$x_rail}] [expr {$yb+0.3}]
+    up [expr {$s*$x_rail}] $yb 1 2
+}
+
+# rows and columns under the enable device: the tap rows, then the bank row, then the floor
+set y_rows [list [expr {[lindex $y_gn 0]-12.1}]]
+lappend y_rows [expr {[lindex $y_rows 0]-$cap_size-2.0}]
+set h [half $sw_w]
+set y_bank [expr {[lindex $y_rows end]-$cap_size/2.0-1.4-$h}]
+set y_floor [expr {$y_bank-$h-2.3}]
+set x_cap [expr {($var_nf*2*0.53+2.0)/2.0+$lead_gap+$cap_size/2.0+0.6}]
+set x_res [expr {$x_cap+$cap_size/2.0+3.2}]
+set x_rail [expr {$x_res+1.6}]
+set x_bus(VB1) [expr {$x_rail+1.2}]
+set x_bus(VB2) [expr {$x_rail+2.0}]
+set x_vts [expr {$x_rail+2.8}]
+set x_vtune [expr {$x_rail+3.6}]
+set x_en_bus [expr {$x_rail+4.4}]
 
 # lanes under the floor, joined across the axis and run out to pins on the left edge
-set x_edge [expr {$wing_x(edge)+2.0}]
 set lanes {VTUNE VTS VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE}
 set index 0
 foreach net $lanes {
     set lane($net) [expr {$y_floor-1.0-0.8*$index}]
     incr index
 }
-set x_f0 $wing_x(f0)
-foreach s {-1 1} {
-    foreach net {VTS VB1 VB2} x [list $x_tune $x_f0 [expr {$x_f0+0.8}]] {
-        rect metal5 [expr {$s*$x-0.2}] $lane($net) [expr {$s*$x+0.2}] $y_floor
-        cut via4 [expr {$s*$x}] $lane($net) 0.4
-    }
-}
-set x_lane_end $x_edge
 foreach net $lanes {
-    rect metal4 -$x_edge [expr {$lane($net)-0.2}] $x_lane_end [expr {$lane($net)+0.2}]
+    rect metal4 -$x_edge [expr {$lane($net)-0.2}] $x_edge [expr {$lane($net)+0.2}]
 }
 foreach net {VTUNE VSS VREG EN RANGE} {
     pin $net metal4 -$x_edge [expr {$lane($net)-0.2}] [expr {-$x_edge+0.6}] [expr {$lane($net)+0.2}]
 }
 
-# rail floors and device verticals down to their lanes
-proc drop {x y net} {
-    global lane
-    rect metal5 [expr {$x-0.2}] [expr {min($y,$lane($net))}] [expr {$x+0.2}] [expr {max($y,$lane($net))}]
-    cut via4 $x $lane($net) 0.4
+# tap rows, their capacitors and bias, and the buses to the lanes
+set index 0
+foreach y $y_rows tap $ladder_taps {
+    set info [tap_group v$index $y]
+    foreach s {-1 1} {
+        bias $s $index $y $tap
+        guard $info $s [expr {$s*$x_rail}] -2.0
+        up [expr {$s*$x_rail}] [expr {$y-2.0}] 1 2
+    }
+    incr index
 }
-drop -$x_side $y_en VSS
-foreach s {-1 1} { drop [expr {$s*$x_end_tune}] $y_end_var VTUNE }
-drop $x_side $y_en_on EN_ON
-drop $x_range_b [expr {$y_sw+[half $sw_w]+1.3}] RANGE_B
-drop $x_vss_sw $y_sw VSS
 foreach s {-1 1} {
+    drop [expr {$s*$x_vts}] [lindex $y_rows 0] VTS
+    rect metal4 [expr {$s*$x_vtune}] [expr {$y_ge-0.6}] 0 [expr {$y_ge+0.6}]
+    stack [expr {$s*$x_vtune-0.3}] [expr {$y_ge-0.6}] [expr {$s*$x_vtune+0.3}] [expr {$y_ge+0.6}] 4 5
+    drop [expr {$s*$x_vtune}] $y_ge VTUNE
+    guard $ge $s [expr {$s*$x_rail}]
+    up [expr {$s*$x_rail}] $y_ge 1 2
+}
+
+# VSS from the enable device's plate to the rails, which run down to the floor
+set y_vss [expr {($y_vss_top+$y_vss_bottom)/2.0}]
+rect metal4 -$x_rail $y_vss_bottom $x_rail $y_vss_top
+foreach s {-1 1} {
+    up [expr {$s*$x_rail}] $y_vss 2 4
+    rect metal2 [expr {$s*$x_rail-0.2}] [expr {$y_floor-0.4}] [expr {$s*$x_rail+0.2}] $y_vss
     up [expr {$s*$x_rail}] [expr {$y_floor-0.2}] 2 5
     drop [expr {$s*$x_rail}] [expr {$y_floor-0.2}] VSS
 }
+
+# enable gate out to its bus on the right
+rect metal4 [expr {$x_en_on-0.2}] [expr {$y_en-0.2}] [expr {$x_en_bus+0.2}] [expr {$y_en+0.2}]
+cut via4 $x_en_bus $y_en 0.4
+drop $x_en_bus $y_en EN_ON
+
+# bank switch on the axis between its plates: every strip carries a via2 column, and metal4 bars across
+# the strips take BA (even strips) out to the left plate and BB (odd strips) to the right one
+set sw [rfnmos msw 0 $y_bank $sw_w $sw_nf]
+lassign $sw x0 spacing
+set x_last [expr {$x0+$sw_nf*$spacing}]
+for {set k 0} {$k <= $sw_nf} {incr k} { column $sw $sw_w $k }
+set x_bank_cap [expr {[lindex $sw 3 2]+$lead_gap+0.6+$bank_size/2.0+0.6}]
+set x_bank_in [expr {$x_bank_cap-$bank_size/2.0-0.6}]
+set bars 14
+for {set i 0} {$i < $bars} {incr i} {
+    set y [expr {$y_bank+($i-($bars-1)/2.0)*1.45}]
+    set s [expr {$i % 2 ? 1 : -1}]
+    rect metal4 [expr {$s > 0 ? $x0-0.1 : -$x_bank_in+0.6}] [expr {$y-0.55}] [expr {$s > 0 ? $x_bank_in-0.6 : $x_last+0.1}] [expr {$y+0.55}]
+    for {set k [expr {$i % 2}]} {$k <= $sw_nf} {incr k 2} {
+        set x [expr {$x0+$k*$spacing}]
+        rect via3 [expr {$x-0.1}] [expr {$y-0.55}] [expr {$x+0.1}] [expr {$y+0.55}]
+    }
+    stack [expr {$s*($x_bank_in-0.6)}] [expr {$y-0.55}] [expr {$s*([lindex $sw 3 2]+0.5)}] [expr {$y+0.55}] 4 5
+}
+set y_span [expr {($bars-1)/2.0*1.45+0.55}]
+foreach s {-1 1} {
+    rect metal5 [expr {$s*($x_bank_in+0.6)}] [expr {$y_bank-$y_span}] [expr {$s*([lindex $sw 3 2]+0.3)}] [expr {$y_bank+$y_span}]
+}
+set x_range_b [expr {[lindex $sw 3 0]-0.6}]
+set y_below [expr {$y_bank-$h-0.8}]
+gate $sw $sw_nf $sw_w 1 $x_range_b $y_below
+cut via4 $x_range_b $y_below 0.4
+drop $x_range_b $y_below RANGE_B
+rect metal1 -0.3 [expr {$y_below-0.3}] 0.3 [expr {$y_bank-$h+0.6}]
+up 0 $y_below 1 5
+drop 0 $y_below VSS
+
+# bank capacitors beside the switch, with their resistors to VSS outside
+foreach s {-1 1} side {p n} {
+    mim k$side [expr {$s*$x_bank_cap}] $y_bank $bank_size
+    set x_bank_plate [expr {$x_bank_cap+$bank_size/2.0+1.2}]
+    rect metal5 [expr {$s*($x_bank_cap+$bank_size/2.0-0.2)}] [expr {$y_bank-0.25}] [expr {$s*($x_bank_plate+0.25)}] [expr {$y_bank+0.25}]
+    cut via4 [expr {$s*$x_bank_plate}] $y_bank 0.4
+    rect metal4 [expr {$s*($x_bank_plate-0.2)}] [expr {$y_bank-0.2}] [expr {$s*$x_res}] [expr {$y_bank+0.2}]
+    lassign [poly rhigh q$side [expr {$s*$x_res}] $y_bank $bank_res_l] xb yb
+    up [expr {$s*$x_res}] $y_bank 2 4
+    rect metal2 [expr {$s*$x_res}] [expr {$yb-0.2}] [expr {$s*($x_rail+0.2)}] [expr {$yb+0.2}]
+    rect metal1 [expr {$s*($x_res+0.75)}] [expr {$y_bank-0.3}] [expr {$s*$x_rail}] [expr {$y_bank+0.3}]
+    up [expr {$s*$x_rail}] $y_bank 1 2
+}
+
+# tap sheets on TopMetal1 over each side's capacitor top plates, reached from the tap lead over the gate
+# bars on TopMetal2
+set plate [expr {$cap_size/2.0-0.2}]
+set bank_plate [expr {$bank_size/2.0-0.2}]
+set y_sheet [expr {[lindex $y_rows 0]+$plate}]
+foreach s {-1 1} {
+    rect metal6 [expr {$s*($x_cap-$plate)}] [expr {[lindex $y_rows end]-$plate}] [expr {$s*($x_cap+$plate)}] $y_sheet
+    rect metal6 [expr {$s*($x_bank_cap-$bank_plate)}] $y_bank [expr {$s*($x_bank_cap+$bank_plate)}] [expr {[lindex $y_rows end]-$plate}]
+    set x [expr {$s*$x_tap_pin}]
+    rect metal7 [expr {$x-2.0}] [expr {$y_sheet-6.0}] [expr {$x+2.0}] $y_top
+    stack [expr {$x-2.0}] [expr {$y_sheet-6.0}] [expr {$x+2.0}] $y_sheet 6 7
+    stack [expr {$x-2.0}] [lindex $y_dn 0] [expr {$x+2.0}] $y_top 6 7
+}
+
+# common-source bypass capacitor on the right, its top plate reached from the common-source plate
+set x_bypass [expr {$x_en_bus+1.2+$bypass_size/2.0+0.6}]
+set y_bypass 0.0
+mim cbp $x_bypass $y_bypass $bypass_size
+set x_link [expr {$x_en_bus-0.6}]
+rect metal4 $x_cs $y_cs_bottom $x_link $y_cs_top
+stack [expr {$x_link-2.0}] $y_cs_bottom $x_link $y_cs_top 4 6
+rect metal6 [expr {$x_link-2.35}] [expr {$y_cs_bottom-0.35}] $x_bypass [expr {$y_cs_top+0.35}]
+drop $x_bypass [expr {$y_bypass-$bypass_size/2.0-0.3}] VSS
 
 # inverters, replica load and the tuning follower in a row under the lanes: name, type, finger width,
 # fingers, upper strips, lower strips, gate, guard ring
