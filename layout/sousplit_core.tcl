@@ -60,7 +60,32 @@ proc device {kind name x y w nf {l 0.13}} {
     move [expr {$x-$xc}]um [expr {$y-$yc}]um
     lassign [where $name $first] x0 yc
     select cell $name
-    return [list $x0 $spacing $yc [box values]]
+    set info [list $x0 $spacing $yc [box values]]
+    if {$kind eq "varactor"} { heads $name $info $w $nf }
+    return $info
+}
+
+# A varactor group's fingers use their upper heads (even fingers) or lower heads (odd fingers) only. The
+# generator draws both, with the heads' metal1 0.1 um apart, so the group is flattened and the other head
+# of each finger is cut back to poly.
+proc heads {name info w nf} {
+    lassign $info x0 spacing yc
+    flatten -nolabels -doinplace $name
+    set reach [expr {$w/2.0+0.22}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$x0+($k+0.5)*$spacing}]
+        set side [expr {$k % 2 ? -1 : 1}]
+        set y [expr {$yc-$side*$reach}]
+        box [expr {$x-0.26}] [expr {$y-0.2}] [expr {$x+0.26}] [expr {$y+0.2}]
+        erase pc
+        erase via1
+        erase m1
+        erase m2
+        box [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+        paint poly
+        set y [expr {$yc+$side*$reach}]
+        rect metal2 [expr {$x-0.1}] [expr {$y-$side*0.145}] [expr {$x+0.1}] [expr {$y+$side*0.6}]
+    }
 }
 
 # RF devices for the tank, plain ones for the rest
@@ -103,11 +128,11 @@ proc up {x y from to} {
 }
 
 # via2 along the whole of strip k, which paints metal3 over it, and return the strip's x
-proc column {info w k} {
+proc column {info w k {low -1.0} {high 1.0}} {
     lassign $info x0 spacing yc
     set x [expr {$x0+$k*$spacing}]
     set reach [expr {$w/2.0-0.185}]
-    rect via2 [expr {$x-0.1}] [expr {$yc-$reach}] [expr {$x+0.1}] [expr {$yc+$reach}]
+    rect via2 [expr {$x-0.1}] [expr {$yc+$low*$reach}] [expr {$x+0.1}] [expr {$yc+$high*$reach}]
     return $x
 }
 
@@ -191,6 +216,7 @@ set ladder_taps {VB1 VB2}
 
 # placement
 set gap 1.6
+set axis_gap 3.0
 set x_edge 73.0
 set x_tap_pin 18.94
 set x_end_pin 24.24
@@ -200,7 +226,7 @@ set lead_gap 2.0
 set half_nf [expr {$pair_nf/2}]
 set unit_x [expr {$half_nf*0.51+2.6}]
 set dummy_x [expr {$dummy_nf*0.51+2.6}]
-set xb [expr {$gap/2.0+$unit_x/2.0}]
+set xb [expr {$axis_gap/2.0+$unit_x/2.0}]
 set xa [expr {$xb+$unit_x+$gap}]
 set xd [expr {$xa+$unit_x/2.0+$gap+$dummy_x/2.0}]
 set b1 [rfnmos mb1 -$xb 0 $pair_w $half_nf]
@@ -214,18 +240,29 @@ set reach [lindex $a1 3 3]
 # every strip carries a via2 column; drains rise to a comb over their unit, sources fall to the
 # common-source plate under the row, which also takes the dummies' strips and gates
 set strip_top [expr {$pair_w/2.0-0.185}]
-set y_comb [expr {$strip_top+0.3}]
+set y_comb [expr {$pair_w/2.0+0.22+0.68+0.3}]
 set y_cs_top [expr {-$strip_top-0.3}]
 set y_cs_bottom [expr {$y_cs_top-2.0}]
+# Each column covers two thirds of its strip, so that drain and source columns run side by side over a
+# third of the strip only, which keeps their coupling near that of single vias at the strip centre.
+set overlap 0.35
 foreach info [list $a1 $b1 $b2 $a2] {
     for {set k 0} {$k <= $half_nf} {incr k} {
-        set x [column $info $pair_w $k]
         if {$k % 2} {
-            rect metal3 [expr {$x-0.1}] $y_cs_top [expr {$x+0.1}] 0
+            set x [column $info $pair_w $k -1.0 $overlap]
+            rect metal3 [expr {$x-0.1}] $y_cs_top [expr {$x+0.1}] [expr {$overlap*$strip_top+0.06}]
         } else {
-            rect metal3 [expr {$x-0.1}] 0 [expr {$x+0.1}] $y_comb
+            set x [column $info $pair_w $k -$overlap 1.0]
+            rect metal3 [expr {$x-0.1}] [expr {-$overlap*$strip_top-0.06}] [expr {$x+0.1}] $y_comb
         }
     }
+    # drains joined over the upper strips and sources over the lower ones, clear of the other columns
+    lassign $info x0 spacing
+    set x1 [expr {$x0-0.1}]
+    set x2 [expr {$x0+$half_nf*$spacing+0.1}]
+    set y_join [expr {$overlap*$strip_top+0.29}]
+    rect metal3 $x1 $y_join $x2 $strip_top
+    rect metal3 $x1 $y_cs_top $x2 -$y_join
 }
 set bar [expr {$pair_w/2.0+0.22}]
 foreach info [list $d1 $d2] {
@@ -234,35 +271,43 @@ foreach info [list $d1 $d2] {
         set x [column $info $pair_w $k]
         rect metal3 [expr {$x-0.1}] $y_cs_top [expr {$x+0.1}] 0
     }
+    rect metal2 [expr {$x0-0.2}] [expr {-$bar-0.1}] [expr {$x0+$dummy_nf*$spacing+0.2}] [expr {-$bar+0.1}]
     rect via2 $x0 [expr {-$bar-0.1}] [expr {$x0+$dummy_nf*$spacing}] [expr {-$bar+0.1}]
 }
 set x_cs [expr {[lindex $d2 0]+$dummy_nf*[lindex $d2 1]+0.1}]
 rect metal3 -$x_cs $y_cs_bottom $x_cs $y_cs_top
 stack -$x_cs $y_cs_bottom $x_cs $y_cs_top 3 4
 
-# drain combs up to two TopMetal1 bars: DN on the lower band over the B units, DP on the upper band over
-# the A units, each bar mirrored about the axis in length
-set y_dn [list [expr {$reach+0.45}] [expr {$reach+4.45}]]
-set y_dp [list [expr {$reach+6.15}] [expr {$reach+10.15}]]
+# drain combs up to TopMetal1 bars in two bands over the row; each tap runs in the lower band on its own
+# side and in the upper band on the other, DP crossing at the axis on TopMetal1 and DN on metal5 between
+# the B units' combs, so that the two taps are mirror twins
+set y_dn [list [expr {$reach+0.45}] [expr {$reach+5.45}]]
+set y_dp [list [expr {$reach+7.15}] [expr {$reach+12.15}]]
 set x_bar [expr {[lindex $a2 0]+$half_nf*[lindex $a2 1]+0.6}]
-foreach info [list $a1 $b1 $b2 $a2] band [list $y_dp $y_dn $y_dn $y_dp] {
+# The B units' TopVia1 stops 0.5 um short on the axis side, to keep its TopMetal1 clear of the crossing.
+foreach info [list $a1 $b1 $b2 $a2] band [list $y_dn $y_dp $y_dn $y_dp] trim {0 -0.5 0.5 0} {
     lassign $info x0 spacing
     lassign $band y_low y_high
     set x1 [expr {$x0-0.1}]
     set x2 [expr {$x0+$half_nf*$spacing+0.1}]
     rect metal3 $x1 $y_comb $x2 $y_high
     stack $x1 $y_comb $x2 $y_high 3 5
-    stack $x1 [expr {$y_low+0.42}] $x2 [expr {$y_high-0.42}] 5 6
+    stack [expr {$x1+max($trim,0)}] [expr {$y_low+0.42}] [expr {$x2+min($trim,0)}] [expr {$y_high-0.42}] 5 6
 }
 set y_top [expr {[lindex $y_dp 1]+3.3}]
-rect metal6 [expr {-$x_tap_pin-2.0}] [lindex $y_dp 0] $x_bar [lindex $y_dp 1]
-rect metal6 -$x_bar [lindex $y_dn 0] [expr {$x_tap_pin+2.0}] [lindex $y_dn 1]
+set x_inner [expr {[lindex $b2 0]-0.1}]
+rect metal6 [expr {-$x_tap_pin-2.0}] [lindex $y_dn 0] 0.82 [lindex $y_dn 1]
+rect metal6 -0.82 [lindex $y_dn 0] 0.82 [lindex $y_dp 1]
+rect metal6 -0.82 [lindex $y_dp 0] $x_bar [lindex $y_dp 1]
+rect metal6 -$x_bar [lindex $y_dp 0] -$x_inner [lindex $y_dp 1]
+rect metal6 $x_inner [lindex $y_dn 0] [expr {$x_tap_pin+2.0}] [lindex $y_dn 1]
+foreach layer {metal3 metal4 metal5} { rect $layer -$x_inner [lindex $y_dn 0] $x_inner [lindex $y_dn 1] }
 
 # gates: both bars of each unit widened and run out on metal2 to a stack in the gap beside it, the B
 # units sharing the axis gap; the stacks fall on metal5 past the common-source plate to two
 # TopMetal1 bars under the row, GP above GN
-set y_gp [list [expr {$y_cs_bottom-3.6}] [expr {$y_cs_bottom-0.6}]]
-set y_gn [list [expr {[lindex $y_gp 0]-4.7}] [expr {[lindex $y_gp 0]-1.7}]]
+set y_gp [list [expr {$y_cs_bottom-3.1}] [expr {$y_cs_bottom-0.6}]]
+set y_gn [list [expr {[lindex $y_gp 0]-4.2}] [expr {[lindex $y_gp 0]-1.7}]]
 set y_fall [expr {$y_cs_bottom-0.3}]
 foreach info [list $a1 $b1 $b2 $a2] {
     lassign $info x0 spacing
@@ -270,8 +315,8 @@ foreach info [list $a1 $b1 $b2 $a2] {
         rect metal2 $x0 [expr {$side*($bar-0.1)}] [expr {$x0+$half_nf*$spacing}] [expr {$side*($bar+0.68)}]
     }
 }
-set x_gap_b 1.75
-set x_gap_a [list [expr {[lindex $a2 0]+$half_nf*[lindex $a2 1]+0.35}] [expr {[lindex $d2 0]-0.35}]]
+set x_gap_b 1.0
+set x_gap_a [list [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0-0.6}] [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0+0.6}]]
 set y_pad [expr {$bar+0.68}]
 foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
     # GP on the axis
@@ -286,18 +331,18 @@ foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
         rect metal2 $xo [expr {$side*($bar-0.1)}] [expr {$s*$g2}] [expr {$side*$y_pad}]
     }
     rect metal2 [expr {$s*$g1}] -$y_pad [expr {$s*$g2}] $y_pad
-    stack [expr {$s*$g1}] [expr {$y_cs_top+0.3}] [expr {$s*$g2}] $y_pad 2 5
-    rect metal5 [expr {$s*$g1}] $y_fall [expr {$s*$g2}] $y_pad
-    rect metal5 [expr {$s*7.0}] [lindex $y_gn 0] [expr {$s*19.0}] $y_fall
-    stack [expr {$s*7.0}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*19.0}] [expr {[lindex $y_gn 1]-0.42}] 5 6
+    stack [expr {$s*$g1}] [expr {$y_cs_top+0.3}] [expr {$s*$g2}] $bar 2 5
+    rect metal5 [expr {$s*$g1}] [lindex $y_gn 0] [expr {$s*$g2}] $bar
+    rect metal5 [expr {$s*($g1-1.0)}] [lindex $y_gn 0] [expr {$s*($g2+1.0)}] [lindex $y_gn 1]
+    stack [expr {$s*($g1-1.0)}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*($g2+1.0)}] [expr {[lindex $y_gn 1]-0.42}] 5 6
 }
 rect metal2 -$x_gap_b -$y_pad $x_gap_b $y_pad
-stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b $y_pad 2 5
-rect metal5 -$x_gap_b $y_fall $x_gap_b $y_pad
-rect metal5 -6.0 [lindex $y_gp 0] 6.0 $y_fall
-stack -6.0 [expr {[lindex $y_gp 0]+0.42}] 6.0 [expr {[lindex $y_gp 1]-0.42}] 5 6
-rect metal6 [expr {-$x_end_pin-1.5}] [lindex $y_gp 0] 19.5 [lindex $y_gp 1]
-rect metal6 -19.5 [lindex $y_gn 0] [expr {$x_end_pin+1.5}] [lindex $y_gn 1]
+stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b $bar 2 5
+rect metal5 -$x_gap_b [lindex $y_gp 0] $x_gap_b $bar
+rect metal5 -4.5 [lindex $y_gp 0] 4.5 [lindex $y_gp 1]
+stack -4.5 [expr {[lindex $y_gp 0]+0.42}] 4.5 [expr {[lindex $y_gp 1]-0.42}] 5 6
+rect metal6 [expr {-$x_end_pin-1.5}] [lindex $y_gp 0] [expr {[lindex $x_gap_a 1]+1.5}] [lindex $y_gp 1]
+rect metal6 [expr {-[lindex $x_gap_a 1]-1.5}] [lindex $y_gn 0] [expr {$x_end_pin+1.5}] [lindex $y_gn 1]
 
 # guard rings joined across the gaps
 guard $d1 1 [expr {[lindex $a1 3 0]+0.46}]
@@ -338,14 +383,13 @@ gate $en $en_nf $en_w 1 $x_en_on $y_en
 set x_en_tie [expr {[lindex $en 3 0]-0.6}]
 guard $en -1 $x_en_tie
 up $x_en_tie $y_en 1 4
+rect metal4 [expr {$x_en_tie-0.2}] $y_vss_bottom [expr {$x0-0.3}] $y_vss_top
 rect metal4 [expr {$x_en_tie-0.2}] $y_vss_bottom [expr {$x_en_tie+0.2}] $y_en
-foreach s {-1 1} {
-    rect metal1 [expr {$s*6.0-0.15}] [expr {$y_en+$h-0.61}] [expr {$s*6.0+0.15}] [expr {-$reach+0.61}]
-}
 
-# gate-end group on the axis under the enable device: fingers alternate GP and GN over shared strips on
-# VTUNE, the GP heads on a lower metal3 bar and the GN heads, raised on metal2, on an upper one
-set y_ge [expr {$y_vss_bottom-0.3-($end_var_w/2.0+0.22)-2.3}]
+# gate-end group on the axis under the enable device: fingers alternate GN and GP over shared strips on
+# VTUNE, the GN heads on a metal4 bar above and the GP heads on one below, each bar taken on metal5 to its
+# TopMetal1 bar, the GP one up the group's right side
+set y_ge [expr {$y_vss_bottom-1.6-($end_var_w/2.0+0.22)-1.2}]
 set nf [expr {2*$end_var_nf}]
 set ge [device varactor mge 0 $y_ge $end_var_w $nf $var_l]
 lassign $ge x0 spacing
@@ -354,24 +398,25 @@ set ge_reach [expr {$end_var_w/2.0-0.185}]
 for {set k 0} {$k <= $nf} {incr k} { column $ge $end_var_w $k }
 rect metal3 [expr {$x0-0.1}] [expr {$y_ge-$ge_reach}] [expr {$x_last+0.1}] [expr {$y_ge+$ge_reach}]
 stack $x0 [expr {$y_ge-0.6}] $x_last [expr {$y_ge+0.6}] 3 4
-set head [expr {$y_ge+$end_var_w/2.0+0.22}]
+set head [expr {$end_var_w/2.0+0.22}]
 for {set k 0} {$k < $nf} {incr k} {
+    set side [expr {$k % 2 ? -1 : 1}]
     set x [expr {$x0+($k+0.5)*$spacing}]
-    if {$k % 2} {
-        rect metal2 [expr {$x-0.1}] $head [expr {$x+0.1}] [expr {$head+2.2}]
-        cut via2 $x [expr {$head+2.0}] 0.2
-    } else {
-        cut via2 $x $head 0.2
-    }
+    set y [expr {$y_ge+$side*$head}]
+    cut via2 $x $y 0.2
+    rect metal3 [expr {$x-0.1}] [expr {$y-$side*0.15}] [expr {$x+0.1}] [expr {$y+$side*0.65}]
+    rect via3 [expr {$x-0.1}] [expr {$y+$side*0.3}] [expr {$x+0.1}] [expr {$y+$side*0.65}]
 }
 set x_heads [expr {-$x0-0.5*$spacing+0.2}]
-rect metal3 -$x_heads [expr {$head-0.145}] $x_heads [expr {$head+1.0}]
-rect metal3 -$x_heads [expr {$head+1.4}] $x_heads [expr {$head+2.3}]
-stack [expr {-$x_heads+0.2}] [expr {$head-0.1}] -0.3 [expr {$head+0.95}] 3 5
-rect metal5 -4.5 [expr {$head-0.145}] -0.3 [lindex $y_gp 0]
-stack 0.3 [expr {$head+1.45}] [expr {$x_heads-0.2}] [expr {$head+2.25}] 3 5
-rect metal5 0.3 [lindex $y_gn 0] 4.5 [expr {$head+2.3}]
-stack 0.3 [expr {[lindex $y_gn 0]+0.42}] 4.5 [expr {[lindex $y_gn 1]-0.42}] 5 6
+set x_ge_bus [expr {[lindex $ge 3 2]+0.5}]
+rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+1.2}]
+stack -2.5 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+1.15}] 4 5
+rect metal5 -2.5 [expr {$y_ge+$head+0.2}] -0.5 [lindex $y_gn 1]
+stack -2.5 [expr {[lindex $y_gn 0]+0.42}] -0.5 [expr {[lindex $y_gn 1]-0.42}] 5 6
+rect metal4 -$x_heads [expr {$y_ge-$head-0.2}] [expr {$x_ge_bus+2.0}] [expr {$y_ge-$head-1.2}]
+stack $x_ge_bus [expr {$y_ge-$head-0.25}] [expr {$x_ge_bus+2.0}] [expr {$y_ge-$head-1.15}] 4 5
+rect metal5 $x_ge_bus [expr {$y_ge-$head-1.2}] [expr {$x_ge_bus+2.0}] [lindex $y_gp 1]
+stack $x_ge_bus [expr {[lindex $y_gp 0]+0.42}] [expr {$x_ge_bus+2.0}] [expr {[lindex $y_gp 1]-0.42}] 5 6
 
 # tap groups on the axis: fingers alternate VGP and VGN over shared strips on VTS, the VGP heads on top
 # and the VGN heads underneath, each taken on metal3 to metal5 into its coupling capacitor's bottom plate
@@ -432,7 +477,7 @@ proc bias {s index y_row tap} {
 }
 
 # rows and columns under the enable device: the tap rows, then the bank row, then the floor
-set y_rows [list [expr {[lindex $y_gn 0]-12.1}]]
+set y_rows [list [expr {$y_ge-$end_var_w/2.0-0.22-1.2-0.6-$cap_size/2.0-0.6}]]
 lappend y_rows [expr {[lindex $y_rows 0]-$cap_size-2.0}]
 set h [half $sw_w]
 set y_bank [expr {[lindex $y_rows end]-$cap_size/2.0-1.4-$h}]
@@ -480,12 +525,13 @@ foreach s {-1 1} {
     up [expr {$s*$x_rail}] $y_ge 1 2
 }
 
-# VSS from the enable device's plate to the rails, which run down to the floor
-set y_vss [expr {($y_vss_top+$y_vss_bottom)/2.0}]
-rect metal4 -$x_rail $y_vss_bottom $x_rail $y_vss_top
-foreach s {-1 1} {
-    up [expr {$s*$x_rail}] $y_vss 2 4
-    rect metal2 [expr {$s*$x_rail-0.2}] [expr {$y_floor-0.4}] [expr {$s*$x_rail+0.2}] $y_vss
+# VSS from the pair's and the enable device's rings to the rails, which run down to the floor
+foreach s {-1 1} info [list $d1 $d2] {
+    guard $en $s [expr {$s*$x_rail}]
+    up [expr {$s*$x_rail}] $y_en 1 2
+    guard $info $s [expr {$s*$x_rail}]
+    up [expr {$s*$x_rail}] 0 1 2
+    rect metal2 [expr {$s*$x_rail-0.2}] [expr {$y_floor-0.4}] [expr {$s*$x_rail+0.2}] 0
     up [expr {$s*$x_rail}] [expr {$y_floor-0.2}] 2 5
     drop [expr {$s*$x_rail}] [expr {$y_floor-0.2}] VSS
 }
@@ -507,23 +553,28 @@ set bars 14
 for {set i 0} {$i < $bars} {incr i} {
     set y [expr {$y_bank+($i-($bars-1)/2.0)*1.45}]
     set s [expr {$i % 2 ? 1 : -1}]
-    rect metal4 [expr {$s > 0 ? $x0-0.1 : -$x_bank_in+0.6}] [expr {$y-0.55}] [expr {$s > 0 ? $x_bank_in-0.6 : $x_last+0.1}] [expr {$y+0.55}]
+    rect metal4 [expr {$s > 0 ? $x0-0.3 : -$x_bank_in-0.3}] [expr {$y-0.55}] [expr {$s > 0 ? $x_bank_in+0.3 : $x_last+0.3}] [expr {$y+0.55}]
     for {set k [expr {$i % 2}]} {$k <= $sw_nf} {incr k 2} {
         set x [expr {$x0+$k*$spacing}]
         rect via3 [expr {$x-0.1}] [expr {$y-0.55}] [expr {$x+0.1}] [expr {$y+0.55}]
     }
-    stack [expr {$s*($x_bank_in-0.6)}] [expr {$y-0.55}] [expr {$s*([lindex $sw 3 2]+0.5)}] [expr {$y+0.55}] 4 5
+    stack [expr {$s*($x_bank_in+0.15)}] [expr {$y-0.5}] [expr {$s*([lindex $sw 3 2]+0.5)}] [expr {$y+0.5}] 4 5
+}
+for {set i 0} {$i < $bars} {incr i} {
+    set y [expr {$y_bank+($i-($bars-1)/2.0)*1.45}]
+    set s [expr {$i % 2 ? 1 : -1}]
+    stack [expr {$s*([lindex $sw 3 2]-0.3)}] [expr {$y-0.5}] [expr {$s*0.5}] [expr {$y+0.5}] 4 5
 }
 set y_span [expr {($bars-1)/2.0*1.45+0.55}]
 foreach s {-1 1} {
-    rect metal5 [expr {$s*($x_bank_in+0.6)}] [expr {$y_bank-$y_span}] [expr {$s*([lindex $sw 3 2]+0.3)}] [expr {$y_bank+$y_span}]
+    rect metal5 [expr {$s*($x_bank_in+0.6)}] [expr {$y_bank-$y_span}] [expr {$s*0.3}] [expr {$y_bank+$y_span}]
 }
 set x_range_b [expr {[lindex $sw 3 0]-0.6}]
 set y_below [expr {$y_bank-$h-0.8}]
 gate $sw $sw_nf $sw_w 1 $x_range_b $y_below
 cut via4 $x_range_b $y_below 0.4
 drop $x_range_b $y_below RANGE_B
-rect metal1 -0.3 [expr {$y_below-0.3}] 0.3 [expr {$y_bank-$h+0.6}]
+rect metal1 -0.3 [expr {$y_below-0.3}] 0.3 [expr {$y_bank-$h+0.46}]
 up 0 $y_below 1 5
 drop 0 $y_below VSS
 
