@@ -341,8 +341,10 @@ stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b $bar 2 5
 rect metal5 -$x_gap_b [lindex $y_gp 0] $x_gap_b $bar
 rect metal5 -4.5 [lindex $y_gp 0] 4.5 [lindex $y_gp 1]
 stack -4.5 [expr {[lindex $y_gp 0]+0.42}] 4.5 [expr {[lindex $y_gp 1]-0.42}] 5 6
-rect metal6 [expr {-$x_end_pin-1.5}] [lindex $y_gp 0] [expr {[lindex $x_gap_a 1]+1.5}] [lindex $y_gp 1]
-rect metal6 [expr {-[lindex $x_gap_a 1]-1.5}] [lindex $y_gn 0] [expr {$x_end_pin+1.5}] [lindex $y_gn 1]
+# GP's bar is 1.2 um taller than GN's, which passes closer to the tap sheets and the VTUNE band, to
+# balance the two gate ends' capacitance
+rect metal6 [expr {-$x_end_pin-1.2}] [lindex $y_gp 0] [expr {[lindex $x_gap_a 1]+1.5}] [expr {[lindex $y_gp 1]+1.2}]
+rect metal6 [expr {-[lindex $x_gap_a 1]-1.5}] [lindex $y_gn 0] [expr {$x_end_pin+1.2}] [lindex $y_gn 1]
 
 # guard rings joined across the gaps
 guard $d1 1 [expr {[lindex $a1 3 0]+0.46}]
@@ -357,8 +359,8 @@ foreach s {-1 1} tap {DP DN} end {GP GN} band [list $y_gp $y_gn] {
     rect metal6 [expr {$x-2.0}] [lindex $y_dn 0] [expr {$x+2.0}] $y_top
     pin $tap metal6 [expr {$x-2.0}] [expr {$y_top-2.6}] [expr {$x+2.0}] $y_top
     set x [expr {$s*$x_end_pin}]
-    rect metal6 [expr {$x-1.5}] [lindex $band 0] [expr {$x+1.5}] $y_top
-    pin $end metal6 [expr {$x-1.5}] [expr {$y_top-2.6}] [expr {$x+1.5}] $y_top
+    rect metal6 [expr {$x-1.2}] [lindex $band 0] [expr {$x+1.2}] $y_top
+    pin $end metal6 [expr {$x-1.2}] [expr {$y_top-2.6}] [expr {$x+1.2}] $y_top
 }
 
 # enable device under the row: drains up into the common-source plate, sources down to a VSS plate, the
@@ -409,14 +411,14 @@ for {set k 0} {$k < $nf} {incr k} {
 }
 set x_heads [expr {-$x0-0.5*$spacing+0.2}]
 set x_ge_bus [expr {[lindex $ge 3 2]+0.5}]
-rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+1.2}]
-stack -2.5 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+1.15}] 4 5
-rect metal5 -2.5 [expr {$y_ge+$head+0.2}] -0.5 [lindex $y_gn 1]
-stack -2.5 [expr {[lindex $y_gn 0]+0.42}] -0.5 [expr {[lindex $y_gn 1]-0.42}] 5 6
-rect metal4 -$x_heads [expr {$y_ge-$head-0.2}] [expr {$x_ge_bus+2.0}] [expr {$y_ge-$head-1.2}]
-stack $x_ge_bus [expr {$y_ge-$head-0.25}] [expr {$x_ge_bus+2.0}] [expr {$y_ge-$head-1.15}] 4 5
-rect metal5 $x_ge_bus [expr {$y_ge-$head-1.2}] [expr {$x_ge_bus+2.0}] [lindex $y_gp 1]
-stack $x_ge_bus [expr {[lindex $y_gp 0]+0.42}] [expr {$x_ge_bus+2.0}] [expr {[lindex $y_gp 1]-0.42}] 5 6
+rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+0.8}]
+stack -2.0 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+0.75}] 4 5
+rect metal5 -2.0 [expr {$y_ge+$head+0.2}] -0.5 [lindex $y_gn 1]
+stack -2.0 [expr {[lindex $y_gn 0]+0.42}] -0.5 [expr {[lindex $y_gn 1]-0.42}] 5 6
+rect metal4 -$x_heads [expr {$y_ge-$head-0.2}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-0.8}]
+stack $x_ge_bus [expr {$y_ge-$head-0.25}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-0.75}] 4 5
+rect metal5 $x_ge_bus [expr {$y_ge-$head-0.8}] [expr {$x_ge_bus+1.5}] [lindex $y_gp 1]
+stack $x_ge_bus [expr {[lindex $y_gp 0]+0.42}] [expr {$x_ge_bus+1.5}] [expr {[lindex $y_gp 1]-0.42}] 5 6
 
 # tap groups on the axis: fingers alternate VGP and VGN over shared strips on VTS, the VGP heads on top
 # and the VGN heads underneath, each taken on metal3 to metal5 into its coupling capacitor's bottom plate
@@ -501,7 +503,7 @@ foreach net $lanes {
 foreach net $lanes {
     rect metal4 -$x_edge [expr {$lane($net)-0.2}] $x_edge [expr {$lane($net)+0.2}]
 }
-foreach net {VTUNE VSS VREG EN RANGE} {
+foreach net {VTUNE VREG EN RANGE} {
     pin $net metal4 -$x_edge [expr {$lane($net)-0.2}] [expr {-$x_edge+0.6}] [expr {$lane($net)+0.2}]
 }
 
@@ -601,13 +603,13 @@ foreach s {-1 1} {
     rect metal6 [expr {$s*($x_cap-$plate)}] [expr {[lindex $y_rows end]-$plate}] [expr {$s*($x_cap+$plate)}] $y_sheet
     rect metal6 [expr {$s*($x_bank_cap-$bank_plate)}] $y_bank [expr {$s*($x_bank_cap+$bank_plate)}] [expr {[lindex $y_rows end]-$plate}]
     set x [expr {$s*$x_tap_pin}]
-    rect metal7 [expr {$x-2.0}] [expr {$y_sheet-6.0}] [expr {$x+2.0}] $y_top
+    rect metal7 [expr {$x-2.0}] [expr {$y_sheet-6.0}] [expr {$x+2.0}] [lindex $y_dn 1]
     stack [expr {$x-2.0}] [expr {$y_sheet-6.0}] [expr {$x+2.0}] $y_sheet 6 7
-    stack [expr {$x-2.0}] [lindex $y_dn 0] [expr {$x+2.0}] $y_top 6 7
+    stack [expr {$x-2.0}] [lindex $y_dn 0] [expr {$x+2.0}] [lindex $y_dn 1] 6 7
 }
 
 # common-source bypass capacitor on the right, its top plate reached from the common-source plate
-set x_bypass [expr {$x_en_bus+1.2+$bypass_size/2.0+0.6}]
+set x_bypass [expr {$x_en_bus+7.0+$bypass_size/2.0+0.6}]
 set y_bypass 0.0
 mim cbp $x_bypass $y_bypass $bypass_size
 set x_link [expr {$x_en_bus-0.6}]
@@ -616,6 +618,24 @@ stack [expr {$x_link-2.0}] $y_cs_bottom $x_link $y_cs_top 4 6
 rect metal6 [expr {$x_link-2.35}] [expr {$y_cs_bottom-0.35}] $x_bypass [expr {$y_cs_top+0.35}]
 drop $x_bypass [expr {$y_bypass-$bypass_size/2.0-0.3}] VSS
 
+
+# The core's supply current returns from the enable device's sources to the VSS pin: a thin lane here
+# put about 50 Ohm in that path and lifted the common source, so the return runs on metal4 out to both
+# sides and on TopMetal1 down the sides and along the floor to a TopMetal1 pin at the left edge.
+set x_strap [expr {$x_en_bus+1.55}]
+set y_strap [list [expr {$y_floor-5.5}] [expr {$y_floor-0.5}]]
+rect metal4 [expr {-$x_strap-3.0}] $y_vss_bottom [expr {$x_strap+3.0}] $y_vss_top
+foreach s {-1 1} {
+    set x1 [expr {$s*$x_strap}]
+    set x2 [expr {$s*($x_strap+3.0)}]
+    stack $x1 [expr {$y_vss_bottom+0.1}] $x2 [expr {$y_vss_top-0.1}] 4 6
+    rect metal6 [expr {$x1-$s*0.35}] [lindex $y_strap 0] [expr {$x2+$s*0.35}] [expr {$y_vss_top+0.25}]
+}
+rect metal6 -$x_edge [lindex $y_strap 0] [expr {$x_strap+3.35}] [lindex $y_strap 1]
+pin VSS metal6 -$x_edge [lindex $y_strap 0] [expr {-$x_edge+3.0}] [lindex $y_strap 1]
+rect metal5 [expr {-$x_edge+0.5}] [expr {$lane(VSS)-0.2}] [expr {-$x_edge+1.9}] [lindex $y_strap 1]
+rect via4 [expr {-$x_edge+0.6}] [expr {$lane(VSS)-0.2}] [expr {-$x_edge+1.8}] [expr {$lane(VSS)+0.2}]
+stack [expr {-$x_edge+0.5}] [expr {[lindex $y_strap 1]-2.0}] [expr {-$x_edge+1.9}] [expr {[lindex $y_strap 1]-0.6}] 5 6
 # inverters, replica load and the tuning follower in a row under the lanes: name, type, finger width,
 # fingers, upper strips, lower strips, gate, guard ring
 set logic {
