@@ -7,25 +7,26 @@
 
 .subckt sousplit_coil GP DP CT DN GN
 
-* Leads drawn inside the core, lumped at its pins, because the extraction holds capacitance only.
-* Each is a straight bar, L = 0.2 l (ln(2 l/(w+t)) + 0.5 + (w+t)/(3 l)) nH with l in mm, summed along
-* its path. The twins are 38 to 47 um apart, over three times a lead's length, so their mutual
-* inductance is left out. Resistance uses 18 and 11 mOhm/sq for TopMetal1 and TopMetal2.
-* Tap: 14 um of 3 um TopMetal1 (6.4 pH) plus 29 um of the 20.6 um sheet (9.9 pH) from the pin to the
-* capacitors' centroid, 16 pH and 0.1 Ohm. The pair sits nearer, 12 um of 2 um TopMetal1 (6 pH).
-* Gate end: 23 um of 2.6 um TopMetal2 (12.4 pH) and 16 to 25 um of 1.2 um Metal4 to the two B devices
-* in parallel (7 pH), 19 pH and 0.1 Ohm.
-* The Metal4 drain and gate tracks along the pair (up to 2 Ohm) are in series with the pair's own
-* branches, where they cost about 1% of the tank's parallel resistance, so their resistance is left out.
+* Leads drawn inside the core, lumped at its pins, because the whole circuit's extraction holds
+* capacitance only. Each is a straight bar, L = 0.2 l (ln(2 l/(w+t)) + 0.5 + (w+t)/(3 l)) nH with l in mm,
+* summed along its path. Resistance uses 18 and 11 mOhm/sq for TopMetal1 and TopMetal2.
+* Tap: 11 um of 4 um TopMetal1 (4.4 pH), 27.5 um of the 4 um TopMetal2 bridge over the gate bars
+* (14.6 pH) and 23 um of the 20.6 um sheet (7.1 pH) from the pin to the capacitors' centroid, 26 pH and
+* 0.15 Ohm. The DP and DN leads are 38 um apart, so their mutual inductance (about 4 pH, against the
+* differential current) is left out. The pair sits nearer, 11 um of 4 um TopMetal1 and about 15 um of
+* the 5 um drain bars (11 pH).
+* Gate end: 24 um of 2.4 um TopMetal1 from the pin down to the gate bar (16.3 pH) and 24 um of the 2.5 um
+* bar to the axis (14.1 pH). The GP and GN bars run 4.2 um apart under the pair and carry the
+* differential current the same way over about half their length, which adds about 4 pH, 34 pH and 0.37 Ohm.
 
-Ltp DP dp_l 16p
-Rtp dp_l dp_c 0.1
-Ltn DN dn_l 16p
-Rtn dn_l dn_c 0.1
-Lep GP gp_l 19p
-Rep gp_l gp_c 0.1
-Len GN gn_l 19p
-Ren gn_l gn_c 0.1
+Ltp DP dp_l 26p
+Rtp dp_l dp_c 0.15
+Ltn DN dn_l 26p
+Rtn dn_l dn_c 0.15
+Lep GP gp_l 34p
+Rep gp_l gp_c 0.37
+Len GN gn_l 34p
+Ren gn_l gn_c 0.37
 
 * center tap to drain tap
 Lcp dp_r CT 26.73p
