@@ -264,6 +264,19 @@ def paths(netlist):
     # measure the common source between the halves
     figures["r_cs_ohm"] = path(netlist, "r_cs_ohm", channel_nodes(on_dp, "CS"), channel_nodes(on_dn, "CS"))
 
+    # measure each varactor half's gate feed, from its MIM plate or its gate-end pin
+    for name, gate, tap in (
+        ("r_feed_vgp1_ohm", "VGP1", "DP"),
+        ("r_feed_vgn1_ohm", "VGN1", "DN"),
+        ("r_feed_vgp2_ohm", "VGP2", "DP"),
+        ("r_feed_vgn2_ohm", "VGN2", "DN"),
+    ):
+        gates = {device.nodes[1] for device in gated_by(netlist, gate)}
+        figures[name] = path(netlist, name, mim_nodes(netlist, gate, tap), gates)
+    for name, pin in (("r_feed_gp_end_ohm", "GP"), ("r_feed_gn_end_ohm", "GN")):
+        gates = {device.nodes[1] for device in gated_by(netlist, pin, "VTUNE")}
+        figures[name] = path(netlist, name, {pin}, gates)
+
     # measure the MIM plates from the taps
     figures["r_dp_mim_ohm"] = path(netlist, "r_dp_mim_ohm", {"DP"}, mim_nodes(netlist, "DP"))
     figures["r_dn_mim_ohm"] = path(netlist, "r_dn_mim_ohm", {"DN"}, mim_nodes(netlist, "DN"))

@@ -18,7 +18,7 @@ X5 VTUNE__a GP__v VTUNE__a VSS sg13_lv_nmos w=3u l=0.15u rfmode=1
 X6 VTUNE__b GN__v VTUNE__b VSS sg13_lv_nmos w=3u l=0.15u rfmode=1
 Rw4 VTUNE__a VTUNE__b 40
 Rw5 GP GP__v 100
-Rw6 GN GN__v 100
+Rw6 GN GN__v 120
 X7 DP__m ba__c cap_cmim l=11u w=11u
 X8 ba__s range_b bb__s VSS sg13_lv_nmos w=22u l=0.13u rfmode=1
 X9 DN__m bb__c cap_cmim l=11u w=11u
@@ -35,6 +35,14 @@ Rw13 cs__p cs__n 1.5
 Rw14 DP DP__m 0.5
 Rw15 DN DN__m
 + 0.25
+X13 DP__m vgp1__c cap_cmim l=21u w=21u
+X14 DN__m vgn1__c cap_cmim l=21u w=21u
+X15 DP__m vgp2__c cap_cmim l=21u w=21u
+X16 DN__m vgn2__c cap_cmim l=21u w=21u
+Rw16 vgp1__c vgp1 7
+Rw17 vgn1__c vgn1 9
+Rw18 vgp2__c vgp2 11
+Rw19 vgn2__c vgn2 13
 Cw1 DP DN 1f
 .ends
 """
@@ -57,6 +65,12 @@ def test_every_path_has_its_known_resistance():
         "r_gp_gate_ohm": 5,
         "r_gn_gate_ohm": 8,
         "r_cs_ohm": 1.5,
+        "r_feed_vgp1_ohm": 7,
+        "r_feed_vgn1_ohm": 9,
+        "r_feed_vgp2_ohm": 11,
+        "r_feed_vgn2_ohm": 13,
+        "r_feed_gp_end_ohm": 100,
+        "r_feed_gn_end_ohm": 120,
         "r_dp_mim_ohm": 0.5,
         "r_dn_mim_ohm": 0.25,
     }
