@@ -38,7 +38,7 @@ proc stack {x1 y1 x2 y2 from to} {
 }
 
 # place a MOS centred on x y, and return strip 0, strip spacing, centre y and its box
-proc device {kind name x y w nf {l 0.13}} {
+proc device {kind name x y w nf {l 0.13} {extra {}}} {
     box 0 0 0 0
 
     # a plain device is drawn with the RF device's rings, so that it extracts without RF mode; a varactor
@@ -48,7 +48,7 @@ proc device {kind name x y w nf {l 0.13}} {
         varactor { set generator sg13_lv_nmos; set options {guard 1 gate_ring 0 conn_gates 0} }
         default { set generator sg13_lv_$kind; set options {guard 1 gate_ring 1 conn_gates 1} }
     }
-    magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$options
+    magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$options {*}$extra
     # a single finger is labelled D and S, more fingers D0, S1 and so on
     set first [expr {$nf == 1 ? "D" : "D0"}]
     set second [expr {$nf == 1 ? "S" : "S1"}]
@@ -88,8 +88,38 @@ proc heads {name info w nf} {
     }
 }
 
+# two rows of poly contacts and of via1 along both gate heads of a pair unit
+# The generator gives each finger one poly contact and one via1 per head, which left the gate ends near
+# 1 Ohm at the devices. The pair's rings are set 0.46 um further out to make room, the unit is flattened
+# and each head is refilled at the cuts' own pitch.
+set ring_room {set_y_to_guard 0.68}
+proc fill_heads {name info nf w} {
+    lassign $info x0 spacing yc
+    set x1 [expr {$x0+$nf*$spacing}]
+    flatten -nolabels -doinplace $name
+    foreach side {-1 1} {
+        set y [expr {$yc+$side*($w/2.0+0.22)}]
+        box [expr {$x0-0.05}] [expr {$y-0.15}] [expr {$x1+0.05}] [expr {$y+0.15}]
+        erase pc
+        erase via1
+        rect poly $x0 [expr {$y-$side*0.08}] $x1 [expr {$y+$side*0.49}]
+        rect m1 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.525}]
+        rect m2 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.525}]
+        foreach row {0.0 0.34} {
+            set count [expr {int(floor(($x1-$x0-0.3)/0.34+1e-6))+1}]
+            set start [expr {($x0+$x1)/2.0-($count-1)*0.17}]
+            for {set k 0} {$k < $count} {incr k} { cut pc [expr {$start+$k*0.34}] [expr {$y+$side*$row}] 0.16 }
+        }
+        foreach row {0.0 0.42} {
+            set count [expr {int(floor(($x1-$x0-0.4)/0.42+1e-6))+1}]
+            set start [expr {($x0+$x1)/2.0-($count-1)*0.21}]
+            for {set k 0} {$k < $count} {incr k} { cut via1 [expr {$start+$k*0.42}] [expr {$y+$side*$row}] 0.2 }
+        }
+    }
+}
+
 # RF devices for the tank, plain ones for the rest
-proc rfnmos {name x y w nf {l 0.13}} { device rfnmos $name $x $y $w $nf $l }
+proc rfnmos {name x y w nf {l 0.13} {extra {}}} { device rfnmos $name $x $y $w $nf $l $extra }
 proc nmos {name x y w nf {l 0.13}} { device nmos $name $x $y $w $nf $l }
 proc pmos {name x y w nf {l 0.13}} { device pmos $name $x $y $w $nf $l }
 
@@ -229,13 +259,14 @@ set dummy_x [expr {$dummy_nf*0.51+2.6}]
 set xb [expr {$axis_gap/2.0+$unit_x/2.0}]
 set xa [expr {$xb+$unit_x+$gap}]
 set xd [expr {$xa+$unit_x/2.0+$gap+$dummy_x/2.0}]
-set b1 [rfnmos mb1 -$xb 0 $pair_w $half_nf]
-set b2 [rfnmos mb2 $xb 0 $pair_w $half_nf]
-set a1 [rfnmos ma1 -$xa 0 $pair_w $half_nf]
-set a2 [rfnmos ma2 $xa 0 $pair_w $half_nf]
+set b1 [rfnmos mb1 -$xb 0 $pair_w $half_nf 0.13 $ring_room]
+set b2 [rfnmos mb2 $xb 0 $pair_w $half_nf 0.13 $ring_room]
+set a1 [rfnmos ma1 -$xa 0 $pair_w $half_nf 0.13 $ring_room]
+set a2 [rfnmos ma2 $xa 0 $pair_w $half_nf 0.13 $ring_room]
 set d1 [nmos md1 -$xd 0 $pair_w $dummy_nf]
 set d2 [nmos md2 $xd 0 $pair_w $dummy_nf]
 set reach [lindex $a1 3 3]
+foreach name {ma1 mb1 mb2 ma2} info [list $a1 $b1 $b2 $a2] { fill_heads $name $info $half_nf $pair_w }
 
 # every strip carries a via2 column; drains rise to a comb over their unit, sources fall to the
 # common-source plate under the row, which also takes the dummies' strips and gates
@@ -318,6 +349,8 @@ foreach info [list $a1 $b1 $b2 $a2] {
 set x_gap_b 1.0
 set x_gap_a [list [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0-0.6}] [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0+0.6}]]
 set y_pad [expr {$bar+0.68}]
+# GN stacks fill their gap, clear of the A units' strips and of the dummies' gate bars
+set x_gn_stack $x_gap_a
 foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
     # GP on the axis
     set xi [expr {$s > 0 ? [lindex $unit_b 0] : [lindex $unit_b 0]+$half_nf*[lindex $unit_b 1]}]
@@ -326,13 +359,14 @@ foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
     }
     # GN in the outer gap
     lassign $x_gap_a g1 g2
+    lassign $x_gn_stack w1 w2
     set xo [expr {$s > 0 ? [lindex $unit_a 0]+$half_nf*[lindex $unit_a 1] : [lindex $unit_a 0]}]
     foreach side {-1 1} {
-        rect metal2 $xo [expr {$side*($bar-0.1)}] [expr {$s*$g2}] [expr {$side*$y_pad}]
+        rect metal2 $xo [expr {$side*($bar-0.1)}] [expr {$s*$w2}] [expr {$side*$y_pad}]
     }
-    rect metal2 [expr {$s*$g1}] -$y_pad [expr {$s*$g2}] $y_pad
-    stack [expr {$s*$g1}] [expr {$y_cs_top+0.3}] [expr {$s*$g2}] $bar 2 5
-    rect metal5 [expr {$s*$g1}] [lindex $y_gn 0] [expr {$s*$g2}] $bar
+    rect metal2 [expr {$s*$w1}] -$y_pad [expr {$s*$w2}] $y_pad
+    stack [expr {$s*$w1}] [expr {$y_cs_top+0.3}] [expr {$s*$w2}] $bar 2 5
+    rect metal5 [expr {$s*$w1}] [lindex $y_gn 0] [expr {$s*$w2}] $bar
     rect metal5 [expr {$s*($g1-1.0)}] [lindex $y_gn 0] [expr {$s*($g2+1.0)}] [lindex $y_gn 1]
     stack [expr {$s*($g1-1.0)}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*($g2+1.0)}] [expr {[lindex $y_gn 1]-0.42}] 5 6
 }
@@ -341,6 +375,10 @@ stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b $bar 2 5
 rect metal5 -$x_gap_b [lindex $y_gp 0] $x_gap_b $bar
 rect metal5 -4.5 [lindex $y_gp 0] 4.5 [lindex $y_gp 1]
 stack -4.5 [expr {[lindex $y_gp 0]+0.42}] 4.5 [expr {[lindex $y_gp 1]-0.42}] 5 6
+# GP rises on TopMetal1 over the axis stack, to stop 1.64 um short of the DN bar
+set y_gp_top [expr {[lindex $y_dn 0]-1.7}]
+rect metal6 [expr {-$x_gap_b-0.35}] [lindex $y_gp 1] [expr {$x_gap_b+0.35}] $y_gp_top
+stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b [expr {$y_gp_top-0.35}] 5 6
 # GP's bar is 1.2 um taller than GN's, which passes closer to the tap sheets and the VTUNE band, to
 # balance the two gate ends' capacitance
 rect metal6 [expr {-$x_end_pin-1.2}] [lindex $y_gp 0] [expr {[lindex $x_gap_a 1]+1.5}] [expr {[lindex $y_gp 1]+1.2}]
