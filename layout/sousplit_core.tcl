@@ -88,11 +88,11 @@ proc heads {name info w nf} {
     }
 }
 
-# two rows of poly contacts and of via1 along both gate heads of a pair unit
+# three rows of poly contacts and of via1 along both gate heads of a pair unit
 # The generator gives each finger one poly contact and one via1 per head, which left the gate ends near
-# 1 Ohm at the devices. The pair's rings are set 0.46 um further out to make room, the unit is flattened
+# 1 Ohm at the devices. The pair's rings are set 0.88 um further out to make room, the unit is flattened
 # and each head is refilled at the cuts' own pitch.
-set ring_room {set_y_to_guard 0.68}
+set ring_room {set_y_to_guard 1.10}
 proc fill_heads {name info nf w} {
     lassign $info x0 spacing yc
     set x1 [expr {$x0+$nf*$spacing}]
@@ -102,15 +102,15 @@ proc fill_heads {name info nf w} {
         box [expr {$x0-0.05}] [expr {$y-0.15}] [expr {$x1+0.05}] [expr {$y+0.15}]
         erase pc
         erase via1
-        rect poly $x0 [expr {$y-$side*0.08}] $x1 [expr {$y+$side*0.49}]
-        rect m1 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.525}]
-        rect m2 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.525}]
-        foreach row {0.0 0.34} {
+        rect poly $x0 [expr {$y-$side*0.08}] $x1 [expr {$y+$side*0.83}]
+        rect m1 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.945}]
+        rect m2 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.945}]
+        foreach row {0.0 0.34 0.68} {
             set count [expr {int(floor(($x1-$x0-0.3)/0.34+1e-6))+1}]
             set start [expr {($x0+$x1)/2.0-($count-1)*0.17}]
             for {set k 0} {$k < $count} {incr k} { cut pc [expr {$start+$k*0.34}] [expr {$y+$side*$row}] 0.16 }
         }
-        foreach row {0.0 0.42} {
+        foreach row {0.0 0.42 0.84} {
             set count [expr {int(floor(($x1-$x0-0.4)/0.42+1e-6))+1}]
             set start [expr {($x0+$x1)/2.0-($count-1)*0.21}]
             for {set k 0} {$k < $count} {incr k} { cut via1 [expr {$start+$k*0.42}] [expr {$y+$side*$row}] 0.2 }
@@ -335,8 +335,9 @@ rect metal6 $x_inner [lindex $y_dn 0] [expr {$x_tap_pin+2.0}] [lindex $y_dn 1]
 foreach layer {metal3 metal4 metal5} { rect $layer -$x_inner [lindex $y_dn 0] $x_inner [lindex $y_dn 1] }
 
 # gates: both bars of each unit widened and run out on metal2 to a stack in the gap beside it, the B
-# units sharing the axis gap; the stacks fall on metal5 past the common-source plate to two
-# TopMetal1 bars under the row, GP above GN
+# units sharing the axis gap; GP rises on TopMetal1 over the axis and GN over the right outer gap, each
+# into a strap at the row's height that runs out to its pin; the left GN stack falls on metal5 to GN's
+# bar under the row, and short bars there take the gate-end group's heads
 set y_gp [list [expr {$y_cs_bottom-3.1}] [expr {$y_cs_bottom-0.6}]]
 set y_gn [list [expr {[lindex $y_gp 0]-4.2}] [expr {[lindex $y_gp 0]-1.7}]]
 set y_fall [expr {$y_cs_bottom-0.3}]
@@ -346,11 +347,10 @@ foreach info [list $a1 $b1 $b2 $a2] {
         rect metal2 $x0 [expr {$side*($bar-0.1)}] [expr {$x0+$half_nf*$spacing}] [expr {$side*($bar+0.68)}]
     }
 }
-set x_gap_b 1.0
+set x_gap_b 2.25
 set x_gap_a [list [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0-0.6}] [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0+0.6}]]
 set y_pad [expr {$bar+0.68}]
-# GN stacks fill their gap, clear of the A units' strips and of the dummies' gate bars
-set x_gn_stack $x_gap_a
+set x_gn_stack [list [expr {[lindex $x_gap_a 0]-0.3}] [expr {[lindex $x_gap_a 1]+0.3}]]
 foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
     # GP on the axis
     set xi [expr {$s > 0 ? [lindex $unit_b 0] : [lindex $unit_b 0]+$half_nf*[lindex $unit_b 1]}]
@@ -366,23 +366,39 @@ foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
     }
     rect metal2 [expr {$s*$w1}] -$y_pad [expr {$s*$w2}] $y_pad
     stack [expr {$s*$w1}] [expr {$y_cs_top+0.3}] [expr {$s*$w2}] $bar 2 5
-    rect metal5 [expr {$s*$w1}] [lindex $y_gn 0] [expr {$s*$w2}] $bar
-    rect metal5 [expr {$s*($g1-1.0)}] [lindex $y_gn 0] [expr {$s*($g2+1.0)}] [lindex $y_gn 1]
-    stack [expr {$s*($g1-1.0)}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*($g2+1.0)}] [expr {[lindex $y_gn 1]-0.42}] 5 6
+
+    # the left GN stack falls to the GN bar, the right one rises to the GN strap
+    if {$s < 0} {
+        rect metal5 [expr {$s*$w1}] [lindex $y_gn 0] [expr {$s*$w2}] $bar
+        rect metal5 [expr {$s*($g1-1.0)}] [lindex $y_gn 0] [expr {$s*($g2+1.0)}] [lindex $y_gn 1]
+        stack [expr {$s*($g1-1.0)}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*($g2+1.0)}] [expr {[lindex $y_gn 1]-0.42}] 5 6
+    }
 }
 rect metal2 -$x_gap_b -$y_pad $x_gap_b $y_pad
 stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b $bar 2 5
 rect metal5 -$x_gap_b [lindex $y_gp 0] $x_gap_b $bar
-rect metal5 -4.5 [lindex $y_gp 0] 4.5 [lindex $y_gp 1]
-stack -4.5 [expr {[lindex $y_gp 0]+0.42}] 4.5 [expr {[lindex $y_gp 1]-0.42}] 5 6
-# GP rises on TopMetal1 over the axis stack, to stop 1.64 um short of the DN bar
+rect metal5 -$x_gap_b [lindex $y_gp 0] 4.5 [lindex $y_gp 1]
+stack -$x_gap_b [expr {[lindex $y_gp 0]+0.42}] 4.5 [expr {[lindex $y_gp 1]-0.42}] 5 6
+# GP riser over the axis, stopping 1.64 um short of the DN bar
 set y_gp_top [expr {[lindex $y_dn 0]-1.7}]
-rect metal6 [expr {-$x_gap_b-0.35}] [lindex $y_gp 1] [expr {$x_gap_b+0.35}] $y_gp_top
+set y_strap_low [expr {$y_cs_top+0.3}]
+rect metal6 [expr {-$x_gap_b-0.35}] [lindex $y_gp 0] [expr {$x_gap_b+0.35}] $y_gp_top
 stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b [expr {$y_gp_top-0.35}] 5 6
-# GP's bar is 1.2 um taller than GN's, which passes closer to the tap sheets and the VTUNE band, to
-# balance the two gate ends' capacitance
-rect metal6 [expr {-$x_end_pin-1.2}] [lindex $y_gp 0] [expr {[lindex $x_gap_a 1]+1.5}] [expr {[lindex $y_gp 1]+1.2}]
-rect metal6 [expr {-[lindex $x_gap_a 1]-1.5}] [lindex $y_gn 0] [expr {$x_end_pin+1.2}] [lindex $y_gn 1]
+
+# straps at the row's height, GP passing over the left GN stack
+# The axis stack's width and the right GN stack's TopVia1 spread set the two gate ends' balance, because
+# each is the largest term of its own net that neither bar shares.
+rect metal6 [expr {-$x_end_pin-1.2}] $y_strap_low [expr {$x_gap_b+0.35}] $y_gp_top
+lassign $x_gn_stack w1 w2
+set x_gn_via [list [expr {$w1-0.5}] [expr {[lindex $d2 0]+2*[lindex $d2 1]+0.5}]]
+rect metal6 [expr {[lindex $x_gn_via 0]-0.35}] $y_strap_low [expr {$x_end_pin+1.2}] $y_gp_top
+rect metal5 [lindex $x_gn_via 0] [expr {$y_strap_low+0.35}] [lindex $x_gn_via 1] [expr {$y_gp_top-0.35}]
+stack [lindex $x_gn_via 0] [expr {$y_strap_low+0.35}] [lindex $x_gn_via 1] [expr {$y_gp_top-0.35}] 5 6
+
+# GN bar under the row, joined to the right strap at its end
+set x_gn_end [expr {[lindex $x_gap_a 1]+1.5}]
+rect metal6 -$x_gn_end [lindex $y_gn 0] $x_gn_end [lindex $y_gn 1]
+rect metal6 [expr {$x_gn_end-1.8}] [lindex $y_gn 0] $x_gn_end $y_strap_low
 
 # guard rings joined across the gaps
 guard $d1 1 [expr {[lindex $a1 3 0]+0.46}]
@@ -391,13 +407,13 @@ guard $b1 1 [expr {[lindex $b2 3 0]+0.46}]
 guard $b2 1 [expr {[lindex $a2 3 0]+0.46}]
 guard $a2 1 [expr {[lindex $d2 3 0]+0.46}]
 
-# pins on the top edge, all on TopMetal1: taps from the drain bars, gate ends from the gate bars
-foreach s {-1 1} tap {DP DN} end {GP GN} band [list $y_gp $y_gn] {
+# pins on the top edge, all on TopMetal1: taps from the drain bars, gate ends from their straps
+foreach s {-1 1} tap {DP DN} end {GP GN} {
     set x [expr {$s*$x_tap_pin}]
     rect metal6 [expr {$x-2.0}] [lindex $y_dn 0] [expr {$x+2.0}] $y_top
     pin $tap metal6 [expr {$x-2.0}] [expr {$y_top-2.6}] [expr {$x+2.0}] $y_top
     set x [expr {$s*$x_end_pin}]
-    rect metal6 [expr {$x-1.2}] [lindex $band 0] [expr {$x+1.2}] $y_top
+    rect metal6 [expr {$x-$s*1.2}] $y_strap_low [expr {$x+$s*2.8}] $y_top
     pin $end metal6 [expr {$x-1.2}] [expr {$y_top-2.6}] [expr {$x+1.2}] $y_top
 }
 
@@ -449,6 +465,7 @@ for {set k 0} {$k < $nf} {incr k} {
 }
 set x_heads [expr {-$x0-0.5*$spacing+0.2}]
 set x_ge_bus [expr {[lindex $ge 3 2]+0.5}]
+rect metal6 0 [lindex $y_gp 0] [expr {$x_ge_bus+1.85}] [lindex $y_gp 1]
 rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+0.8}]
 stack -2.0 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+0.75}] 4 5
 rect metal5 -2.0 [expr {$y_ge+$head+0.2}] -0.5 [lindex $y_gn 1]
