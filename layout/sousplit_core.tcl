@@ -45,7 +45,7 @@ proc device {kind name x y w nf {l 0.13} {extra {}}} {
     # group keeps every gate apart, so that its fingers can alternate between two gate nets
     switch -glob $kind {
         rf* { set generator sg13_lv_$kind; set options {} }
-        varactor { set generator sg13_lv_nmos; set options {guard 1 gate_ring 0 conn_gates 0} }
+        varactor { set generator sg13_lv_nmos; set options {guard 1 gate_ring 0 conn_gates 0 set_y_to_guard 1.10} }
         default { set generator sg13_lv_$kind; set options {guard 1 gate_ring 1 conn_gates 1} }
     }
     magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$options {*}$extra
@@ -67,7 +67,8 @@ proc device {kind name x y w nf {l 0.13} {extra {}}} {
 
 # A varactor group's fingers use their upper heads (even fingers) or lower heads (odd fingers) only. The
 # generator draws both, with the heads' metal1 0.1 um apart, so the group is flattened and the other head
-# of each finger is cut back to poly.
+# of each finger is cut back to poly. The used head is stretched outwards, into the room left by rings set
+# 0.88 um further out, to take three poly contacts and three via1 in a column.
 proc heads {name info w nf} {
     lassign $info x0 spacing yc
     flatten -nolabels -doinplace $name
@@ -84,7 +85,11 @@ proc heads {name info w nf} {
         box [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
         paint poly
         set y [expr {$yc+$side*$reach}]
-        rect metal2 [expr {$x-0.1}] [expr {$y-$side*0.145}] [expr {$x+0.1}] [expr {$y+$side*0.6}]
+        rect poly [expr {$x-0.15}] $y [expr {$x+0.15}] [expr {$y+$side*0.83}]
+        rect m1 [expr {$x-0.13}] $y [expr {$x+0.13}] [expr {$y+$side*0.99}]
+        rect metal2 [expr {$x-0.1}] [expr {$y-$side*0.145}] [expr {$x+0.1}] [expr {$y+$side*0.99}]
+        foreach row {0.34 0.68} { cut pc $x [expr {$y+$side*$row}] 0.16 }
+        foreach row {0.42 0.84} { cut via1 $x [expr {$y+$side*$row}] 0.2 }
     }
 }
 
@@ -459,20 +464,20 @@ for {set k 0} {$k < $nf} {incr k} {
     set side [expr {$k % 2 ? -1 : 1}]
     set x [expr {$x0+($k+0.5)*$spacing}]
     set y [expr {$y_ge+$side*$head}]
-    cut via2 $x $y 0.2
-    rect metal3 [expr {$x-0.1}] [expr {$y-$side*0.15}] [expr {$x+0.1}] [expr {$y+$side*0.65}]
-    rect via3 [expr {$x-0.1}] [expr {$y+$side*0.3}] [expr {$x+0.1}] [expr {$y+$side*0.65}]
+    foreach row {0.0 0.41 0.82} { cut via2 $x [expr {$y+$side*$row}] 0.2 }
+    rect metal3 [expr {$x-0.1}] [expr {$y-$side*0.15}] [expr {$x+0.1}] [expr {$y+$side*1.15}]
+    rect via3 [expr {$x-0.1}] [expr {$y+$side*0.25}] [expr {$x+0.1}] [expr {$y+$side*1.05}]
 }
 set x_heads [expr {-$x0-0.5*$spacing+0.2}]
 set x_ge_bus [expr {[lindex $ge 3 2]+0.5}]
 rect metal6 0 [lindex $y_gp 0] [expr {$x_ge_bus+1.85}] [lindex $y_gp 1]
-rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+0.8}]
-stack -2.0 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+0.75}] 4 5
+rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+1.1}]
+stack -2.0 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+1.05}] 4 5
 rect metal5 -2.0 [expr {$y_ge+$head+0.2}] -0.5 [lindex $y_gn 1]
 stack -2.0 [expr {[lindex $y_gn 0]+0.42}] -0.5 [expr {[lindex $y_gn 1]-0.42}] 5 6
-rect metal4 -$x_heads [expr {$y_ge-$head-0.2}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-0.8}]
-stack $x_ge_bus [expr {$y_ge-$head-0.25}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-0.75}] 4 5
-rect metal5 $x_ge_bus [expr {$y_ge-$head-0.8}] [expr {$x_ge_bus+1.5}] [lindex $y_gp 1]
+rect metal4 -$x_heads [expr {$y_ge-$head-0.2}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-1.1}]
+stack $x_ge_bus [expr {$y_ge-$head-0.25}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-1.05}] 4 5
+rect metal5 $x_ge_bus [expr {$y_ge-$head-1.1}] [expr {$x_ge_bus+1.5}] [lindex $y_gp 1]
 stack $x_ge_bus [expr {[lindex $y_gp 0]+0.42}] [expr {$x_ge_bus+1.5}] [expr {[lindex $y_gp 1]-0.42}] 5 6
 
 # tap groups on the axis: fingers alternate VGP and VGN over shared strips on VTS, the VGP heads on top
@@ -499,7 +504,7 @@ proc tap_group {name y} {
     set head [expr {$var_w/2.0+0.22}]
     for {set k 0} {$k < $nf} {incr k} {
         set side [expr {$k % 2 ? -1 : 1}]
-        cut via2 [expr {$x0+($k+0.5)*$spacing}] [expr {$yc+$side*$head}] 0.2
+        foreach row {0.0 0.41 0.82} { cut via2 [expr {$x0+($k+0.5)*$spacing}] [expr {$yc+$side*($head+$row)}] 0.2 }
     }
     set x_inner [expr {$x0+($nf-1.5)*$spacing+0.2}]
     foreach s {-1 1} {
