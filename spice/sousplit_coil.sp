@@ -10,23 +10,26 @@
 * Leads drawn inside the core, lumped at its pins, because the whole circuit's extraction holds
 * capacitance only. Each is a straight bar, L = 0.2 l (ln(2 l/(w+t)) + 0.5 + (w+t)/(3 l)) nH with l in mm,
 * summed along its path. Resistance uses 18 and 11 mOhm/sq for TopMetal1 and TopMetal2.
-* Tap: 11 um of 4 um TopMetal1 (4.4 pH), 27.5 um of the 4 um TopMetal2 bridge over the gate bars
-* (14.6 pH) and 23 um of the 20.6 um sheet (7.1 pH) from the pin to the capacitors' centroid, 26 pH and
+* Tap: 11 um of 4 um TopMetal1 (4.4 pH), 29.3 um of the 4 um TopMetal2 bridge over the gate straps
+* (15.8 pH) and 23 um of the 20.6 um sheet (7.1 pH) from the pin to the capacitors' centroid, 27 pH and
 * 0.15 Ohm. The DP and DN leads are 38 um apart, so their mutual inductance (about 4 pH, against the
 * differential current) is left out. The pair sits nearer, 11 um of 4 um TopMetal1 and about 15 um of
 * the 5 um drain bars (11 pH).
-* Gate end: 24 um of 2.4 um TopMetal1 from the pin down to the gate bar (16.3 pH) and 24 um of the 2.5 um
-* bar to the axis (14.1 pH). The GP and GN bars run 4.2 um apart under the pair and carry the
-* differential current the same way over about half their length, which adds about 4 pH, 34 pH and 0.37 Ohm.
+* Gate end: 18 um of 4 um TopMetal1 from the pin down to the strap at the pair's height (8.7 pH). GP then
+* runs 25 um along its 5.5 um strap to the axis (12.5 pH), 21 pH and 0.16 Ohm. GN runs 10 um along its
+* strap to the right A unit (3.5 pH), and the left A unit is a further 36 pH away down the riser, along the
+* GN bar and up its metal5 riser. With each A unit taking half the gate current, the energy-equivalent
+* lead is 8.7 + (3.5 + 39.9)/4 pH, 19.5 pH and 0.19 Ohm. The two straps run apart from the axis, so
+* their mutual inductance is left out.
 
-Ltp DP dp_l 26p
+Ltp DP dp_l 27p
 Rtp dp_l dp_c 0.15
-Ltn DN dn_l 26p
+Ltn DN dn_l 27p
 Rtn dn_l dn_c 0.15
-Lep GP gp_l 34p
-Rep gp_l gp_c 0.37
-Len GN gn_l 34p
-Ren gn_l gn_c 0.37
+Lep GP gp_l 21p
+Rep gp_l gp_c 0.16
+Len GN gn_l 19.5p
+Ren gn_l gn_c 0.19
 
 * center tap to drain tap
 Lcp dp_r CT 26.73p
