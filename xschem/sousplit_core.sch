@@ -174,22 +174,24 @@ C {lab_pin.sym} 0 -400 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {M14: 12 RF instances of one 22u finger: Ron near
 5 Ohm, on in range 0. The channel middle is a
 differential ground, so wide fingers cost little.} 100 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -220 0 0 {name=M4 l=0.13u w=76u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -220 0 0 {name=M4 l=0.13u w=84u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -250 0 -270 {lab=VREG}
 N -40 -220 -60 -220 {lab=VREG}
 N -60 -220 -60 -270 {lab=VREG}
 N -60 -270 0 -270 {lab=VREG}
 C {lab_pin.sym} 0 -270 0 1 {name=l39 sig_type=std_logic lab=VREG}
 C {lab_pin.sym} 0 -220 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -130 0 0 {name=M5 l=0.13u w=68u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -130 0 0 {name=M5 l=0.13u w=76u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -190 0 -160 {lab=REP}
 C {lab_pin.sym} 0 -175 0 0 {name=l41 sig_type=std_logic lab=REP}
-C {lab_pin.sym} -40 -130 0 0 {name=l42 sig_type=std_logic lab=EN_B}
+C {lab_pin.sym} -40 -130 0 0 {name=l42 sig_type=std_logic lab=REP_ON}
 N 0 -130 0 -100 {lab=VSS}
 C {lab_pin.sym} 0 -100 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {replica 76u diode on VREG: near the
-oscillating core's 6 mA with EN low} 100 -250 0 0 0.2 0.2 {}
-T {68u: REP near 0.13 V} 100 -120 0 0 0.2 0.2 {}
+T {replica 84u diode on VREG: 6.65 mA with EN low. The drawn
+core draws 6.49 to 6.72 mA oscillating at the tuning ends (tt),
+and the replica sits a little above the middle to make up the
+0.7 pC that the core is short while its oscillation builds} 100 -280 0 0 0.2 0.2 {}
+T {76u: REP near 0.13 V} 100 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -160 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -40 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1180 -160 -1180 -190 {lab=VREG}
@@ -236,10 +238,29 @@ N -640 -40 -620 -40 {lab=RANGE}
 N -720 -100 -640 -100 {lab=RANGE}
 N -580 -100 -520 -100 {lab=RANGE_B}
 C {lab_pin.sym} -520 -100 0 1 {name=l52 sig_type=std_logic lab=RANGE_B}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -160 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 -40 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -320 -160 -320 -190 {lab=VREG}
+C {lab_pin.sym} -320 -190 0 1 {name=l67 sig_type=std_logic lab=VREG}
+N -320 -40 -320 -10 {lab=VSS}
+C {lab_pin.sym} -320 -10 0 1 {name=l68 sig_type=std_logic lab=VSS}
+N -320 -130 -320 -100 {lab=REP_ON}
+N -320 -100 -320 -70 {lab=REP_ON}
+N -360 -160 -380 -160 {lab=EN_ON}
+N -380 -160 -380 -100 {lab=EN_ON}
+N -380 -100 -380 -40 {lab=EN_ON}
+N -380 -40 -360 -40 {lab=EN_ON}
+N -420 -100 -380 -100 {lab=EN_ON}
+C {lab_pin.sym} -420 -100 0 0 {name=l69 sig_type=std_logic lab=EN_ON}
+N -320 -100 -260 -100 {lab=REP_ON}
+C {lab_pin.sym} -260 -100 0 1 {name=l70 sig_type=std_logic lab=REP_ON}
 T {M6, M7: EN inverter on VREG, 4u and 8u, sized with the driver so that M3 turns
 on near EN's 50% point. M8, M9: enable driver, 8u and 24u: CS down to 0.35 V before
 the kick has died (with 1u and 2u inverters CS took 753 ps at ss_cold).
-M10, M11: RANGE inverter on VREG, M11 2u pulls RANGE_B up as fast as M10 pulls down.} -1400 60 0 0 0.2 0.2 {}
+M10, M11: RANGE inverter on VREG, M11 2u pulls RANGE_B up as fast as M10 pulls down.
+M12, M13: replica release from EN_ON, 2u and 4u. M5 lets go about 0.15 ns after M3
+conducts, a delay set by the small M12, so the core takes over the replica's current
+without the 0.25 ns dip that M5 on EN_B left on VREG.} -1400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 -300 0 0 {name=R10 w=0.5u l=2.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -330 0 1 {name=l53 sig_type=std_logic lab=VREG}
 C {sg13g2_pr/rhigh.sym} 1300 -180 0 0 {name=R11 w=0.5u l=12.5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
