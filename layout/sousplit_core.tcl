@@ -38,17 +38,17 @@ proc stack {x1 y1 x2 y2 from to} {
 }
 
 # place a MOS centred on x y, and return strip 0, strip spacing, centre y and its box
-proc device {kind name x y w nf {l 0.13}} {
+proc device {kind name x y w nf {l 0.13} {extra {}}} {
     box 0 0 0 0
 
     # a plain device is drawn with the RF device's rings, so that it extracts without RF mode; a varactor
     # group keeps every gate apart, so that its fingers can alternate between two gate nets
     switch -glob $kind {
         rf* { set generator sg13_lv_$kind; set options {} }
-        varactor { set generator sg13_lv_nmos; set options {guard 1 gate_ring 0 conn_gates 0} }
+        varactor { set generator sg13_lv_nmos; set options {guard 1 gate_ring 0 conn_gates 0 set_y_to_guard 1.10} }
         default { set generator sg13_lv_$kind; set options {guard 1 gate_ring 1 conn_gates 1} }
     }
-    magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$options
+    magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$options {*}$extra
     # a single finger is labelled D and S, more fingers D0, S1 and so on
     set first [expr {$nf == 1 ? "D" : "D0"}]
     set second [expr {$nf == 1 ? "S" : "S1"}]
@@ -67,7 +67,8 @@ proc device {kind name x y w nf {l 0.13}} {
 
 # A varactor group's fingers use their upper heads (even fingers) or lower heads (odd fingers) only. The
 # generator draws both, with the heads' metal1 0.1 um apart, so the group is flattened and the other head
-# of each finger is cut back to poly.
+# of each finger is cut back to poly. The used head is stretched outwards, into the room left by rings set
+# 0.88 um further out, to take three poly contacts and three via1 in a column.
 proc heads {name info w nf} {
     lassign $info x0 spacing yc
     flatten -nolabels -doinplace $name
@@ -84,12 +85,46 @@ proc heads {name info w nf} {
         box [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
         paint poly
         set y [expr {$yc+$side*$reach}]
-        rect metal2 [expr {$x-0.1}] [expr {$y-$side*0.145}] [expr {$x+0.1}] [expr {$y+$side*0.6}]
+        rect poly [expr {$x-0.15}] $y [expr {$x+0.15}] [expr {$y+$side*0.83}]
+        rect m1 [expr {$x-0.13}] $y [expr {$x+0.13}] [expr {$y+$side*0.99}]
+        rect metal2 [expr {$x-0.1}] [expr {$y-$side*0.145}] [expr {$x+0.1}] [expr {$y+$side*0.99}]
+        foreach row {0.34 0.68} { cut pc $x [expr {$y+$side*$row}] 0.16 }
+        foreach row {0.42 0.84} { cut via1 $x [expr {$y+$side*$row}] 0.2 }
+    }
+}
+
+# three rows of poly contacts and of via1 along both gate heads of a pair unit
+# The generator gives each finger one poly contact and one via1 per head, which left the gate ends near
+# 1 Ohm at the devices. The pair's rings are set 0.88 um further out to make room, the unit is flattened
+# and each head is refilled at the cuts' own pitch.
+set ring_room {set_y_to_guard 1.10}
+proc fill_heads {name info nf w} {
+    lassign $info x0 spacing yc
+    set x1 [expr {$x0+$nf*$spacing}]
+    flatten -nolabels -doinplace $name
+    foreach side {-1 1} {
+        set y [expr {$yc+$side*($w/2.0+0.22)}]
+        box [expr {$x0-0.05}] [expr {$y-0.15}] [expr {$x1+0.05}] [expr {$y+0.15}]
+        erase pc
+        erase via1
+        rect poly $x0 [expr {$y-$side*0.08}] $x1 [expr {$y+$side*0.83}]
+        rect m1 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.945}]
+        rect m2 [expr {$x0+0.07}] [expr {$y-$side*0.105}] [expr {$x1-0.07}] [expr {$y+$side*0.945}]
+        foreach row {0.0 0.34 0.68} {
+            set count [expr {int(floor(($x1-$x0-0.3)/0.34+1e-6))+1}]
+            set start [expr {($x0+$x1)/2.0-($count-1)*0.17}]
+            for {set k 0} {$k < $count} {incr k} { cut pc [expr {$start+$k*0.34}] [expr {$y+$side*$row}] 0.16 }
+        }
+        foreach row {0.0 0.42 0.84} {
+            set count [expr {int(floor(($x1-$x0-0.4)/0.42+1e-6))+1}]
+            set start [expr {($x0+$x1)/2.0-($count-1)*0.21}]
+            for {set k 0} {$k < $count} {incr k} { cut via1 [expr {$start+$k*0.42}] [expr {$y+$side*$row}] 0.2 }
+        }
     }
 }
 
 # RF devices for the tank, plain ones for the rest
-proc rfnmos {name x y w nf {l 0.13}} { device rfnmos $name $x $y $w $nf $l }
+proc rfnmos {name x y w nf {l 0.13} {extra {}}} { device rfnmos $name $x $y $w $nf $l $extra }
 proc nmos {name x y w nf {l 0.13}} { device nmos $name $x $y $w $nf $l }
 proc pmos {name x y w nf {l 0.13}} { device pmos $name $x $y $w $nf $l }
 
@@ -229,13 +264,14 @@ set dummy_x [expr {$dummy_nf*0.51+2.6}]
 set xb [expr {$axis_gap/2.0+$unit_x/2.0}]
 set xa [expr {$xb+$unit_x+$gap}]
 set xd [expr {$xa+$unit_x/2.0+$gap+$dummy_x/2.0}]
-set b1 [rfnmos mb1 -$xb 0 $pair_w $half_nf]
-set b2 [rfnmos mb2 $xb 0 $pair_w $half_nf]
-set a1 [rfnmos ma1 -$xa 0 $pair_w $half_nf]
-set a2 [rfnmos ma2 $xa 0 $pair_w $half_nf]
+set b1 [rfnmos mb1 -$xb 0 $pair_w $half_nf 0.13 $ring_room]
+set b2 [rfnmos mb2 $xb 0 $pair_w $half_nf 0.13 $ring_room]
+set a1 [rfnmos ma1 -$xa 0 $pair_w $half_nf 0.13 $ring_room]
+set a2 [rfnmos ma2 $xa 0 $pair_w $half_nf 0.13 $ring_room]
 set d1 [nmos md1 -$xd 0 $pair_w $dummy_nf]
 set d2 [nmos md2 $xd 0 $pair_w $dummy_nf]
 set reach [lindex $a1 3 3]
+foreach name {ma1 mb1 mb2 ma2} info [list $a1 $b1 $b2 $a2] { fill_heads $name $info $half_nf $pair_w }
 
 # every strip carries a via2 column; drains rise to a comb over their unit, sources fall to the
 # common-source plate under the row, which also takes the dummies' strips and gates
@@ -304,8 +340,9 @@ rect metal6 $x_inner [lindex $y_dn 0] [expr {$x_tap_pin+2.0}] [lindex $y_dn 1]
 foreach layer {metal3 metal4 metal5} { rect $layer -$x_inner [lindex $y_dn 0] $x_inner [lindex $y_dn 1] }
 
 # gates: both bars of each unit widened and run out on metal2 to a stack in the gap beside it, the B
-# units sharing the axis gap; the stacks fall on metal5 past the common-source plate to two
-# TopMetal1 bars under the row, GP above GN
+# units sharing the axis gap; GP rises on TopMetal1 over the axis and GN over the right outer gap, each
+# into a strap at the row's height that runs out to its pin; the left GN stack falls on metal5 to GN's
+# bar under the row, and short bars there take the gate-end group's heads
 set y_gp [list [expr {$y_cs_bottom-3.1}] [expr {$y_cs_bottom-0.6}]]
 set y_gn [list [expr {[lindex $y_gp 0]-4.2}] [expr {[lindex $y_gp 0]-1.7}]]
 set y_fall [expr {$y_cs_bottom-0.3}]
@@ -315,9 +352,10 @@ foreach info [list $a1 $b1 $b2 $a2] {
         rect metal2 $x0 [expr {$side*($bar-0.1)}] [expr {$x0+$half_nf*$spacing}] [expr {$side*($bar+0.68)}]
     }
 }
-set x_gap_b 1.0
+set x_gap_b 2.25
 set x_gap_a [list [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0-0.6}] [expr {([lindex $a2 0]+$half_nf*[lindex $a2 1]+[lindex $d2 0])/2.0+0.6}]]
 set y_pad [expr {$bar+0.68}]
+set x_gn_stack [list [expr {[lindex $x_gap_a 0]-0.3}] [expr {[lindex $x_gap_a 1]+0.3}]]
 foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
     # GP on the axis
     set xi [expr {$s > 0 ? [lindex $unit_b 0] : [lindex $unit_b 0]+$half_nf*[lindex $unit_b 1]}]
@@ -326,25 +364,46 @@ foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
     }
     # GN in the outer gap
     lassign $x_gap_a g1 g2
+    lassign $x_gn_stack w1 w2
     set xo [expr {$s > 0 ? [lindex $unit_a 0]+$half_nf*[lindex $unit_a 1] : [lindex $unit_a 0]}]
     foreach side {-1 1} {
-        rect metal2 $xo [expr {$side*($bar-0.1)}] [expr {$s*$g2}] [expr {$side*$y_pad}]
+        rect metal2 $xo [expr {$side*($bar-0.1)}] [expr {$s*$w2}] [expr {$side*$y_pad}]
     }
-    rect metal2 [expr {$s*$g1}] -$y_pad [expr {$s*$g2}] $y_pad
-    stack [expr {$s*$g1}] [expr {$y_cs_top+0.3}] [expr {$s*$g2}] $bar 2 5
-    rect metal5 [expr {$s*$g1}] [lindex $y_gn 0] [expr {$s*$g2}] $bar
-    rect metal5 [expr {$s*($g1-1.0)}] [lindex $y_gn 0] [expr {$s*($g2+1.0)}] [lindex $y_gn 1]
-    stack [expr {$s*($g1-1.0)}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*($g2+1.0)}] [expr {[lindex $y_gn 1]-0.42}] 5 6
+    rect metal2 [expr {$s*$w1}] -$y_pad [expr {$s*$w2}] $y_pad
+    stack [expr {$s*$w1}] [expr {$y_cs_top+0.3}] [expr {$s*$w2}] $bar 2 5
+
+    # the left GN stack falls to the GN bar, the right one rises to the GN strap
+    if {$s < 0} {
+        rect metal5 [expr {$s*$w1}] [lindex $y_gn 0] [expr {$s*$w2}] $bar
+        rect metal5 [expr {$s*($g1-1.0)}] [lindex $y_gn 0] [expr {$s*($g2+1.0)}] [lindex $y_gn 1]
+        stack [expr {$s*($g1-1.0)}] [expr {[lindex $y_gn 0]+0.42}] [expr {$s*($g2+1.0)}] [expr {[lindex $y_gn 1]-0.42}] 5 6
+    }
 }
 rect metal2 -$x_gap_b -$y_pad $x_gap_b $y_pad
 stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b $bar 2 5
 rect metal5 -$x_gap_b [lindex $y_gp 0] $x_gap_b $bar
-rect metal5 -4.5 [lindex $y_gp 0] 4.5 [lindex $y_gp 1]
-stack -4.5 [expr {[lindex $y_gp 0]+0.42}] 4.5 [expr {[lindex $y_gp 1]-0.42}] 5 6
-# GP's bar is 1.2 um taller than GN's, which passes closer to the tap sheets and the VTUNE band, to
-# balance the two gate ends' capacitance
-rect metal6 [expr {-$x_end_pin-1.2}] [lindex $y_gp 0] [expr {[lindex $x_gap_a 1]+1.5}] [expr {[lindex $y_gp 1]+1.2}]
-rect metal6 [expr {-[lindex $x_gap_a 1]-1.5}] [lindex $y_gn 0] [expr {$x_end_pin+1.2}] [lindex $y_gn 1]
+rect metal5 -$x_gap_b [lindex $y_gp 0] 4.5 [lindex $y_gp 1]
+stack -$x_gap_b [expr {[lindex $y_gp 0]+0.42}] 4.5 [expr {[lindex $y_gp 1]-0.42}] 5 6
+# GP riser over the axis, stopping 1.64 um short of the DN bar
+set y_gp_top [expr {[lindex $y_dn 0]-1.7}]
+set y_strap_low [expr {$y_cs_top+0.3}]
+rect metal6 [expr {-$x_gap_b-0.35}] [lindex $y_gp 0] [expr {$x_gap_b+0.35}] $y_gp_top
+stack -$x_gap_b [expr {$y_cs_top+0.3}] $x_gap_b [expr {$y_gp_top-0.35}] 5 6
+
+# straps at the row's height, GP passing over the left GN stack
+# The axis stack's width and the right GN stack's TopVia1 spread set the two gate ends' balance, because
+# each is the largest term of its own net that neither bar shares.
+rect metal6 [expr {-$x_end_pin-1.2}] $y_strap_low [expr {$x_gap_b+0.35}] $y_gp_top
+lassign $x_gn_stack w1 w2
+set x_gn_via [list [expr {$w1-0.5}] [expr {[lindex $d2 0]+2*[lindex $d2 1]+0.5}]]
+rect metal6 [expr {[lindex $x_gn_via 0]-0.35}] $y_strap_low [expr {$x_end_pin+1.2}] $y_gp_top
+rect metal5 [lindex $x_gn_via 0] [expr {$y_strap_low+0.35}] [lindex $x_gn_via 1] [expr {$y_gp_top-0.35}]
+stack [lindex $x_gn_via 0] [expr {$y_strap_low+0.35}] [lindex $x_gn_via 1] [expr {$y_gp_top-0.35}] 5 6
+
+# GN bar under the row, joined to the right strap at its end
+set x_gn_end [expr {[lindex $x_gap_a 1]+1.5}]
+rect metal6 -$x_gn_end [lindex $y_gn 0] $x_gn_end [lindex $y_gn 1]
+rect metal6 [expr {$x_gn_end-1.8}] [lindex $y_gn 0] $x_gn_end $y_strap_low
 
 # guard rings joined across the gaps
 guard $d1 1 [expr {[lindex $a1 3 0]+0.46}]
@@ -353,13 +412,13 @@ guard $b1 1 [expr {[lindex $b2 3 0]+0.46}]
 guard $b2 1 [expr {[lindex $a2 3 0]+0.46}]
 guard $a2 1 [expr {[lindex $d2 3 0]+0.46}]
 
-# pins on the top edge, all on TopMetal1: taps from the drain bars, gate ends from the gate bars
-foreach s {-1 1} tap {DP DN} end {GP GN} band [list $y_gp $y_gn] {
+# pins on the top edge, all on TopMetal1: taps from the drain bars, gate ends from their straps
+foreach s {-1 1} tap {DP DN} end {GP GN} {
     set x [expr {$s*$x_tap_pin}]
     rect metal6 [expr {$x-2.0}] [lindex $y_dn 0] [expr {$x+2.0}] $y_top
     pin $tap metal6 [expr {$x-2.0}] [expr {$y_top-2.6}] [expr {$x+2.0}] $y_top
     set x [expr {$s*$x_end_pin}]
-    rect metal6 [expr {$x-1.2}] [lindex $band 0] [expr {$x+1.2}] $y_top
+    rect metal6 [expr {$x-$s*1.2}] $y_strap_low [expr {$x+$s*2.8}] $y_top
     pin $end metal6 [expr {$x-1.2}] [expr {$y_top-2.6}] [expr {$x+1.2}] $y_top
 }
 
@@ -405,19 +464,20 @@ for {set k 0} {$k < $nf} {incr k} {
     set side [expr {$k % 2 ? -1 : 1}]
     set x [expr {$x0+($k+0.5)*$spacing}]
     set y [expr {$y_ge+$side*$head}]
-    cut via2 $x $y 0.2
-    rect metal3 [expr {$x-0.1}] [expr {$y-$side*0.15}] [expr {$x+0.1}] [expr {$y+$side*0.65}]
-    rect via3 [expr {$x-0.1}] [expr {$y+$side*0.3}] [expr {$x+0.1}] [expr {$y+$side*0.65}]
+    foreach row {0.0 0.41 0.82} { cut via2 $x [expr {$y+$side*$row}] 0.2 }
+    rect metal3 [expr {$x-0.1}] [expr {$y-$side*0.15}] [expr {$x+0.1}] [expr {$y+$side*1.15}]
+    rect via3 [expr {$x-0.1}] [expr {$y+$side*0.25}] [expr {$x+0.1}] [expr {$y+$side*1.05}]
 }
 set x_heads [expr {-$x0-0.5*$spacing+0.2}]
 set x_ge_bus [expr {[lindex $ge 3 2]+0.5}]
-rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+0.8}]
-stack -2.0 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+0.75}] 4 5
+rect metal6 0 [lindex $y_gp 0] [expr {$x_ge_bus+1.85}] [lindex $y_gp 1]
+rect metal4 -$x_heads [expr {$y_ge+$head+0.2}] $x_heads [expr {$y_ge+$head+1.1}]
+stack -2.0 [expr {$y_ge+$head+0.25}] -0.5 [expr {$y_ge+$head+1.05}] 4 5
 rect metal5 -2.0 [expr {$y_ge+$head+0.2}] -0.5 [lindex $y_gn 1]
 stack -2.0 [expr {[lindex $y_gn 0]+0.42}] -0.5 [expr {[lindex $y_gn 1]-0.42}] 5 6
-rect metal4 -$x_heads [expr {$y_ge-$head-0.2}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-0.8}]
-stack $x_ge_bus [expr {$y_ge-$head-0.25}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-0.75}] 4 5
-rect metal5 $x_ge_bus [expr {$y_ge-$head-0.8}] [expr {$x_ge_bus+1.5}] [lindex $y_gp 1]
+rect metal4 -$x_heads [expr {$y_ge-$head-0.2}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-1.1}]
+stack $x_ge_bus [expr {$y_ge-$head-0.25}] [expr {$x_ge_bus+1.5}] [expr {$y_ge-$head-1.05}] 4 5
+rect metal5 $x_ge_bus [expr {$y_ge-$head-1.1}] [expr {$x_ge_bus+1.5}] [lindex $y_gp 1]
 stack $x_ge_bus [expr {[lindex $y_gp 0]+0.42}] [expr {$x_ge_bus+1.5}] [expr {[lindex $y_gp 1]-0.42}] 5 6
 
 # tap groups on the axis: fingers alternate VGP and VGN over shared strips on VTS, the VGP heads on top
@@ -444,7 +504,7 @@ proc tap_group {name y} {
     set head [expr {$var_w/2.0+0.22}]
     for {set k 0} {$k < $nf} {incr k} {
         set side [expr {$k % 2 ? -1 : 1}]
-        cut via2 [expr {$x0+($k+0.5)*$spacing}] [expr {$yc+$side*$head}] 0.2
+        foreach row {0.0 0.41 0.82} { cut via2 [expr {$x0+($k+0.5)*$spacing}] [expr {$yc+$side*($head+$row)}] 0.2 }
     }
     set x_inner [expr {$x0+($nf-1.5)*$spacing+0.2}]
     foreach s {-1 1} {
