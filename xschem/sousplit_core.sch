@@ -241,7 +241,7 @@ N -720 -100 -640 -100 {lab=RANGE}
 N -580 -100 -520 -100 {lab=RANGE_B}
 C {lab_pin.sym} -520 -100 0 1 {name=l52 sig_type=std_logic lab=RANGE_B}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -160 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 -40 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 -40 0 0 {name=M12 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -320 -160 -320 -190 {lab=VREG}
 C {lab_pin.sym} -320 -190 0 1 {name=l67 sig_type=std_logic lab=VREG}
 N -320 -40 -320 -10 {lab=VSS}
@@ -260,9 +260,10 @@ T {M6, M7: EN inverter on VREG, 4u and 8u, sized with the driver so that M3 turn
 on near EN's 50% point. M8, M9: enable driver, 8u and 24u: CS down to 0.35 V before
 the kick has died (with 1u and 2u inverters CS took 753 ps at ss_cold).
 M10, M11: RANGE inverter on VREG, M11 2u pulls RANGE_B up as fast as M10 pulls down.
-M12, M13: replica release from EN_ON, 2u and 4u. M5 lets go about 0.15 ns after M3
-conducts, a delay set by the small M12, so the core takes over the replica's current
-without the 0.25 ns dip that M5 on EN_B left on VREG.} -1400 60 0 0 0.2 0.2 {}
+M12, M13: replica release from EN_ON, 2u and 4u. M5 lets go about 0.13 ns after M3
+turns on, so the core takes over the replica's current without the 0.25 ns dip that
+M5 on EN_B left on VREG. M12's 0.3u channel slows the end of the release, which holds
+range 0 at VTUNE 0.1 V within the tuning bench's settling test at ss_cold.} -1400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 -300 0 0 {name=R10 w=0.5u l=2.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -330 0 1 {name=l53 sig_type=std_logic lab=VREG}
 C {sg13g2_pr/rhigh.sym} 1300 -180 0 0 {name=R11 w=0.5u l=12.5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
