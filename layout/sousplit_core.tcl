@@ -554,7 +554,7 @@ set x_vtune [expr {$x_rail+3.6}]
 set x_en_bus [expr {$x_rail+4.4}]
 
 # lanes under the floor, joined across the axis and run out to pins on the left edge
-set lanes {VTUNE VTS VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE}
+set lanes {VTUNE VTS VB1 VB2 VSS EN_ON RANGE_B EN_B VREG EN RANGE REP_ON}
 set index 0
 foreach net $lanes {
     set lane($net) [expr {$y_floor-1.0-0.8*$index}]
@@ -697,26 +697,28 @@ rect metal5 [expr {-$x_edge+0.5}] [expr {$lane(VSS)-0.2}] [expr {-$x_edge+1.9}] 
 rect via4 [expr {-$x_edge+0.6}] [expr {$lane(VSS)-0.2}] [expr {-$x_edge+1.8}] [expr {$lane(VSS)+0.2}]
 stack [expr {-$x_edge+0.5}] [expr {[lindex $y_strap 1]-2.0}] [expr {-$x_edge+1.9}] [expr {[lindex $y_strap 1]-0.6}] 5 6
 # inverters, replica load and the tuning follower in a row under the lanes: name, type, finger width,
-# fingers, upper strips, lower strips, gate, guard ring
+# fingers, length, upper strips, lower strips, gate, guard ring
 set logic {
-    m7  pmos 2.0 4  EN_B    VREG EN    VREG
-    m6  nmos 2.0 2  EN_B    VSS  EN    VSS
-    m9  pmos 2.0 12 EN_ON   VREG EN_B  VREG
-    m8  nmos 2.0 4  EN_ON   VSS  EN_B  VSS
-    m11 pmos 2.0 1  RANGE_B VREG RANGE VREG
-    m10 nmos 1.0 1  RANGE_B VSS  RANGE VSS
-    m4  nmos 2.0 38 VREG    REP  VREG  VSS
-    m5  nmos 2.0 34 VSS     REP  EN_B  VSS
-    m15 nmos 2.0 8  VREG    VTS  VTUNE VSS
+    m7  pmos 2.0 4  0.13 EN_B    VREG EN     VREG
+    m6  nmos 2.0 2  0.13 EN_B    VSS  EN     VSS
+    m9  pmos 2.0 12 0.13 EN_ON   VREG EN_B   VREG
+    m8  nmos 2.0 4  0.13 EN_ON   VSS  EN_B   VSS
+    m11 pmos 2.0 1  0.13 RANGE_B VREG RANGE  VREG
+    m10 nmos 1.0 1  0.13 RANGE_B VSS  RANGE  VSS
+    m4  nmos 2.0 42 0.13 VREG    REP  VREG   VSS
+    m5  nmos 2.0 38 0.13 VSS     REP  REP_ON VSS
+    m15 nmos 2.0 8  0.13 VREG    VTS  VTUNE  VSS
+    m13 pmos 2.0 2  0.13 REP_ON  VREG EN_ON  VREG
+    m12 nmos 2.0 1  0.3  REP_ON  VSS  EN_ON  VSS
 }
 set tallest 0.0
-foreach {name type w nf upper lower gate_net ring} $logic { set tallest [expr {max($tallest,$w)}] }
+foreach {name type w nf length upper lower gate_net ring} $logic { set tallest [expr {max($tallest,$w)}] }
 set y_row [expr {$lane(RANGE)-3.0-[half $tallest]}]
 set x [expr {-$x_edge+2.0}]
-foreach {name type w nf upper lower gate_net ring} $logic {
+foreach {name type w nf length upper lower gate_net ring} $logic {
     set width [expr {$nf*0.51+2.5}]
     set h [half $w]
-    set info [$type $name [expr {$x+1.0+$width/2.0}] $y_row $w $nf]
+    set info [$type $name [expr {$x+1.0+$width/2.0}] $y_row $w $nf $length]
     set x_gate $x
     set x_upper [expr {$x+$width+1.6}]
     set x_lower [expr {$x+$width+2.4}]

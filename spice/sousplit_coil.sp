@@ -1,6 +1,6 @@
 * sousplit tank coil
 * Lumped model of the center-tapped tank coil with a drain tap in each half. The winding runs
-* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.165 nH seen from its gate
+* GP, DP, CT, DN, GN, so every mutual inductance is positive. Each half is 0.148 nH seen from its gate
 * end with both halves carrying the differential current, and the tap sits where the open-circuit
 * voltage from the center tap to the gate end is twice that to the drain tap. Series resistance is
 * split in proportion to each segment's inductance for a differential Q of 15 at 24 GHz.
@@ -32,16 +32,18 @@ Len GN gn_l 19.5p
 Ren gn_l gn_c 0.19
 
 * center tap to drain tap
-Lcp dp_r CT 26.73p
-Rcp dp_c dp_r 0.6044
-Lcn CT dn_r 26.73p
-Rcn dn_r dn_c 0.6044
+* The winding is 0.895 of its length on the previous core (26.73 and 45.2 pH), with Q kept, because the
+* redrawn core added tank capacitance and lowered the band by about 5%.
+Lcp dp_r CT 23.92p
+Rcp dp_c dp_r 0.5409
+Lcn CT dn_r 23.92p
+Rcn dn_r dn_c 0.5409
 
 * drain tap to gate end
-Lgp gp_r dp_c 45.2p
-Rgp gp_c gp_r 1.02
-Lgn dn_c gn_r 45.2p
-Rgn gn_r gn_c 1.02
+Lgp gp_r dp_c 40.45p
+Rgp gp_c gp_r 0.9129
+Lgn dn_c gn_r 40.45p
+Rgn gn_r gn_c 0.9129
 
 * coupling within a half and across halves
 Kpp Lcp Lgp 0.7
