@@ -714,7 +714,7 @@ set logic {
 set tallest 0.0
 foreach {name type w nf length upper lower gate_net ring} $logic { set tallest [expr {max($tallest,$w)}] }
 set y_row [expr {$lane(RANGE)-3.0-[half $tallest]}]
-set x [expr {-$x_edge+2.0}]
+set x [expr {-$x_edge+2.6}]
 foreach {name type w nf length upper lower gate_net ring} $logic {
     set width [expr {$nf*0.51+2.5}]
     set h [half $w]
