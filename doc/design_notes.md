@@ -251,6 +251,108 @@ follower and VTS would have put a pole into your PLL's tuning path, so there is 
 column was centred under its short chain and overlapped the VB2 column, and LVS found VB1, VB2 and VTS as one
 net. Each column now starts clear of the one before it.
 
+**Tank currents returned through the DC lanes.** Extracted with wire resistance (parasitics = "rc"), the
+first drawn core put 96 and 86 Ohm between the P and N channels of the two tap varactor groups (through VTS),
+72 Ohm across the gate-end group (through VTUNE), 89 Ohm from the bank plates to the switch, 19 to 20 Ohm from
+DP and DN to the pair's drains and 29 Ohm from GP and GN to its gates (rc_paths bench). The P and N halves sat
+in mirrored wings and met only through thin lanes under the floor, which a capacitance-only extraction cannot
+see, and on the rc netlist the whole circuit did not oscillate. Every varactor group is now one row on the
+axis whose P and N fingers alternate over shared diffusion, so the channel current of one half returns
+through the other with no wire at all. The bank switch sits between its two plates on Metal4 bars, and the
+pair's drains and gates reach TopMetal1 bars through via arrays. The paths on the rc extraction of the
+redrawn core, from the rc_paths bench:
+
+| Path | First drawn core (Ohm) | Redrawn (Ohm) |
+|---|---|---|
+| Tap groups 1 and 2, P to N | 96.5, 85.6 | 0, 0 |
+| Gate-end group, P to N | 72.1 | 0 |
+| Bank plates to the switch | 88.8 | 0.94 |
+| DP, DN to the pair's drains | 18.7, 20.2 | 0.83, 0.92 |
+| GP, GN to the pair's gates | 29.1, 28.7 | 0.78, 0.94 |
+| Common source, P to N | 8.0 | 1.38 |
+| DP, DN to their MIM plates | 1.20 | 0.59 |
+| MIM plate to the gates of each tap varactor half | 34 to 35 | 2.54 |
+| GP, GN to the gate-end varactor gates | 34 to 35 | 5.15, 4.37 |
+
+**No oscillation with ideal tank wiring.** The first redraw did not oscillate on the rc netlist even with the
+pair's and the varactors' wiring made ideal. The enable device's sources reached the VSS pin through about
+55 Ohm of lane and Metal2 rail (41 Ohm on the first drawn core), and its 6 mA lifted the common source. The
+return now runs on Metal4 and TopMetal1 to a TopMetal1 VSS pin at 2.4 Ohm.
+
+**Interleaved groups against the metal rules.** With the gates kept apart, the kit's generator draws a head on
+both ends of every finger, 0.1 um apart on Metal1 (M1.b, M2.d). Each group is flattened, the unused head of
+each finger is cut back to poly, and the used heads' Metal2 is lengthened to the area rule. At first the
+gate-end group's GP and GN bars crossed and the floating heads sat between the used ones, about 6 fF of
+coupling between GP and GN. GN's heads now join on a bar above the group and GP's on one below.
+
+**Contacts per gate head.** The generator gives each finger one poly contact and one via1 per head, 15 and
+9 Ohm. The pair's and varactors' rings are set 0.88 um further out and every head holds three rows of
+contacts and vias, which brought the pair's gates from 2.3 to 0.78 and 0.94 Ohm and the varactor heads to the
+figures in the table. Widening a via stack beside the drain strips costs 2 to 5 fF at the gate ends per
+0.5 Ohm, so the stacks were widened only as far as the rows need. Full-length via2 columns on the pair's drains
+and sources added about 7 fF at DP and DN, so each column covers two thirds of its strip.
+
+**Common source above its budget.** The common source stays at 1.38 Ohm against the 1 Ohm row. Each source
+strip holds 14 diffusion contacts, 11 via1 and 8 via2 in series, about 3.2 Ohm, and six strips per half give
+about 1.05 Ohm before any wiring. A Metal4 strap between the halves gained 0.01 Ohm. Reaching 1 Ohm needs more
+contacts per strip, which widens every strip and adds drain capacitance. The row stands in signoff/pending.
+
+**Band lowered by the redraw.** The redrawn core carries 64.6 and 64.8 fF at DP and DN (52.5 and 52.2 before)
+and 49.9 and 50.1 fF at GP and GN (43.6 and 43.7), and its tap leads are longer (27 pH against 16 pH). The
+tuning bench at tt found range 0 at 22.12 to 23.31 GHz and range 1 at 22.80 to 24.04 GHz (whole circuit, core
+extracted c), about 5% low. The coil's winding is now 0.895 of its former length with its Q kept, which gave
+23.15 to 24.39 GHz and 23.87 to 25.16 GHz at tt, spans of 1.24 and 1.28 GHz and 11.59 mW at the worst end.
+
+**Loop gain lost to the wiring.** On the rc extraction the least small-signal loop gain at ss_hot (range 0,
+VTUNE 0.1 V) is far below the c extraction's, and the core alone does not start there within the
+core_startup window. Loop gain at ss_hot, range 0, VTUNE 0.1 V (gm deck, ideal 0.9 V supply, hand runs on
+the extracted netlists, the coil before its re-centring):
+
+| Attempt | Loop gain | Gm (mS) |
+|---|---|---|
+| First redraw, rc | 1.05 | 11.9 |
+| Same, c (no wire resistance) | 1.38 | 13.2 |
+| First redraw, rc, with the resistors of GP and GN, of DP, DN, BA and BB, of VSS, of CS or of the varactor gate nets scaled to 1% | 1.17, 1.15, 1.09, 1.08, 1.07 | |
+| Gate heads and varactor heads refilled, rc | 1.12 | 12.2 |
+| With the replica and its release drawn, rc | 1.10 | 11.6 |
+| First redraw, rc, enable device 28, 32 and 36 fingers instead of 24 (netlist edited) | 1.14, 1.21, 1.27 | 12.8, 13.6, 14.3 |
+
+The gate ends and the taps carry most of the loss, and even 1 Ohm of wire there costs several percent of loop
+gain, because the tank's whole current passes through it. A wider enable device buys loop gain at about
+0.5 mA for every four fingers (core_startup deck at ss_hot, 4.05 against 4.55 mA), and the worst tuning end
+already reads 11.59 mW at tt, so the power limit leaves no room for it. The core_startup row stands in
+signoff/pending with these attempts. The next step is more transconductance per milliampere (a wider pair,
+nearer weak inversion) together with less gate-end capacitance, which is a redesign of the core.
+
+**Replica released before the core conducted.** The supply current still rose by 0.10 to 0.14 mW between the
+halves of the tuning bench's read window at tt, so its power figure was void. The core's current was flat by
+10 ns, but VREG was still sliding by about 0.2 mV/ns, and the 1 nF of decoupling passed that slide through the
+pass device. The 76 um replica drew 5.98 mA against 6.37 to 6.65 mA for the oscillating core, and its switch
+M5, on EN_B, let go one inverter before the enable device conducted, so the core drew 1.1 mA for 0.25 ns and
+5.65 mA until its oscillation built, about 2.3 pC short. The regulator alone with a 32 mS load gave 0.15 mW of
+drift per mA of step and 0.019 mW per pC of gap. The tail is the loop's mid-band closed-loop pole near 7 ns,
+not the lead network: ten times the lead capacitor moved the drift by 5%. The replica is now 84 um (42
+fingers) over a 76 um switch (38 fingers), and M5 takes its gate from REP_ON, driven from EN_ON by M12 (2 um
+by 0.3 um) and M13 (4 um), so it lets go about 0.13 ns after the enable device turns on. The attempts, drift
+between the halves in mW at tt (hand runs of the tuning deck on the extracted netlist with the change added):
+
+| Attempt | Replica and switch | Switch gate | Range 0, 0.1 V | Range 0, 1.0 V | Range 1, 0.1 V | Range 1, 1.0 V |
+|---|---|---|---|---|---|---|
+| First drawn | 76 and 68 um | EN_B | 0.101 | 0.115 | 0.120 | 0.138 |
+| 1 | 82 and 74 um | EN_B | 0.044 | | | 0.078 |
+| 2 | 82 and 74 um | REP_ON, M12 0.13 um | 0.009 | | | 0.043 |
+| 3 | 84 and 76 um | REP_ON, M12 0.13 um | 0.011 | 0.002 | 0.006 | 0.021 |
+| 4 | 84 and 76 um | REP_ON, M12 0.3 um | 0.011 | 0.002 | 0.007 | 0.021 |
+
+Attempt 3 read 0.0300 mW at ss_cold against the bench's 0.03 mW, and the longer M12 channel of attempt 4 gave
+0.0285 mW there. The schematic core draws about 0.28 mA less while oscillating, so on the schematic the same
+replica reads 0.029 to 0.054 mW and voids the figure. The replica is set on the drawn core, which is what
+signs off. Each 2 um finger pair on M4 and M5 moves it by about 0.08 mA and the drift by about 0.012 mW. On the
+drawn core with the replica drawn, the tuning bench at tt read 0.0003 to 0.010 mW.
+
+**A metal5 notch in the logic row.** With the replica's four more fingers, the replica switch's supply drop
+landed 0.06 um from a metal5 drop beside it (M5.b). The logic row now starts 0.6 um further right.
+
 ## Regulator and bias
 
 **OTA latched.** With 8 um mirror loads the LDO's operating point latched with VREG at 1.197 V, the mirror node
