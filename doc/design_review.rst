@@ -5,9 +5,11 @@ The plan of sousplit was reviewed before design by reviewers who had no part in 
 cases through the plan by hand, recomputed its budgets against the kit's model cards and reported only faults
 that they could show. A second reading of the plan and specification added case R1. After the first circuit
 landed, a reviewer who had no part in it read the amended plan and the first circuit's netlists and found DR11
-to DR15, and running the first circuit as a user would found cases C1 to C4. The table keeps each finding, its
+to DR15, and running the first circuit as a user would found cases C1 to C4. A review of the drawn core and
+the model found DR16 to DR22. The table keeps each finding, its
 fix and the run that covers it. "Schematic" means the run simulated the leaf cells' xschem netlists with
-estimated wire loads; "extracted" means the core came from its drawn layout, extracted for capacitance only.
+estimated wire loads; "extracted" means the core came from its drawn layout, extracted for capacitance only
+(c) or with wire resistance as well (rc).
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +145,55 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
        from its drawn length and width (16 pH and 19 pH) and added to the coil model at the pin, and the coil
        was scaled down to re-centre the band on the extracted core.
      - tuning bench on the extracted core.
+   * - DR16
+     - The tank's RF currents returned through the core's thin DC lanes: 96, 86 and 72 Ohm across the varactor
+       groups, 89 Ohm from the bank plates to the switch, 19 to 29 Ohm from the pins to the pair, on the core
+       extracted with wire resistance, where the whole circuit did not oscillate.
+     - breaks every tank row in silicon while sign-off passes
+     - Each varactor group is one row on the axis whose P and N fingers share diffusion, the bank switch sits
+       between its plates, and the pair reaches its pins on TopMetal1 through via arrays. The core's own
+       configuration extracts with wire resistance (parasitics = "rc"), and the rc_paths bench holds eleven
+       paths at 1 Ohm each.
+     - rc_paths rows: every path within 1 Ohm but the common source (1.38 Ohm, in signoff/pending). The lost
+       loop gain leaves core_startup unmet at the slow corners on the rc extraction (signoff/pending, design
+       notes).
+   * - DR17
+     - The model's frequency agreement is read at one setting, with one operating point for every point.
+     - the model misses the 1% agreement away from mid-tune
+     - Not built yet: the model runs at one point. It is the next step of the model.
+     - model bench; stands in signoff/pending as not built.
+   * - DR18
+     - The power was read at range 0 mid-tune only; range 1 at VTUNE 1.0 V read 12.51 mW at tt.
+     - risks the power row at another setting
+     - The buffer's mirror is 12.6:1, which halves its idle current, and the tuning bench prints the power at the
+       four tuning ends with a test that the supply current has settled over the read window. The replica
+       matches the oscillating current and is released after the enable device conducts, so the supply
+       current settles within the window.
+     - Own row power_tuning_ends (tuning bench, tt, at most 12 mW).
+   * - DR19
+     - The buffer's input gates were biased from IB_BUF with no filter, 27.6 nV/sqrt(Hz) at 1 MHz at tt.
+     - likely breaks phase_noise
+     - A 2.19 MOhm and 17 pF filter between IB_BUF and 0.53 kOhm gate resistors. The model's own term for this
+       node is not built yet.
+     - Own row buffer_gate_noise (ldo_noise bench, every corner, at most 3 nV/sqrt(Hz)).
+   * - DR20
+     - The model's VREG term uses the DC sensitivity at 1 MHz, where the ladder taps sit behind their filters.
+     - the worst point and the largest term are misplaced
+     - Not built yet.
+     - model bench; stands in signoff/pending as not built.
+   * - DR21
+     - Both start-up benches called a dead oscillator met: with no floor, a core that never starts reported about
+       0 ns (core_startup printed -0.02 ns with 0.2 nV at the taps on the rc extraction).
+     - the start-up rows could not fail
+     - The figure is void unless the final amplitude clears 100 mV across the taps (core_startup) or 250 mV at
+       the output (startup) and the 90% point comes after EN's 50% point.
+     - The first drawn core on its rc extraction now prints failed at every corner (design notes).
+   * - DR22
+     - The model has no term for the pair's and enable device's own low-frequency noise through the common
+       source.
+     - margin risk on phase_noise
+     - Not built yet.
+     - model bench; stands in signoff/pending as not built.
    * - C1
      - VDD ramped 1.08 to 1.32 V in 100 ns raised VREG by 84 mV on the first circuit.
      - breaks the supply_step rows
