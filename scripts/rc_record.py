@@ -61,6 +61,29 @@ def run(variant):
     return points
 
 
+def largest_drift(log):
+    """The largest VREG drift over a read window that the tuning bench printed (mV), or None with none."""
+    drifts = [field(match.group(3), "vreg_drift_mv") for match in POINT.finditer(log)]
+    drifts = [drift for drift in drifts if drift is not None]
+    return max(drifts) if drifts else None
+
+
+def folder_drift(folder):
+    logs = sorted(folder.glob("spec/tuning/*/run.log"))
+    return largest_drift(logs[0].read_text()) if logs else None
+
+
+def settling(drifts):
+    """A sentence for each run whose VREG moved by more than the bench's 1 mV over a read window."""
+    lines = []
+    for variant, drift in drifts.items():
+        if drift is not None and drift > 1:
+            lines.append(f"In the {variant} run VREG still moved by up to {drift:.2f} mV over a read window, more than "
+                         "the 1 mV that the tuning bench allows, so the bench voided that run's figures; they are "
+                         "given here as they stood at 10 ns to 14 ns.")
+    return lines
+
+
 def folder_points(folder):
     """The points of the run log under a run folder, every figure failed where there is none."""
     logs = sorted(folder.glob("spec/tuning/*/run.log"))
@@ -105,7 +128,7 @@ def difference(rc, c):
     return f"{100 * (rc - c) / c:+.2f}"
 
 
-def write_record(results, commit):
+def write_record(results, commit, drifts=None):
     lines = [
         "# Tuning with wire resistance in the core",
         "",
@@ -120,6 +143,7 @@ def write_record(results, commit):
         "",
         summary(results),
         "",
+        *[line for sentence in settling(drifts or {}) for line in (sentence, "")],
         "| Range | VTUNE (V) | Frequency c (GHz) | Frequency rc (GHz) | Difference (%) | Swing c (mV) | Swing rc (mV) "
         "| Difference (%) |",
         "|---|---|---|---|---|---|---|---|",
@@ -141,7 +165,8 @@ def main():
     print("running the tuning bench at tt with the core extracted c and rc, side by side", flush=True)
     with ThreadPoolExecutor(2) as pool:
         results = dict(zip(CONFIGS, pool.map(run, CONFIGS)))
-    write_record(results, layout_commit())
+    drifts = {variant: folder_drift(RUNS / variant) for variant in CONFIGS}
+    write_record(results, layout_commit(), drifts)
     print(f"wrote {RECORD.relative_to(ROOT)}")
     failed = sum(value is None for points in results.values() for point in points.values() for value in point)
     if failed:

@@ -49,3 +49,13 @@ def test_summary_names_the_largest_difference_in_either_order():
     assert "4.17% (range 1, VTUNE 1.0 V)" in rc_record.summary({"c": c, "rc": last})
     dead = {end: (None, 4e-6) for end in rc_record.ENDS}
     assert "did not oscillate" in rc_record.summary({"c": c, "rc": dead})
+
+
+def test_drift_over_the_bench_limit_is_named_in_either_order():
+    log = ("range 0 tune 0: f_ghz_end = 23, vreg_drift_mv = 2.25, power_mw_end = 7\n"
+           "range 0 tune 1: f_ghz_end = 24, vreg_drift_mv = 0.4\n")
+    assert rc_record.largest_drift(log) == 2.25
+    assert rc_record.largest_drift("\n".join(reversed(log.splitlines()))) == 2.25
+    assert rc_record.largest_drift("nothing here") is None
+    sentences = rc_record.settling({"c": 0.05, "rc": 2.25})
+    assert len(sentences) == 1 and "rc run" in sentences[0] and "2.25 mV" in sentences[0]

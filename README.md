@@ -7,8 +7,11 @@ divider splits the pair's capacitance across the coil and balances the gate and 
 can be about half as wide for the same loop gain (see "A 60 GHz CMOS VCO using an inductive-division LC tank",
 Sections III and IV). A low-noise LDO feeds the core 0.9 V from the bench reference. A switched MIM bank
 selects one of two frequency ranges, three groups of MOS varactors at staggered levels tune within each
-range (two of them on a follower of VTUNE, which lifts their steps by a threshold), and a cascode buffer with a tuned load drives the mixer's LO port. Every device that carries the tank's
-current is an RF device, and the core is drawn in Magic and simulated from its extracted layout.
+range (two of them on a follower of VTUNE, which lifts their steps by a threshold), and a cascode buffer with
+a tuned load drives the mixer's LO port. Every device that carries the tank's current is an RF device, and the
+core is drawn in Magic and simulated from its extracted layout. Each varactor group is drawn as one row whose
+P and N fingers share diffusion, so the tank's differential currents close locally, and the core's own
+sign-off extracts it with wire resistance to show that.
 
 ```
           VDD 1.08 to 1.32 V
@@ -104,8 +107,9 @@ and pytest for the model, the scripts and the tests (versions pinned in requirem
 | `make sim` | the vco bench at tt through `signoff sim` |
 | `make signoff` | the whole-circuit sign-off run |
 | `make test` | the Python tests |
-| `make gm` | the split core's negative Gm from 5 to 40 GHz and its loop gain over tuning, at every corner (doc/gm.md, doc/gm.png) |
+| `make gm` | the split core's negative Gm from 5 to 40 GHz and its loop gain over tuning, at every corner, on the core as its own configuration extracts it (doc/gm.md, doc/gm.png) |
 | `make kvco` | frequency against VTUNE at 0.1 V steps in both ranges at every corner on the extracted core, with the steepest Kvco, outside CI (doc/kvco.md, doc/kvco.png) |
+| `make rc-record` | the tuning bench at tt with the core extracted with and without wire resistance, outside CI (doc/rc_record.md) |
 | `make buffer-admittance` | the buffer's input capacitance at 1.08 V and 1.32 V at every corner (doc/buffer_admittance.md) |
 | `make coil` | the tank coil model in .ac: gain from tap to gate end, inductance and Q (doc/coil.md) |
 | `make plots` | the datasheet's start-up waveform (extracted core) and phase noise with its terms (model) at tt (doc/startup.png, doc/phase_noise.png) |
@@ -120,8 +124,8 @@ and pytest for the model, the scripts and the tests (versions pinned in requirem
 | layout/ | the core's Magic script, the resistor-layer step and the picture script |
 | spice/ | the top level sousplit (and sousplit_open, its regulator loop opened), the tank coil with the core's pin leads and the buffer's load coil |
 | benches/ | the sign-off decks (startup, vco, tuning, pushing, ldo_loop, bias_loop, ldo_noise, supply_step, core_startup), their shared harness, the model's decks (model_*.sp) and the record decks |
-| signoff/ | the two sign-off configurations, the locked limits, the pending list, and records.toml, which adds the crossed corners and the record benches (kvco, supply_step, plot_startup) for runs outside CI |
+| signoff/ | the two sign-off configurations, the locked limits, the pending list, records.toml, which adds the crossed corners and the record benches (kvco, supply_step, plot_startup), and sousplit_rc.toml, the whole circuit with the core extracted with wire resistance, both for runs outside CI |
 | model/ | the phase-noise and tuning model, run as the model bench (doc/model.md) |
-| scripts/ | the record scripts (gm, kvco, buffer admittance, plots, crossings, tank-pin capacitance, bench run times) |
+| scripts/ | the record scripts (gm, kvco, buffer admittance, plots, crossings, rc against c, bench run times) and the core's own benches (tank-pin capacitance, RF path resistance) |
 | tests/ | the Python tests and the planted faults |
 | doc/ | the datasheet, the design review, the design notes and the records |
