@@ -324,6 +324,16 @@ already reads 11.59 mW at tt, so the power limit leaves no room for it. The core
 signoff/pending with these attempts. The next step is more transconductance per milliampere (a wider pair,
 nearer weak inversion) together with less gate-end capacitance, which is a redesign of the core.
 
+The coil's re-centring took a further share. A winding 0.895 as long with the same Q lowers the tank's
+parallel resistance by about the square root of 0.895, and `make gm` on the core's own rc extraction now
+gives a least loop gain of 1.04 at ss_hot (range 0, VTUNE 0.1 V and 0.325 V), 1.12 at ss_cold, 1.34 at tt,
+1.49 at ff_hot and 1.64 at ff_cold (doc/gm.md), against 1.10 at ss_hot before. The rc_paths bench also
+prints the feed from each pin to its varactor gates, which no row holds: 2.54 Ohm from each coupling
+capacitor's plate to its tap group's gates, and 5.15 and 4.37 Ohm from GP and GN to the gate-end group's
+gates. Every finger head of a varactor group holds two poly contacts and two via1, and the gate-end feeds
+are the largest series wire of the tank. A redesign of the core should give them more cuts per head and
+wider risers, and restore the winding's length by taking capacitance out of the tank instead.
+
 **Replica released before the core conducted.** The supply current still rose by 0.10 to 0.14 mW between the
 halves of the tuning bench's read window at tt, so its power figure was void. The core's current was flat by
 10 ns, but VREG was still sliding by about 0.2 mV/ns, and the 1 nF of decoupling passed that slide through the
