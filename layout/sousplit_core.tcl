@@ -279,26 +279,68 @@ set strip_top [expr {$pair_w/2.0-0.185}]
 set y_comb [expr {$pair_w/2.0+0.22+0.68+0.3}]
 set y_cs_top [expr {-$strip_top-0.3}]
 set y_cs_bottom [expr {$y_cs_top-2.0}]
-# Each column covers two thirds of its strip, so that drain and source columns run side by side over a
-# third of the strip only, which keeps their coupling near that of single vias at the strip centre.
+# Drain and source columns run side by side over little more than a quarter of the strip, which keeps
+# their coupling near that of single vias at the strip centre.
 set overlap 0.35
+# Under y_band the sources also join on metal2, so that the current from one half of the pair to the
+# other passes no via2. The drain strips are cut back to metal1 there, and y_band is the highest level at
+# which each drain strip keeps seven via1 and seven via2.
+set y_band -0.62
+set y_drain_low [expr {$y_band+0.21}]
 foreach info [list $a1 $b1 $b2 $a2] {
+    lassign $info x0 spacing
     for {set k 0} {$k <= $half_nf} {incr k} {
+        set x [expr {$x0+$k*$spacing}]
         if {$k % 2} {
-            set x [column $info $pair_w $k -1.0 $overlap]
+            rect via2 [expr {$x-0.1}] [expr {$y_band+0.1}] [expr {$x+0.1}] [expr {$overlap*$strip_top}]
             rect metal3 [expr {$x-0.1}] $y_cs_top [expr {$x+0.1}] [expr {$overlap*$strip_top+0.06}]
         } else {
-            set x [column $info $pair_w $k -$overlap 1.0]
-            rect metal3 [expr {$x-0.1}] [expr {-$overlap*$strip_top-0.06}] [expr {$x+0.1}] $y_comb
+            box [expr {$x-0.15}] [expr {-$strip_top-0.1}] [expr {$x+0.15}] [expr {$y_drain_low+0.04}]
+            erase via1
+            erase m2
+            rect m1 [expr {$x-0.13}] [expr {-$strip_top-0.115}] [expr {$x+0.13}] [expr {$y_drain_low+0.04}]
+            rect m2 [expr {$x-0.1}] $y_drain_low [expr {$x+0.1}] [expr {$y_drain_low+0.05}]
+            rect via2 [expr {$x-0.1}] [expr {$y_drain_low+0.06}] [expr {$x+0.1}] $strip_top
+            rect metal3 [expr {$x-0.1}] $y_drain_low [expr {$x+0.1}] $y_comb
         }
     }
-    # drains joined over the upper strips and sources over the lower ones, clear of the other columns
-    lassign $info x0 spacing
+
+    # drains joined over the upper strips and the gate heads
     set x1 [expr {$x0-0.1}]
     set x2 [expr {$x0+$half_nf*$spacing+0.1}]
     set y_join [expr {$overlap*$strip_top+0.29}]
-    rect metal3 $x1 $y_join $x2 $strip_top
-    rect metal3 $x1 $y_cs_top $x2 -$y_join
+    rect metal3 $x1 $y_join $x2 $y_comb
+
+    # source band to metal4 in short via columns
+    # Magic's resistance extraction lumps each via area at its centre, so one array over the band would
+    # tie it to metal3 at a single point.
+    for {set k 0} {$k <= $half_nf} {incr k} {
+        set x [expr {$x0+$k*$spacing}]
+        stack [expr {$x-0.1}] [expr {-$strip_top}] [expr {$x+0.1}] [expr {$y_band-0.05}] 2 4
+    }
+}
+
+# source band on metal2 to metal4 across each side's A and B units, down to the plate in the gap between
+foreach s {-1 1} unit_b [list $b1 $b2] unit_a [list $a1 $a2] {
+    set b_first [expr {[lindex $unit_b 0]-0.1}]
+    set b_last [expr {[lindex $unit_b 0]+$half_nf*[lindex $unit_b 1]+0.1}]
+    set a_first [expr {[lindex $unit_a 0]-0.1}]
+    set a_last [expr {[lindex $unit_a 0]+$half_nf*[lindex $unit_a 1]+0.1}]
+    set x1 [expr {$s > 0 ? $b_first : $a_first}]
+    set x2 [expr {$s > 0 ? $a_last : $b_last}]
+    rect metal2 $x1 [expr {-$strip_top-0.05}] $x2 $y_band
+    rect metal3 $x1 $y_cs_top $x2 $y_band
+    rect metal4 $x1 $y_cs_top $x2 $y_band
+
+    set g1 [expr {($s > 0 ? $b_last : $a_last)+0.21}]
+    set g2 [expr {($s > 0 ? $a_first : $b_first)-0.21}]
+    rect metal2 $g1 $y_cs_bottom $g2 $y_band
+    set count [expr {int(($g2-$g1+0.3)/1.0)}]
+    set pitch [expr {($g2-$g1+0.3)/$count}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$g1+$i*$pitch}]
+        stack $x [expr {$y_cs_bottom+0.05}] [expr {$x+$pitch-0.3}] [expr {$y_band-0.05}] 2 4
+    }
 }
 set bar [expr {$pair_w/2.0+0.22}]
 foreach info [list $d1 $d2] {
