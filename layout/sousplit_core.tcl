@@ -68,7 +68,7 @@ proc device {kind name x y w nf {l 0.13} {extra {}}} {
 # A varactor group's fingers use their upper heads (even fingers) or lower heads (odd fingers) only. The
 # generator draws both, with the heads' metal1 0.1 um apart, so the group is flattened and the other head
 # of each finger is cut back to poly. The used head is stretched outwards, into the room left by rings set
-# 0.88 um further out, to take three poly contacts and three via1 in a column.
+# 0.88 um further out, to take two poly contacts and two via1 in a column.
 proc heads {name info w nf} {
     lassign $info x0 spacing yc
     flatten -nolabels -doinplace $name

@@ -292,10 +292,29 @@ figures in the table. Widening a via stack beside the drain strips costs 2 to 5 
 0.5 Ohm, so the stacks were widened only as far as the rows need. Full-length via2 columns on the pair's drains
 and sources added about 7 fF at DP and DN, so each column covers two thirds of its strip.
 
-**Common source above its budget.** The common source stays at 1.38 Ohm against the 1 Ohm row. Each source
-strip holds 14 diffusion contacts, 11 via1 and 8 via2 in series, about 3.2 Ohm, and six strips per half give
-about 1.05 Ohm before any wiring. A Metal4 strap between the halves gained 0.01 Ohm. Reaching 1 Ohm needs more
-contacts per strip, which widens every strip and adds drain capacitance. The row stands in signoff/pending.
+**Common source above its budget.** The common source first read 1.38 Ohm against the 1 Ohm row. Each source
+strip held 14 diffusion contacts, 11 via1 and 8 via2 in series, about 3.2 Ohm, and six strips per half gave
+about 1.05 Ohm before any wiring, so the vias cost more than the contacts. The sources now also join on a
+metal2 band across the lower part of the strips and the gap between the A and B units, so the current from
+one half to the other passes contacts and via1 only. The drain strips are cut back to metal1 under the band
+(seven via1 and seven via2 each), and their metal3 fills up over the top gate heads to the comb. Metal3 and
+metal4 over the band are joined to it by a short via column on every strip, because Magic's extraction
+lumps a via array at its centre and one large array ties the band to metal3 at a single point. The common
+source now reads 0.89 Ohm (rc_paths). Contacts and via1 leave a floor near 0.79 Ohm. The attempts (rc_paths,
+core extracted rc):
+
+| Attempt | Common source (Ohm) | Why not kept |
+|---|---|---|
+| Metal4 strap between the halves | 1.37 | the plate wiring is not where the resistance is |
+| Metal3 join carried across the A-B gaps, metal4 over it | 1.33 | as above |
+| Source via2 over the whole strip | 1.23 | needs the drain join moved, more drain-to-source coupling |
+| Metal2 columns through the lower gate heads to a plate under the row | 1.13 | gates rose to 1.04 and 1.24 Ohm |
+| Metal2 band, one via2 array over it | 1.00 to 1.04 | the array is lumped at its centre |
+| Metal2 band to -0.66 um, a via column a strip | 0.89 | kept |
+| Band to -0.45 um | 0.87 | DN drains 0.97 to 1.01 Ohm |
+
+Each tap lost about 4.7 fF of wiring capacitance with the band (tank_caps, 59.9 fF at DP and DN against
+64.6 and 64.8 fF), mostly drain-to-source coupling, and the balance rows read 0.07% and 0.28%.
 
 **Band lowered by the redraw.** The redrawn core carries 64.6 and 64.8 fF at DP and DN (52.5 and 52.2 before)
 and 49.9 and 50.1 fF at GP and GN (43.6 and 43.7), and its tap leads are longer (27 pH against 16 pH). The
