@@ -151,12 +151,11 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
        extracted with wire resistance, where the whole circuit did not oscillate.
      - breaks every tank row in silicon while sign-off passes
      - Each varactor group is one row on the axis whose P and N fingers share diffusion, the bank switch sits
-       between its plates, and the pair reaches its pins on TopMetal1 through via arrays. The core's own
-       configuration extracts with wire resistance (parasitics = "rc"), and the rc_paths bench holds eleven
-       paths at 1 Ohm each.
-     - rc_paths rows: every path within 1 Ohm but the common source (1.38 Ohm, in signoff/pending). The lost
-       loop gain leaves core_startup unmet at the slow corners on the rc extraction (signoff/pending, design
-       notes).
+       between its plates, the pair reaches its pins on TopMetal1 through via arrays, and its sources join on
+       a metal2 band under the drains. The core's own configuration extracts with wire resistance
+       (parasitics = "rc"), and the rc_paths bench holds eleven paths at 1 Ohm each.
+     - rc_paths rows: every path within 1 Ohm (common source 0.89 Ohm). The lost loop gain leaves
+       core_startup unmet at the slow corners on the rc extraction (signoff/pending, design notes).
    * - DR17
      - The model's frequency agreement is read at one setting, with one operating point for every point.
      - the model misses the 1% agreement away from mid-tune

@@ -44,8 +44,26 @@ taps for range 0.
 
 The core is drawn with the pair interdigitated on a common centroid between dummies, its drain and gate
 tracks crossing over at the axis so that each net runs inner on one half and outer on the other, and the
-varactor and capacitor wings mirrored about the axis. The tap and gate-end pins sit on the top edge over the
-pair, where the coil attaches. The picture is made by `make layout-png` from the GDS.
+capacitor wings mirrored about the axis. Each varactor group is one row on the axis whose P and N fingers
+alternate over shared source-drain strips, so the tank's differential current through a group closes within
+the row. The bank switch sits between its two plates, the pair's drains and gates reach their pins on
+TopMetal1 bars with via arrays, and the pair's sources join on a metal2 band and a metal3 plate under the
+row. The lanes to VTS, VTUNE, the ladder taps and the supply carry DC only. The tap and gate-end pins sit on
+the top edge over the pair, where the coil attaches. The picture is made by `make layout-png` from the GDS.
+
+The core's own sign-off (signoff/sousplit_core.toml) extracts it with wire resistance, and its rc_paths
+bench holds each RF current path to 1 Ohm of wire. Those figures are in the table below.
+
+| Path | Wire resistance (Ohm) |
+|---|---|
+| P to N channels of each varactor group | 0 |
+| Bank plates through the switch wiring | 0.94 |
+| DP and DN to the pair's drains | 0.82 and 0.92 |
+| GP and GN to the pair's gates | 0.78 and 0.94 |
+| Common source, P half to N half | 0.89 |
+| DP and DN to their coupling capacitors' plates | 0.59 |
+| Coupling capacitor plates to the tap groups' gates (no row) | 2.54 |
+| GP and GN to the gate-end group's gates (no row) | 5.15 and 4.37 |
 
 ![Drawn core](core_layout.png)
 

@@ -345,8 +345,9 @@ nearer weak inversion) together with less gate-end capacitance, which is a redes
 
 The coil's re-centring took a further share. A winding 0.895 as long with the same Q lowers the tank's
 parallel resistance by about the square root of 0.895, and `make gm` on the core's own rc extraction now
-gives a least loop gain of 1.04 at ss_hot (range 0, VTUNE 0.1 V and 0.325 V), 1.12 at ss_cold, 1.34 at tt,
-1.49 at ff_hot and 1.64 at ff_cold (doc/gm.md), against 1.10 at ss_hot before. The rc_paths bench also
+gave a least loop gain of 1.04 at ss_hot (range 0, VTUNE 0.1 V and 0.325 V), 1.12 at ss_cold, 1.34 at tt,
+1.49 at ff_hot and 1.64 at ff_cold, against 1.10 at ss_hot before. With the common source on its metal2
+band (note "Common source above its budget") it gives 1.05, 1.13, 1.36, 1.51 and 1.67 (doc/gm.md). The rc_paths bench also
 prints the feed from each pin to its varactor gates, which no row holds: 2.54 Ohm from each coupling
 capacitor's plate to its tap group's gates, and 5.15 and 4.37 Ohm from GP and GN to the gate-end group's
 gates. Every finger head of a varactor group holds two poly contacts and two via1, and the gate-end feeds
