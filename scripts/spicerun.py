@@ -146,7 +146,9 @@ def signoff_sim(bench, corner, folder, config="signoff/records.toml"):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim exits with 1 when a row misses, which is still a figure; a run that judged no row failed
+    judged = re.search(r"^row \S+, ", result.stdout, flags=re.MULTILINE)
+    if result.returncode != 0 and not (result.returncode == 1 and judged):
         raise RunError(f"signoff sim exited with {result.returncode}, see {folder}.log")
     # a deck leaves run.log, a command bench command.log
     logs = sorted(folder.glob(f"spec/{bench}/*/run.log")) + sorted(folder.glob(f"spec/{bench}/*/command.log"))

@@ -1,9 +1,12 @@
 """Crossed-corner runs and their record"""
 
+import subprocess
+
 import pytest
 
 import crossings
-from spicerun import CROSSINGS, RunError, add_probes, corner_deck, every_value
+import spicerun
+from spicerun import CROSSINGS, RunError, add_probes, corner_deck, every_value, signoff_sim
 
 SHARED = """* shared deck
 .param vdd=1.2 vdd_min=1.08
@@ -119,3 +122,36 @@ def test_table_reports_a_miss_and_a_failed_run():
     assert any("phase margin" in miss and "30" in miss and "ff_hot_low_bcs" in miss for miss in misses)
     assert sum("startup at ff_hot_low_wcs did not run" in miss for miss in misses) == 1
     assert any("run failed" in line for line in lines)
+
+
+def fake_signoff(monkeypatch, code, stdout):
+    """Stand in for the signoff command with a fixed exit code and output."""
+    def run(command, **options):
+        return subprocess.CompletedProcess(command, code, stdout=stdout, stderr="")
+    monkeypatch.setattr(spicerun.subprocess, "run", run)
+
+
+def run_folder(tmp_path):
+    folder = tmp_path / "tuning_ss_cold_bcs"
+    log = folder / "spec" / "tuning" / "ss_cold_bcs" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("fmin_ghz = 23.49\n")
+    return folder
+
+
+def test_missed_row_still_gives_its_figures(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, 1, "row coverage_low, missed on the schematic: 23.49 GHz (at most 23.4)\n")
+    log = signoff_sim("tuning", "ss_cold_bcs", run_folder(tmp_path))
+    assert every_value(log, "fmin_ghz") == [23.49]
+
+
+def test_exit_without_a_judged_row_fails(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, 1, "error: the deck did not run\n")
+    with pytest.raises(RunError):
+        signoff_sim("tuning", "ss_cold_bcs", run_folder(tmp_path))
+
+
+def test_configuration_error_fails_even_with_rows(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, 2, "row coverage_low, missed on the schematic: 23.49 GHz (at most 23.4)\n")
+    with pytest.raises(RunError):
+        signoff_sim("tuning", "ss_cold_bcs", run_folder(tmp_path))

@@ -29,19 +29,21 @@ ldo_regulation row, which the vco bench reads in steady oscillation.
 | bias | bias_loop | Bias follower loop phase margin | at least 45 deg (bias_stability) | 69.29 | 72 | 74.73 |
 | bias | bias_loop | Bias follower loop crossover | none | 4.191 | 3.58 | 2.638 |
 | bias | bias_loop | IB_OTA into the LDO | none | 41.86 | 45.9 | 39.07 |
-| bias | bias_loop | IB_BUF into the buffer | none | 46.65 | 51.39 | 43.75 |
-| bias | bias_loop | Bias block supply current | at most 200 uA (budget) | 103.6 | 116.1 | 97.11 |
-| core and buffer | tuning | Lowest frequency of both ranges | at most 23.4 GHz (coverage_low) | 23.28 | 22.91 | 22.49 |
-| core and buffer | tuning | Highest frequency of both ranges | at least 24.6 GHz (coverage_high) | 25.66 | 24.9 | 24.69 |
-| core and buffer | tuning | Overlap of the ranges | at least 0 MHz (coverage_overlap) | 702.9 | 657.3 | 402.5 |
-| core and buffer | tuning | Span of range 0 | at least 1.1 GHz (span_range0) | 1.474 | 1.293 | 1.257 |
-| core and buffer | tuning | Span of range 1 | at least 1.1 GHz (span_range1) | 1.612 | 1.358 | 1.34 |
-| core and buffer | tuning | Least output swing of the four tuning ends | at least 250 mV (buffer_swing) | 414.6 | 775.1 | 705.4 |
-| core and buffer | startup | Start-up from EN, no mismatch | at most 5 ns (startup) | 2.723 | 1.525 | 1.598 |
+| bias | bias_loop | IB_BUF into the buffer | none | 46.78 | 51.47 | 43.81 |
+| bias | bias_loop | Bias block supply current | at most 200 uA (budget) | 103.7 | 116.2 | 97.17 |
+| core and buffer | tuning | Lowest frequency of both ranges | at most 23.4 GHz (coverage_low) | run failed | run failed | run failed |
+| core and buffer | tuning | Highest frequency of both ranges | at least 24.6 GHz (coverage_high) | run failed | run failed | run failed |
+| core and buffer | tuning | Overlap of the ranges | at least 0 MHz (coverage_overlap) | run failed | run failed | run failed |
+| core and buffer | tuning | Span of range 0 | at least 1.1 GHz (span_range0) | run failed | run failed | run failed |
+| core and buffer | tuning | Span of range 1 | at least 1.1 GHz (span_range1) | run failed | run failed | run failed |
+| core and buffer | tuning | Least output swing of the four tuning ends | at least 250 mV (buffer_swing) | run failed | run failed | run failed |
+| core and buffer | startup | Start-up from EN, no mismatch | at most 5 ns (startup) | 3.181 | 1.691 | 1.769 |
 
 ## Misses
 
-Every row is met at every crossing.
+- tuning at ss_cold_bcs did not run: signoff sim exited with 1, see /work/main/build/crossings/tuning_ss_cold_bcs.log.
+- tuning at ff_hot_low_bcs did not run: signoff sim exited with 1, see /work/main/build/crossings/tuning_ff_hot_low_bcs.log.
+- tuning at ff_hot_low_wcs did not run: signoff sim exited with 1, see /work/main/build/crossings/tuning_ff_hot_low_wcs.log.
 
 Budgets missed:
 
