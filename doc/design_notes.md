@@ -655,6 +655,21 @@ failed at every corner with 0.34 to 0.50 nV. On the capacitance-only extraction 
 with 407 mV at tt and 1.08 V. The whole circuit's startup bench at tt and 1.2 V with no mismatch sample printed
 1.84 ns with 635 mV on the capacitance-only core, and failed with 5.6 nV at the output with wire resistance.
 
+**Record runs that called a miss a failed run.** `make crossings` on the redrawn core wrote "run failed" for
+the tuning bench at every crossing, because `signoff sim` exits with 1 when a row misses and the record's
+runner took any exit but 0 as a run that gave nothing. The runner now reads the figures when the exit is 1
+and signoff judged rows, and still fails a run that judged none or exited otherwise (tests in
+test_crossings.py).
+
+**Crossed corners outside the band.** On the redrawn core the crossings miss coverage at both ends
+(`make crossings`, doc/crossings.md, core extracted c). With ss transistors at -20 C and fast passives the
+union's bottom is 23.49 GHz, and with ff transistors at 85 C, 1.08 V and slow passives its top is 24.59 GHz.
+The two crossings move the band by about 0.85 GHz, and the union spans only 1.95 GHz at the second, so no
+re-centring can meet both. The previous drawn core met both with 90 to 120 MHz to spare. The redraw added
+tank capacitance, the shorter winding took it back, and the common-source band then moved the band up by a
+further 0.3% (tuning bench at tt, 23.215 against 23.145 GHz at the bottom). A wider union needs a larger bank step with less overlap (434 to 677 MHz at the crossings), and a
+shorter winding would cost loop gain, so the item stands in signoff/pending with the core's redesign.
+
 **Tank-pin capacitance lost on the rc extraction.** With the core's configuration extracted with wire
 resistance, tank_caps stopped with "no capacitance at a pin", because that extraction splits each net into
 pieces named NET__label and the script read only the node named after the pin. It now sums every capacitor
