@@ -142,8 +142,9 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - Capacitance-only extraction misses the lead inductance at the tank pins.
      - margin risk on the coverage rows
      - The tap and gate-end pins sit on the core's top edge over the pair. Each lead's inductance is estimated
-       from its drawn length and width (16 pH and 19 pH) and added to the coil model at the pin, and the coil
-       was scaled down to re-centre the band on the extracted core.
+       from its drawn length and width (27 pH at each tap, 21 pH at GP and 19.5 pH at GN on the redrawn core)
+       and added to the coil model at the pin, and the coil was scaled to re-centre the band on the extracted
+       core.
      - tuning bench on the extracted core.
    * - DR16
      - The tank's RF currents returned through the core's thin DC lanes: 96, 86 and 72 Ohm across the varactor

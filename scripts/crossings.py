@@ -131,7 +131,7 @@ def record(lines, misses, budget_misses):
         "The sign-off corners move the passives with the transistors and put the fast corners at the high supply.",
         "The specification's ranges also allow the crossings below, so `make crossings` runs each block's shortest",
         "bench once at each of them, outside CI, through `signoff sim` on signoff/records.toml, which holds the",
-        "crossings as corners. The core is the extracted layout and the other blocks are schematics, with no",
+        "crossings as corners. The core is the extracted layout (capacitance only) and the other blocks are schematics, with no",
         "mismatch, at the crossing's supply.",
         "",
         *crossings,

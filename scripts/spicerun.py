@@ -121,6 +121,12 @@ def add_probes(text, lines):
     return head + "\n" + "\n".join(lines) + separator + tail
 
 
+def shown(path):
+    """A path as a record prints it: from the project's root when it lies inside, so no machine path is written."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def simulate(deck, corner, folder, names, params=None, probes=None):
     """Run the deck at a corner in its own folder and return the named figures."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -132,13 +138,13 @@ def simulate(deck, corner, folder, names, params=None, probes=None):
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
     if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode}, see {folder / 'deck.log'}")
+        raise RunError(f"ngspice exited with {result.returncode}, see {shown(folder / 'deck.log')}")
     if re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log, flags=re.MULTILINE):
-        raise RunError(f"ngspice reported an error, see {folder / 'deck.log'}")
+        raise RunError(f"ngspice reported an error, see {shown(folder / 'deck.log')}")
     try:
         return values(log, names)
     except RunError as error:
-        raise RunError(f"{error}, see {folder / 'deck.log'}") from None
+        raise RunError(f"{error}, see {shown(folder / 'deck.log')}") from None
 
 
 def signoff_sim(bench, corner, folder, config="signoff/records.toml"):
@@ -149,9 +155,9 @@ def signoff_sim(bench, corner, folder, config="signoff/records.toml"):
     # signoff sim exits with 1 when a row misses, which is still a figure; a run that judged no row failed
     judged = re.search(r"^row \S+, ", result.stdout, flags=re.MULTILINE)
     if result.returncode != 0 and not (result.returncode == 1 and judged):
-        raise RunError(f"signoff sim exited with {result.returncode}, see {folder}.log")
+        raise RunError(f"signoff sim exited with {result.returncode}, see {shown(folder)}.log")
     # a deck leaves run.log, a command bench command.log
     logs = sorted(folder.glob(f"spec/{bench}/*/run.log")) + sorted(folder.glob(f"spec/{bench}/*/command.log"))
     if not logs:
-        raise RunError(f"signoff sim left no run log under {folder}")
+        raise RunError(f"signoff sim left no run log under {shown(folder)}")
     return "\n".join(log.read_text() for log in logs)

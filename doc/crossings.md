@@ -3,7 +3,7 @@
 The sign-off corners move the passives with the transistors and put the fast corners at the high supply.
 The specification's ranges also allow the crossings below, so `make crossings` runs each block's shortest
 bench once at each of them, outside CI, through `signoff sim` on signoff/records.toml, which holds the
-crossings as corners. The core is the extracted layout and the other blocks are schematics, with no
+crossings as corners. The core is the extracted layout (capacitance only) and the other blocks are schematics, with no
 mismatch, at the crossing's supply.
 
 | Crossing | MOS | Resistors, capacitors | Temperature | Supply |
@@ -31,19 +31,18 @@ ldo_regulation row, which the vco bench reads in steady oscillation.
 | bias | bias_loop | IB_OTA into the LDO | none | 41.86 | 45.9 | 39.07 |
 | bias | bias_loop | IB_BUF into the buffer | none | 46.78 | 51.47 | 43.81 |
 | bias | bias_loop | Bias block supply current | at most 200 uA (budget) | 103.7 | 116.2 | 97.17 |
-| core and buffer | tuning | Lowest frequency of both ranges | at most 23.4 GHz (coverage_low) | run failed | run failed | run failed |
-| core and buffer | tuning | Highest frequency of both ranges | at least 24.6 GHz (coverage_high) | run failed | run failed | run failed |
-| core and buffer | tuning | Overlap of the ranges | at least 0 MHz (coverage_overlap) | run failed | run failed | run failed |
-| core and buffer | tuning | Span of range 0 | at least 1.1 GHz (span_range0) | run failed | run failed | run failed |
-| core and buffer | tuning | Span of range 1 | at least 1.1 GHz (span_range1) | run failed | run failed | run failed |
-| core and buffer | tuning | Least output swing of the four tuning ends | at least 250 mV (buffer_swing) | run failed | run failed | run failed |
+| core and buffer | tuning | Lowest frequency of both ranges | at most 23.4 GHz (coverage_low) | **23.49 missed** | 23.1 | 22.64 |
+| core and buffer | tuning | Highest frequency of both ranges | at least 24.6 GHz (coverage_high) | 25.7 | 24.88 | **24.59 missed** |
+| core and buffer | tuning | Overlap of the ranges | at least 0 MHz (coverage_overlap) | 677.1 | 661.4 | 434.2 |
+| core and buffer | tuning | Span of range 0 | at least 1.1 GHz (span_range0) | 1.392 | 1.197 | 1.162 |
+| core and buffer | tuning | Span of range 1 | at least 1.1 GHz (span_range1) | 1.49 | 1.24 | 1.218 |
+| core and buffer | tuning | Least output swing of the four tuning ends | at least 250 mV (buffer_swing) | 410.5 | 769.9 | 731.7 |
 | core and buffer | startup | Start-up from EN, no mismatch | at most 5 ns (startup) | 3.181 | 1.691 | 1.769 |
 
 ## Misses
 
-- tuning at ss_cold_bcs did not run: signoff sim exited with 1, see /work/main/build/crossings/tuning_ss_cold_bcs.log.
-- tuning at ff_hot_low_bcs did not run: signoff sim exited with 1, see /work/main/build/crossings/tuning_ff_hot_low_bcs.log.
-- tuning at ff_hot_low_wcs did not run: signoff sim exited with 1, see /work/main/build/crossings/tuning_ff_hot_low_wcs.log.
+- Lowest frequency of both ranges is 23.49 at ss_cold_bcs, against at most 23.4 GHz (coverage_low).
+- Highest frequency of both ranges is 24.59 at ff_hot_low_wcs, against at least 24.6 GHz (coverage_high).
 
 Budgets missed:
 

@@ -103,13 +103,14 @@ other corners. The total power meets its limit by 0.09 mW (see Limitations).
 
 ## Tuning
 
-The tuning curve of the extracted core at every corner is recorded by `make kvco` in doc/kvco.md, from 0.1 V
-steps of VTUNE in both ranges. The steepest Kvco is 2.04 GHz/V at tt in both ranges, 2.20 to 2.25 GHz/V at
-the slow corners and 1.88 to 1.90 GHz/V at the fast corners, within the 2.5 GHz/V that the design plan
-allows, and the curve rises over the whole of 0.1 V to 1.0 V at every corner. The gate-end group carries the
-lower half of the range and the two tap groups, whose channels follow VTUNE one threshold lower, the upper
-half. Kvco is least in the first and last 0.1 V (0.8 to 1.6 GHz/V), which your loop's design should allow
-for.
+The tuning curve of the extracted core (capacitance-only extraction) at every corner is recorded by
+`make kvco` in doc/kvco.md, from 0.1 V steps of VTUNE in both ranges. The steepest Kvco is 1.91 and
+1.98 GHz/V at tt, 1.90 to 2.11 GHz/V at the slow corners and 1.77 to 1.84 GHz/V at the fast corners, within
+the 2.5 GHz/V that the design plan allows, and the curve rises over the whole of 0.1 V to 1.0 V at every
+corner. The gate-end group carries the lower half of the range and the two tap groups, whose channels follow
+VTUNE one threshold lower, the upper half. Kvco is least in the first and last 0.1 V (0.70 to 1.31 GHz/V),
+which your loop's design should allow for. Those points are read 3 ns to 4 ns after EN, so they can differ
+from the tuning bench by a few MHz.
 
 ![Tuning curves at every corner (extracted core, make kvco)](kvco.png)
 
