@@ -35,40 +35,64 @@ sign-off extracts it with wire resistance to show that.
 
 ## Results
 
-The whole sign-off run of CI on a clean clone (commit 729c488) ends SIGNOFF PASS for both configurations:
-every row holds at every corner, the start-up rows over 8 mismatch samples at each corner, and every planted
-fault is caught. The core is simulated from its extracted layout (capacitance only, with the lead inductance
-estimated at its pins), the other blocks from their schematics. The phase-noise rows are model figures
+The whole sign-off run of CI on a clean clone of commit b815e92 ends SIGNOFF PASS for the whole circuit
+(signoff/sousplit.toml) and SIGNOFF OPEN for the drawn core alone (signoff/sousplit_core.toml). In the whole
+circuit every row holds at every corner, the start-up row over 8 mismatch samples at each corner, and both
+planted faults are caught. The core is simulated there from its extracted layout with capacitance only (the
+lead inductance estimated at its pins), the other blocks from their schematics. The core's own configuration
+extracts it with wire resistance: DRC, LVS, the planted layout fault and every RF path row pass, and
+core_startup misses at the slow corners, which signoff/pending lists. The phase-noise rows are model figures
 (doc/model.md). The table gives the least and greatest value over the corners from that run, and
 doc/characteristics.md (`make characteristics`) gives every row.
 
 | Row | Limit | Least | Greatest | Bench | View |
 |---|---|---|---|---|---|
-| coverage_low, union bottom | at most 23.4 GHz | 22.81 GHz | 23.02 GHz | tuning | extracted |
-| coverage_high, union top | at least 24.6 GHz | 24.87 GHz | 25.50 GHz | tuning | extracted |
-| coverage_overlap | at least 0 MHz | 350 MHz | 657 MHz | tuning | extracted |
-| span_range0, span_range1 | at least 1.1 GHz | 1.29 and 1.35 GHz | 1.41 and 1.59 GHz | tuning | extracted |
-| buffer_swing | at least 250 mV | 385 mV | 789 mV | tuning | extracted |
-| lo_typ (tt) | at least 250 mV | 790 mV | | vco | extracted |
-| power (tt, 1.2 V) | at most 12 mW | 11.91 mW | | vco | extracted |
-| ldo_regulation (1.08 V) | 0.882 to 0.918 V | 0.901 V | 0.904 V | vco | extracted |
-| pushing | at most 12 MHz | 1.7 MHz | 3.3 MHz | pushing | extracted |
-| startup (1.08 V, 40 runs) | at most 5 ns | 1.31 ns | 3.51 ns | startup | extracted |
-| core_startup (1.08 V) | at most 5 ns | 1.37 ns | 3.56 ns | core_startup | extracted |
-| tap_balance, gate_end_balance | at most 1% | 0.50% and 0.11% | | tank_caps | extracted |
-| ldo_stability | at least 45 deg | 50.6 deg | 83.1 deg | ldo_loop | extracted core as load |
+| coverage_low, union bottom | at most 23.4 GHz | 22.97 GHz | 23.21 GHz | tuning | extracted, c |
+| coverage_high, union top | at least 24.6 GHz | 24.84 GHz | 25.42 GHz | tuning | extracted, c |
+| coverage_overlap | at least 0 MHz | 342 MHz | 663 MHz | tuning | extracted, c |
+| span_range0, span_range1 | at least 1.1 GHz | 1.19 and 1.23 GHz | 1.33 and 1.46 GHz | tuning | extracted, c |
+| buffer_swing | at least 250 mV | 382 mV | 805 mV | tuning | extracted, c |
+| lo_typ (tt) | at least 250 mV | 700 mV | | vco | extracted, c |
+| power (tt, 1.2 V, range 0 mid-tune) | at most 12 mW | 11.00 mW | | vco | extracted, c |
+| power_tuning_ends (tt, 1.2 V, worst of four ends) | at most 12 mW | 11.58 mW | | tuning | extracted, c |
+| ldo_regulation (1.08 V) | 0.882 to 0.918 V | 0.904 V | 0.909 V | vco | extracted, c |
+| pushing | at most 12 MHz | 2.0 MHz | 3.3 MHz | pushing | extracted, c |
+| startup (1.08 V, 40 runs) | at most 5 ns | 1.44 ns | 4.37 ns | startup | extracted, c |
+| core_startup (1.08 V) | at most 5 ns | 2.07 ns | failed at ss_hot, 9.63 ns at ss_cold | core_startup | extracted, rc |
+| tap_balance, gate_end_balance | at most 1% | 0.066% and 0.284% | | tank_caps | extracted, rc |
+| rf_var1, rf_var2, rf_var_end (P to N channels) | at most 1 Ohm | 0 Ohm | | rc_paths | extracted, rc |
+| rf_bank, rf_cs | at most 1 Ohm | 0.94 and 0.89 Ohm | | rc_paths | extracted, rc |
+| rf_dp_drain, rf_dn_drain, rf_gp_gate, rf_gn_gate | at most 1 Ohm | 0.82, 0.92, 0.78 and 0.94 Ohm | | rc_paths | extracted, rc |
+| rf_dp_mim, rf_dn_mim | at most 1 Ohm | 0.59 Ohm | | rc_paths | extracted, rc |
+| ldo_stability | at least 45 deg | 50.6 deg | 83.1 deg | ldo_loop | extracted core (c) as load |
 | bias_stability | at least 45 deg | 71.7 deg | 75.0 deg | bias_loop | schematic |
-| ldo_psrr (1 MHz) | at least 30 dB | 30.4 dB | 38.5 dB | ldo_noise | extracted core as load |
-| phase_noise (1 MHz, worst point) | at most -95 dBc/Hz | -100.05 dBc/Hz | -96.54 dBc/Hz | model | model |
-| phase_noise_stretch | at most -100 dBc/Hz (stretch) | met at ss_cold only | | model | model |
-| model_agreement | at most 1% | 0.31% | 0.999% | model | model |
+| ldo_psrr (1 MHz) | at least 30 dB | 30.4 dB | 38.5 dB | ldo_noise | extracted core (c) as load |
+| buffer_gate_noise (1 MHz) | at most 3 nV/sqrt(Hz) | 1.95 nV/sqrt(Hz) | 2.40 nV/sqrt(Hz) | ldo_noise | extracted core (c) as load |
+| phase_noise (1 MHz, worst point) | at most -95 dBc/Hz | -99.38 dBc/Hz | -96.37 dBc/Hz | model | model |
+| phase_noise_stretch | at most -100 dBc/Hz (stretch) | met at no corner | | model | model |
+| model_agreement | at most 1% | 0.28% | 0.89% | model | model |
 
-The steepest Kvco at 0.1 V steps is 1.88 to 2.25 GHz/V over both ranges and every corner, within the
-design's 2.5 GHz/V (`make kvco`, doc/kvco.md, extracted core, run outside CI), and every row holds at the
-crossed corners (`make crossings`, doc/crossings.md). Two items of the project's own stand open in
-signoff/pending, which CI prints: the supply-step bench runs outside CI because each corner costs about
-1.5 CPU-hours, and only its 1 ns step has figures on this core (18.0 to 22.7 mV on VREG against the design's
-25 mV); and this CI run took 65 minutes, over the 30-minute target.
+Every corner keeps at least 185 MHz between the union's ends and the band's edges (23.21 GHz at tt against
+23.4 GHz, 24.84 GHz at ff_cold against 24.6 GHz). The steepest Kvco at 0.1 V steps is 1.77 to 2.11 GHz/V
+over both ranges and every corner, within the design's 2.5 GHz/V (`make kvco`, doc/kvco.md, extracted core,
+c, run outside CI).
+
+These stand open in signoff/pending, which CI prints:
+
+- core_startup: with its wire resistance the core alone does not start within 10 ns at ss_hot and takes
+  9.63 ns at ss_cold; three recorded attempts did not restore its loop gain, which needs a redesign of the
+  pair (doc/design_notes.md, "Loop gain lost to the wiring").
+- whole_circuit_rc: at tt the core with wire resistance tunes up to 1.06% lower and swings 27% to 45% less
+  than on its capacitance-only extraction (`make rc-record`, doc/rc_record.md), beyond the 0.5% and 5% within
+  which the whole circuit may keep the capacitance-only extraction, so its figures above stand only until
+  the core regains its loop gain and the whole circuit is extracted with wire resistance too.
+- crossed_corner_coverage: at the crossed corners, which sign-off does not run, the union's bottom is
+  23.49 GHz (ss transistors, -20 C, fast passives) and its top 24.59 GHz (ff transistors, 85 C, 1.08 V, slow
+  passives) (`make crossings`, doc/crossings.md, extracted core, c).
+- supply_step_rows: the supply-step bench runs outside CI, because each corner costs about 1.5 CPU-hours, and
+  it has not been run on the redrawn core.
+- model_per_point, model_vreg_at_offset, model_buffer_gate_term, model_pair_flicker_term: parts of the
+  phase-noise model that are not built yet.
 
 sousplit has no clocked logic: the enable and range inverters are part of the analog core, so it owes no
 logic bench, reset test or OpenROAD flow.
@@ -86,9 +110,10 @@ Run the tests (this installs the Python packages that they use):
 The whole sign-off is `make signoff` for the whole circuit and `signoff run signoff/sousplit_core.toml` for
 the drawn core. CI (`.ci/run`) builds everything from source, runs both sign-off configurations side by side,
 prints signoff/pending and each bench's run time, and then runs `make test`. With the core in RF mode and
-extracted, the whole-circuit run is long: on 8 cores the clean-clone run of commit 729c488 took 65 minutes,
-and its transient benches' ngspice times added up to 380 CPU-minutes (the run of commit 00437f5 took 28
-minutes and 154 CPU-minutes; see signoff/pending).
+extracted, the whole-circuit run is long: on 8 cores the clean-clone run of commit b815e92 took 29 minutes
+from start to end, its transient benches' ngspice times added up to 153 CPU-minutes, and the model bench's
+own count came to 14 CPU-minutes over the five corners. The planted faults' reruns are not counted in CPU
+time; their step took 344 s of the whole circuit's run.
 
 ## Tools
 

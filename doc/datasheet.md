@@ -2,9 +2,11 @@
 
 sousplit is a 24 GHz LC VCO hard macro for the LO chain of a 24 GHz ISM transceiver on IHP SG13G2. It runs
 from a single 1.08 V to 1.32 V supply and a 0.9 V reference, tunes over two overlapping ranges that cover
-23.4 GHz to 24.6 GHz at every corner, and drives the switch gates of a mixer's LO port differentially. The
-oscillator core is drawn, and every figure of the tank comes from its extracted layout with the kit's RF
-device models. The phase noise is a model estimate, because ngspice has no periodic noise analysis.
+23.4 GHz to 24.6 GHz at every sign-off corner, and drives the switch gates of a mixer's LO port
+differentially. The oscillator core is drawn, and every figure of the tank comes from its extracted layout
+with the kit's RF device models: capacitance only in the whole circuit's figures, with wire resistance in the
+core's own (see Limitations for what the wire resistance changes). The phase noise is a model estimate,
+because ngspice has no periodic noise analysis.
 
 ## Ports
 
@@ -20,11 +22,13 @@ device models. The phase noise is a model estimate, because ngspice has no perio
 
 ## Operation
 
-Apply VDD and VREF first and let the regulator settle, then raise EN. The core reaches 90% of its final
-swing within about 3.5 ns of EN's 50% point at every corner and mismatch sample that sign-off ran. Pick the
-range with RANGE and steer within it with VTUNE from your PLL's loop filter. The two ranges overlap by at
-least 300 MHz, so a PLL that finds its channel near the edge of one range can always move to the other.
-The outputs sit at VDD and swing by about 0.4 V to 1 V peak differential, so your LO port must be AC coupled.
+Apply VDD and VREF first and let the regulator settle, then raise EN. The output reaches 90% of its final
+swing within 4.4 ns of EN's 50% point at every corner and mismatch sample that sign-off ran (startup bench,
+core extracted c; with the core's wire resistance the slow corners start later or not at all, see
+Limitations). Pick the range with RANGE and steer within it with VTUNE from your PLL's loop filter. The two
+ranges overlap by at least 340 MHz at the sign-off corners, so a PLL that finds its channel near the edge of
+one range can always move to the other. The outputs sit at VDD and swing by about 0.38 V to 0.8 V peak
+differential at the tuning ends, so your LO port must be AC coupled.
 
 The regulator gives the core 0.9 V (VREG) from VREF, and every gate that touches the tank swings between VSS
 and VREG, so the external supply reaches the tank only through the regulator and the buffer. While EN is low,
@@ -70,36 +74,42 @@ bench holds each RF current path to 1 Ohm of wire. Those figures are in the tabl
 ## Characteristics
 
 The table gives each row of the specification over every corner (tt; ss at -20 C and 85 C with 1.08 V; ff at
--20 C and 85 C with 1.32 V; passives with the transistors), with the start-up rows over 8 mismatch samples at
-each corner. The figures come from the whole sign-off run of CI on a clean clone (both configurations,
-commit 729c488). The core is its extracted layout and the other blocks are schematics; the phase noise and
-the model's frequency agreement are model figures. doc/characteristics.md holds the same table with every
-row's full wording, made by `make characteristics`.
+-20 C and 85 C with 1.32 V; passives with the transistors), with the start-up row of the whole circuit over 8
+mismatch samples at each corner. The figures come from the whole sign-off run of CI on a clean clone of commit
+b815e92 (both configurations). In the whole circuit's rows the core is its extracted layout with capacitance
+only and the other blocks are schematics. The core's own rows (start-up of the core alone, the tank-pin
+balance) use its extraction with wire resistance. The phase noise and the model's frequency agreement are
+model figures. doc/characteristics.md holds the same table with every row's full wording, made by
+`make characteristics`.
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|---|
-| Lowest frequency of both ranges | at most 23.4 | 22.81 | 23.02 | 23.02 | GHz |
-| Highest frequency of both ranges | at least 24.6 | 24.87 | 25.29 | 25.50 | GHz |
-| Overlap of the ranges | at least 0 | 350 | 512 | 657 | MHz |
-| Span of range 0 | at least 1.1 | 1.29 | 1.36 | 1.41 | GHz |
-| Span of range 1 | at least 1.1 | 1.35 | 1.43 | 1.59 | GHz |
-| LO output, least of the four tuning ends, peak differential | at least 250 | 385 | 629 | 789 | mV |
-| LO output, range 0, mid-tune | at least 250 (tt) | | 790 | | mV |
-| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 1.7 | 1.7 | 3.3 | MHz |
-| Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.31 | 1.88 | 3.51 | ns |
-| Start-up of the core alone, 1.08 V | at most 5 | 1.37 | 1.98 | 3.56 | ns |
-| VREG in steady oscillation, 1.08 V | 0.882 to 0.918 | 0.901 | 0.902 | 0.904 | V |
-| Total power, 1.2 V | at most 12 (tt) | | 11.91 | | mW |
+| Lowest frequency of both ranges | at most 23.4 | 22.97 | 23.21 | 23.21 | GHz |
+| Highest frequency of both ranges | at least 24.6 | 24.84 | 25.24 | 25.42 | GHz |
+| Overlap of the ranges | at least 0 | 342 | 525 | 663 | MHz |
+| Span of range 0 | at least 1.1 | 1.19 | 1.26 | 1.33 | GHz |
+| Span of range 1 | at least 1.1 | 1.23 | 1.30 | 1.46 | GHz |
+| LO output, least of the four tuning ends, peak differential | at least 250 | 382 | 637 | 805 | mV |
+| LO output, range 0, mid-tune | at least 250 (tt) | | 700 | | mV |
+| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 2.0 | 2.0 | 3.3 | MHz |
+| Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.44 | 2.20 | 4.37 | ns |
+| Start-up of the core alone, 1.08 V (wire resistance) | at most 5 | 2.07 | 3.69 | failed at ss_hot | ns |
+| VREG in steady oscillation, 1.08 V | 0.882 to 0.918 | 0.904 | 0.905 | 0.909 | V |
+| Total power, 1.2 V, range 0 mid-tune | at most 12 (tt) | | 11.00 | | mW |
+| Total power, 1.2 V, worst of the four tuning ends | at most 12 (tt) | | 11.58 | | mW |
 | Regulator phase margin, every load | at least 45 | 50.6 | 53.9 | 83.1 | deg |
 | Regulator rejection from VDD at 1 MHz | at least 30 | 30.4 | 35.9 | 38.5 | dB |
+| Common noise of the buffer's input gates at 1 MHz | at most 3 | 1.95 | 2.14 | 2.40 | nV/sqrt(Hz) |
 | Bias loop phase margin | at least 45 | 71.7 | 73.7 | 75.0 | deg |
-| Phase noise at 1 MHz, worst point (model) | at most -95 | -100.05 | -98.92 | -96.54 | dBc/Hz |
-| Model frequency against the transistors (model) | at most 1 | 0.31 | 0.69 | 0.999 | % |
-| Extracted tap capacitance, DP against DN | at most 1 | | 0.50 | | % |
-| Extracted gate-end capacitance, GP against GN | at most 1 | | 0.11 | | % |
+| Phase noise at 1 MHz, worst point (model) | at most -95 | -99.38 | -98.75 | -96.37 | dBc/Hz |
+| Model frequency against the transistors (model) | at most 1 | 0.28 | 0.69 | 0.89 | % |
+| Extracted tap capacitance, DP against DN | at most 1 | | 0.066 | | % |
+| Extracted gate-end capacitance, GP against GN | at most 1 | | 0.284 | | % |
 
-The phase noise meets the -100 dBc/Hz stretch goal at ss_cold only (-100.05 dBc/Hz) and misses it at the
-other corners. The total power meets its limit by 0.09 mW (see Limitations).
+The start-up of the core alone misses its limit at the slow corners: with its wire resistance the core does
+not start within the bench's 10 ns at ss_hot and takes 9.63 ns at ss_cold (see Limitations). The phase noise
+misses the -100 dBc/Hz stretch goal at every corner (best -99.38 dBc/Hz, at ss_cold). The power is read after
+the supply current has settled: 0.42 mW under the limit at the worst tuning end.
 
 ## Tuning
 
@@ -112,37 +122,47 @@ VTUNE one threshold lower, the upper half. Kvco is least in the first and last 0
 which your loop's design should allow for. Those points are read 3 ns to 4 ns after EN, so they can differ
 from the tuning bench by a few MHz.
 
-![Tuning curves at every corner (extracted core, make kvco)](kvco.png)
+![Tuning curves at every corner (core extracted c, make kvco)](kvco.png)
 
 ## Phase noise
 
 The phase noise comes from the model bench (doc/model.md), which runs .ac, .noise and three short transients
-of the whole circuit with the extracted core at each corner. It is an estimate, because ngspice has no
-periodic noise analysis. The worst point lies in range 1 near VTUNE 0.775 V at every corner, where the tap
-groups step. The tank's own noise (Leeson term) is the largest term at the slow corners and the noise of
-VREG through the core's sensitivity to it at tt and the fast corners; the noise of the tuning follower's
-output VTS lies 2 to 9 dB below the largest term. VTUNE is taken as noiseless, so add your loop filter's noise through Kvco.
+of the whole circuit with the extracted core (capacitance only) at each corner. It is an estimate, because
+ngspice has no periodic noise analysis. In the CI run of commit b815e92 the worst point lies in range 1 near
+VTUNE 0.775 V at every corner, where the tap groups step. The tank's own noise (Leeson term) is the largest
+term at the slow corners and the noise of VREG through the core's sensitivity to it at tt and the fast
+corners; the noise of the tuning follower's output VTS lies 1.7 to 8.0 dB below the largest term. VTUNE is
+taken as noiseless, so add your loop filter's noise through Kvco.
 
 ![Phase noise at tt with its terms (model, make plots)](phase_noise.png)
 
 ## Start-up
 
-![Start-up at tt and 1.08 V, range 0, VTUNE 0.1 V (extracted core, make plots)](startup.png)
+![Start-up at tt and 1.08 V, range 0, VTUNE 0.1 V (core extracted c, make plots)](startup.png)
 
 ## Limitations
 
-- Total power at tt and 1.2 V is 11.91 mW against the 12 mW limit, read at 25 to 30 ns of the vco run,
-  after the buffer's bias settles; the margin is under 1%. A 44 um enable device measured 11.42 mW on the
-  previous tank (vco bench, tt, extracted core) and is the next step if the power must come down.
-- At the crossed corners, which sign-off does not run (`make crossings`, doc/crossings.md, extracted core),
-  every row holds, but with less margin: the bottom of range 0 sits at 23.28 GHz with ss transistors at
-  -20 C and fast passives (120 MHz inside the limit), and the top of range 1 at 24.69 GHz with ff
-  transistors at 85 C, 1.08 V and slow passives (90 MHz inside).
-- The lead inductance of the tank pins is an estimate lumped at the pins (16 pH at each tap, 19 pH at each
-  gate end), because the extraction holds capacitance only.
-- The supply-step figures on the extracted core cover only the 1 ns step from 1.08 V to 1.32 V: VREG
-  moves by 18.0 to 22.7 mV over the five corners against the design's 25 mV target, and the output stays
-  above 521 mV (supply_step bench through `signoff sim`, outside CI). The 100 ns ramp was run to its end on
-  the schematic core of the first design only.
+- The drawn core does not keep its loop gain once its wire resistance is extracted. On that extraction the
+  core alone does not start within 10 ns at ss_hot and takes 9.63 ns at ss_cold, against 5 ns, while it
+  starts in 2.07 ns to 3.69 ns at tt and the fast corners (core_startup bench, CI run of commit b815e92).
+  The whole circuit's figures in this datasheet use the capacitance-only extraction. At tt the wire
+  resistance lowers the frequency by up to 1.06% and the output swing by 27% to 45% at the four tuning ends
+  (`make rc-record`, doc/rc_record.md). Every whole-circuit figure above stands only until the core regains
+  its loop gain, which needs a redesign of the pair; signoff/pending lists this.
+- The limit on total power applies at tt and 1.2 V, where the worst tuning end reads 11.58 mW. At the other
+  corners the circuit draws more with fast transistors and 1.32 V: the tuning bench read up to 16.04 mW at
+  ff_cold and 1.32 V (range 1, VTUNE 1.0 V, same CI run). At ss_hot, ff_cold and ff_hot the supply current
+  still moved by up to 0.046 mW over the read window, more than the 0.03 mW that the bench allows, so the
+  bench voided its power figure there; no power row applies at those corners.
+- At the crossed corners, which sign-off does not run (`make crossings`, doc/crossings.md, core extracted
+  c), the band is missed at both ends: the union's bottom is 23.49 GHz with ss transistors at -20 C and fast
+  passives, and its top is 24.59 GHz with ff transistors at 85 C, 1.08 V and slow passives. Every other row
+  that the record reads holds there.
+- The lead inductance of the tank pins is an estimate lumped at the pins (27 pH at each tap, 21 pH at GP and
+  19.5 pH at GN), because neither extraction holds inductance.
+- The supply step has not been run on the redrawn core. On the previous drawn core the 1 ns step from
+  1.08 V to 1.32 V moved VREG by 18.0 to 22.7 mV over the five corners against the design's 25 mV target,
+  with the output above 521 mV (supply_step bench through `signoff sim`, outside CI). The 100 ns ramp was
+  run to its end on the schematic core of the first design only.
 - The outputs are centred on VDD. With VDD at 1.32 V they peak near 1.8 V, so your LO port must be AC
   coupled. Inside the macro only the drain junctions see this.

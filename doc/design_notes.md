@@ -569,6 +569,13 @@ kinds make their thermal noise in .noise (hand runs). The common noise is 1.95 t
 corners (own row buffer_gate_noise, at most 3). Start-up at ss_hot with no mismatch sample rose from 3.26 ns
 to 3.85 ns, from the lower resistors' load on the taps.
 
+**Supply current still moving away from tt.** In the CI run of commit b815e92 the tuning bench voided
+its power figure at ss_hot, ff_cold and ff_hot, because the supply current moved by up to 0.046 mW over a
+read window against the 0.03 mW it allows (0.018 to 0.046 mW at ss_hot, 0.020 to 0.039 mW at ff_cold and
+0.027 to 0.037 mW at ff_hot), while at tt it moved by at most 0.011 mW and the worst end read 11.58 mW. The
+power rows apply at tt only, so no row fails; ff_cold draws up to 16.04 mW at 1.32 V (range 1, VTUNE 1.0 V).
+The cause of the slow drift has not been looked into.
+
 ## Testbenches
 
 **Measures of an earlier run not found.** A `meas` result lives in the plot of its own transient, so the

@@ -57,38 +57,39 @@ point, which assumes that the swing is limited by the pair's voltage range rathe
 
 ## Figures
 
-Made by the model bench at each corner in the whole sign-off run of CI on a clean clone (commit 729c488), on
-the extracted core with the tap groups on the follower of VTUNE (view: model).
+Made by the model bench at each corner in the whole sign-off run of CI on a clean clone (commit b815e92), on
+the redrawn core extracted with capacitance only, with the tap groups on the follower of VTUNE (view: model).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Phase noise at 1 MHz, worst point (dBc/Hz) | -98.92 | -100.05 | -98.57 | -97.69 | -96.54 |
-| Leeson term (dBc/Hz) | -105.31 | -102.66 | -101.15 | -108.01 | -105.65 |
-| VREG term (dBc/Hz) | -102.08 | -121.55 | -108.67 | -99.06 | -98.05 |
-| Follower term, through VTS (dBc/Hz) | -105.87 | -104.73 | -104.51 | -107.33 | -106.66 |
-| Varactor bias and ladder term (dBc/Hz) | -109.84 | -109.84 | -108.87 | -110.74 | -109.16 |
-| Reference term, through VREF_F (dBc/Hz) | -121.95 | -144.72 | -132.05 | -114.73 | -113.99 |
-| Loaded Q | 9.33 | 9.43 | 9.56 | 9.19 | 9.30 |
-| Noise factor | 1.71 | 1.78 | 1.87 | 1.71 | 1.93 |
-| Signal power (mW) | 0.85 | 0.39 | 0.41 | 1.34 | 1.22 |
+| Phase noise at 1 MHz, worst point (dBc/Hz) | -98.75 | -99.38 | -98.22 | -97.44 | -96.37 |
+| Leeson term (dBc/Hz) | -105.09 | -102.19 | -100.59 | -107.61 | -105.24 |
+| VREG term (dBc/Hz) | -102.19 | -118.32 | -113.54 | -98.89 | -98.02 |
+| Follower term, through VTS (dBc/Hz) | -105.30 | -103.89 | -103.67 | -106.82 | -106.05 |
+| Varactor bias and ladder term (dBc/Hz) | -109.27 | -108.99 | -108.03 | -110.23 | -108.56 |
+| Reference term, through VREF_F (dBc/Hz) | -122.06 | -141.48 | -136.92 | -114.55 | -113.96 |
+| Loaded Q | 8.75 | 8.88 | 9.01 | 8.57 | 8.73 |
+| Noise factor | 1.81 | 1.89 | 1.99 | 1.85 | 2.10 |
+| Signal power (mW) | 0.97 | 0.42 | 0.43 | 1.52 | 1.37 |
 | VREG noise at 1 MHz (nV/√Hz) | 3.69 | 3.47 | 4.58 | 3.04 | 4.04 |
-| VREG sensitivity, transient pair (GHz/V) | -3.07 | -0.55 | -1.60 | -4.94 | -4.17 |
-| Least start-up margin Gm·Rp | 1.89 | 1.58 | 1.47 | 2.32 | 2.09 |
-| Transient frequency, range 0, mid-tune (GHz) | 23.710 | 23.653 | 23.715 | 23.456 | 23.489 |
-| Model frequency there (GHz) | 23.547 | 23.417 | 23.552 | 23.383 | 23.414 |
-| Model against transient (%) | 0.69 | 1.00 (0.999) | 0.68 | 0.31 | 0.32 |
-| CPU time of the run (s) | 334 | 355 | 298 | 357 | 311 |
+| VREG sensitivity, transient pair (GHz/V) | -3.05 | 0.54 | -0.93 | -5.10 | -4.23 |
+| Least start-up margin Gm·Rp | 1.71 | 1.43 | 1.33 | 2.10 | 1.89 |
+| Transient frequency, range 0, mid-tune (GHz) | 23.819 | 23.689 | 23.747 | 23.592 | 23.628 |
+| Model frequency there (GHz) | 23.655 | 23.477 | 23.616 | 23.513 | 23.562 |
+| Model against transient (%) | 0.69 | 0.89 | 0.55 | 0.33 | 0.28 |
+| CPU time of the run (s) | 163 | 154 | 139 | 194 | 174 |
 
 The worst point is range 1 at VTUNE 0.775 V at every corner, where the tap groups step. The Leeson term is
 the largest at the slow corners and the VREG term at tt and the fast corners; the follower's term through
-VTS lies 2 to 9 dB below the largest. The -100 dBc/Hz stretch goal is met at ss_cold only. The model's
-frequency meets the 1% agreement with no margin at ss_cold (design notes, "Model frequency 1% low at
-ss_cold").
+VTS lies 1.7 to 8.0 dB below the largest. The -100 dBc/Hz stretch goal is met at no corner (best
+-99.38 dBc/Hz, at ss_cold). The model's frequency agreement is at most 0.89%, at ss_cold. The model has no
+term yet for the buffer's input gate bias or the pair's own low-frequency noise, and reads its swing at one
+setting (signoff/pending, model items).
 
 ## Planted fault
 
 The fault ldo_vref_filter_cap_missing leaves the LDO's VREF filter capacitor out of its schematic. On a patched
 copy at tt, on an earlier core, the model gave 43.7 nV/√Hz at VREG and -76.5 dBc/Hz at the worst point (VREG
 term -77.8 dBc/Hz, reference term -82.4 dBc/Hz), so the phase_noise row fails, while the frequency agreement
-stayed at 0.20%. In the CI run of commit 729c488 the patched copy gave -74.38 to -89.98 dBc/Hz over the five
+stayed at 0.20%. In the CI run of commit b815e92 the patched copy gave -74.24 to -88.35 dBc/Hz over the five
 corners, and signoff counted the fault as caught by phase_noise.
