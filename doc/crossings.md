@@ -3,8 +3,8 @@
 The sign-off corners move the passives with the transistors and put the fast corners at the high supply.
 The specification's ranges also allow the crossings below, so `make crossings` runs each block's shortest
 bench once at each of them, outside CI, through `signoff sim` on signoff/records.toml, which holds the
-crossings as corners. The core is the extracted layout (capacitance only) and the other blocks are schematics, with no
-mismatch, at the crossing's supply.
+crossings as corners. The core is the extracted layout (capacitance only) and the other blocks are
+schematics, with no mismatch, at the crossing's supply.
 
 | Crossing | MOS | Resistors, capacitors | Temperature | Supply |
 |---|---|---|---|---|
