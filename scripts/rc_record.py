@@ -49,16 +49,17 @@ def read_points(log):
 
 
 def run(variant):
-    """One tuning run at tt through signoff, and its points."""
+    """One tuning run at tt through signoff: its points and the largest VREG drift that it printed."""
     folder = RUNS / variant
     command = ["signoff", "sim", CONFIGS[variant], "tuning", "--corner", "tt", "--samples", "0", "--out", str(folder)]
     print(f"  {variant}: {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (RUNS / f"{variant}.log").write_text(result.stdout + result.stderr)
-    points = folder_points(folder)
+    log = run_log(folder)
+    points = read_points(log)
     counted = sum(freq is not None for freq, _ in points.values())
     print(f"  {variant}: signoff exited with {result.returncode}, {counted} of 4 frequencies", flush=True)
-    return points
+    return points, largest_drift(log)
 
 
 def largest_drift(log):
@@ -66,11 +67,6 @@ def largest_drift(log):
     drifts = [field(match.group(3), "vreg_drift_mv") for match in POINT.finditer(log)]
     drifts = [drift for drift in drifts if drift is not None]
     return max(drifts) if drifts else None
-
-
-def folder_drift(folder):
-    logs = sorted(folder.glob("spec/tuning/*/run.log"))
-    return largest_drift(logs[0].read_text()) if logs else None
 
 
 def settling(drifts):
@@ -84,12 +80,10 @@ def settling(drifts):
     return lines
 
 
-def folder_points(folder):
-    """The points of the run log under a run folder, every figure failed where there is none."""
+def run_log(folder):
+    """The tuning bench's run log under a run folder, or nothing, in which every figure reads failed."""
     logs = sorted(folder.glob("spec/tuning/*/run.log"))
-    if not logs:
-        return {end: (None, None) for end in ENDS}
-    return read_points(logs[0].read_text())
+    return logs[0].read_text() if logs else ""
 
 
 def layout_commit():
@@ -164,8 +158,9 @@ def main():
     RUNS.mkdir(parents=True, exist_ok=True)
     print("running the tuning bench at tt with the core extracted c and rc, side by side", flush=True)
     with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(CONFIGS, pool.map(run, CONFIGS)))
-    drifts = {variant: folder_drift(RUNS / variant) for variant in CONFIGS}
+        runs = dict(zip(CONFIGS, pool.map(run, CONFIGS)))
+    results = {variant: points for variant, (points, _) in runs.items()}
+    drifts = {variant: drift for variant, (_, drift) in runs.items()}
     write_record(results, layout_commit(), drifts)
     print(f"wrote {RECORD.relative_to(ROOT)}")
     failed = sum(value is None for points in results.values() for point in points.values() for value in point)
