@@ -22,6 +22,8 @@ meas tran vreg_early avg xdut.vreg from=25n to=27.5n
 meas tran vreg_late avg xdut.vreg from=27.5n to=30n
 meas tran vref_f_avg avg xdut.xopen.vref_f from=25n to=30n
 meas tran isup avg vsup#branch from=25n to=30n
+meas tran isup_early avg vsup#branch from=25n to=27.5n
+meas tran isup_late avg vsup#branch from=27.5n to=30n
 meas tran vsup_avg avg vdd_src from=25n to=30n
 meas tran gp_max max xdut.xopen.gp from=25n to=30n
 meas tran gn_max max xdut.xopen.gn from=25n to=30n
@@ -32,8 +34,11 @@ meas tran vref_f_start find xdut.xopen.vref_f at=0
 let drift_mv = 1000*(vreg_late-vreg_early)
 let ref_err_mv = 1000*(vref_f_start-vref_f_avg)
 let settled = abs(drift_mv) <= 1 & abs(ref_err_mv) <= 1
+* the supply current's test is the tuning bench's, 0.03 mW between the window's halves
+let power_drift = 1000*abs(isup_late-isup_early)*vsup_avg
 echo "vreg_drift_mv = $&drift_mv"
 echo "vref_f_settle_mv = $&ref_err_mv"
+echo "power_drift_mw = $&power_drift"
 if settled
   let vout_pk = 500*(vout_max-vout_min)
   let power = -1000*isup*vsup_avg
@@ -44,7 +49,12 @@ if settled
   let gate_pk = vecmax(gate_ends)
   echo "vout_pk_mv = $&vout_pk"
   echo "vreg_v = $&vreg_avg"
-  echo "power_mw = $&power"
+  if power_drift <= 0.03
+    echo "power_mw = $&power"
+  else
+    echo "vco: supply current not settled in the read window, power void"
+    echo "power_mw = failed"
+  end
   echo "f_ghz = $&f_osc"
   echo "vref_f_v = $&vref_f_avg"
   echo "gate_pk_v = $&gate_pk"

@@ -574,7 +574,10 @@ its power figure at ss_hot, ff_cold and ff_hot, because the supply current moved
 read window against the 0.03 mW it allows (0.018 to 0.046 mW at ss_hot, 0.020 to 0.039 mW at ff_cold and
 0.027 to 0.037 mW at ff_hot), while at tt it moved by at most 0.011 mW and the worst end read 11.58 mW. The
 power rows apply at tt only, so no row fails; ff_cold draws up to 16.04 mW at 1.32 V (range 1, VTUNE 1.0 V).
-The cause of the slow drift has not been looked into.
+The cause of the slow drift has not been looked into. The vco bench read its power with no test of the supply current,
+so it now voids power_mw on the tuning bench's 0.03 mW test too: at tt the current moved by 0.0020 mW
+over its 25 to 30 ns window and the power row read 11.00 mW as before (`signoff sim signoff/sousplit.toml vco
+--corner tt`; the bench was not rerun at the other corners, where no power row applies).
 
 ## Testbenches
 
