@@ -42,7 +42,7 @@ ikick dn dp pulse(0 {kick_amp} {en_at+en_edge/2} 2p 2p 4p 1)
 set num_threads=1
 * disable ngspice's transient fallback, so that an unconverged operating point fails the run
 optran 1 1 1 0 1n 0
-save dp dn en vreg
+save dp dn en vreg vreg_src#branch
 
 * size the kick with EN held low
 * Read the peaks from 10 ps on, because the RF models move off their operating point for the first few
@@ -58,6 +58,9 @@ reset
 tran 1p 0.5n 0 1p
 let vtap = v(dp)-v(dn)
 meas tran kick_peak max vtap from=10p to=0.5n
+* the core's current from VREG with EN low, which the replica carries
+meas tran i_idle avg vreg_src#branch from=0.3n to=0.5n
+set i_idle = $&i_idle
 let kick_mv = 1000*kick_peak
 set kick_mv = $&kick_mv
 echo "kick_mv = $kick_mv"
@@ -80,6 +83,25 @@ let t_start = 1e9*(t90-t_en50)
 let tap_pk = 500*(vtap_max-vtap_min)
 echo "tap_pk_mv = $&tap_pk"
 
+* the oscillating core's current from VREG over the last nanosecond, in two halves to see that it is steady
+meas tran i_osc avg vreg_src#branch from=9n to=10n
+meas tran i_osc_early avg vreg_src#branch from=9n to=9.5n
+meas tran i_osc_late avg vreg_src#branch from=9.5n to=10n
+meas tran vtap_early_max max vtap from=9n to=9.5n
+meas tran vtap_early_min min vtap from=9n to=9.5n
+meas tran vtap_late_max max vtap from=9.5n to=10n
+meas tran vtap_late_min min vtap from=9.5n to=10n
+let i_drift_ma = 1000*(i_osc_early-i_osc_late)
+let tap_step_pct = 100*((vtap_late_max-vtap_late_min)/(vtap_early_max-vtap_early_min)-1)
+* the source's branch current flows into its positive terminal, so the core's draw is its negative
+let idle_ma = -1000*$i_idle
+let osc_ma = -1000*i_osc
+let step_ma = osc_ma-idle_ma
+echo "idle_current_ma = $&idle_ma"
+echo "osc_current_ma = $&osc_ma"
+echo "osc_current_drift_ma = $&i_drift_ma"
+echo "tap_step_pct = $&tap_step_pct"
+
 * judge the start
 * A core that never starts has a target near zero that the kick alone crosses, at about 0 ns. So the
 * figure stands only with at least 100 mV peak across the taps at the end and a crossing after EN.
@@ -94,6 +116,17 @@ else
     echo "core_startup: kick not sized to 1 mV, figure void"
   end
   echo "startup_ns = failed"
+end
+
+* The load step that the regulator takes at enable: the oscillating core's current less the replica's, as
+* the architecture budgets it. It stands only for a core that started and oscillates steadily: amplitude
+* within 1% and current within 0.02 mA between the halves of the last nanosecond.
+let steady = abs(tap_step_pct) <= 1 & abs(i_drift_ma) <= 0.02
+if kicked & started & steady
+  echo "enable_step_ma = $&step_ma"
+else
+  echo "core_startup: the core is not oscillating steadily over the last nanosecond, so the load step is void"
+  echo "enable_step_ma = failed"
 end
 rusage totalcputime
 .endc

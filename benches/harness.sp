@@ -9,7 +9,7 @@
 * defaults for a hand run; the deck and the corner override them
 .param vdd=1.2 vdd_min=1.08 vdd_max=1.32 vtune_min=0.1 vtune_max=1.0
 .param supply_pick=0 tune_pick=2 range_pick=0 enable_on=1
-.param en_at=100p en_edge=30p kick_amp=0
+.param en_at=100p en_edge=30p kick_amp=0 en_from=0
 .param step_at=1 step_edge=1n step_size=0
 
 * supply, tuning, range and enable levels picked by number
@@ -32,7 +32,8 @@ vtune vtune_src 0 {vtune_set}
 rtune vtune_src vtune 1k
 vrange range_src 0 {range_set}
 rrange range_src range 1k
-ven en_src 0 pwl(0 0 {en_at} 0 {en_at+en_edge} {en_end})
+* EN starts at en_from times the supply, so en_from=1 starts a run enabled from its operating point
+ven en_src 0 pwl(0 {en_from*vsup} {en_at} {en_from*vsup} {en_at+en_edge} {en_end})
 ren en_src en 100
 
 xdut vdd 0 vref vtune range en outp outn sousplit

@@ -25,7 +25,8 @@ meas tran vref_f_idle find xdut.xopen.vref_f at=0.45n
 set vreg_idle = $&vreg_idle
 set vref_f_idle = $&vref_f_idle
 let kick_new = 100u*1m/tap_peak
-alterparam kick_amp=$&kick_new
+set kick_new = $&kick_new
+alterparam kick_amp=$kick_new
 reset
 tran 1p 0.5n 0 1p
 let vtap = v(xdut.xopen.dp)-v(xdut.xopen.dn)
@@ -34,44 +35,96 @@ let kick_mv = 1000*kick_peak
 set kick_mv = $&kick_mv
 echo "kick_mv = $kick_mv"
 
-* start the core from the settled point
+* the final amplitude, from a run that starts enabled with the regulator settled at that operating point
+* A kick of about 150 mV across the taps brings the oscillation near its amplitude at once, so the last
+* nanosecond of 2 ns reads it; the test below voids a reading that still moves.
+let kick_ref = 150*$kick_new
+alterparam kick_amp=$&kick_ref
+alterparam en_from=1
 alterparam enable_on=1
 reset
-* The final amplitude is read at 6 to 7 ns. It still sags by about 1% to 10 ns (vco deck at tt), so the
-* 90% point is read against a slightly larger amplitude and comes a little later than at 10 ns.
-tran 1p 7n 0 1p
+tran 1p 2n 0 1p
 let vout = v(outp)-v(outn)
-meas tran vout_max max vout from=6n to=7n
-meas tran vout_min min vout from=6n to=7n
-let target = 0.45*(vout_max-vout_min)
-* Preset t90 so that a target the output never reaches leaves it before EN, which voids the figure below.
-let t90 = 0
-meas tran t90 when vout=target rise=1
+meas tran vreg_enabled find xdut.vreg at=0
+meas tran ref_max max vout from=1n to=2n
+meas tran ref_min min vout from=1n to=2n
+meas tran ref_early_max max vout from=1n to=1.5n
+meas tran ref_early_min min vout from=1n to=1.5n
+meas tran ref_late_max max vout from=1.5n to=2n
+meas tran ref_late_min min vout from=1.5n to=2n
+let ref_pk = 500*(ref_max-ref_min)
+let ref_step_pct = 100*((ref_late_max-ref_late_min)/(ref_early_max-ref_early_min)-1)
+echo "final_pk_mv = $&ref_pk"
+echo "final_step_pct = $&ref_step_pct"
+echo "vreg_enabled_v = $&vreg_enabled"
+set ref_pk = $&ref_pk
+set ref_step_pct = $&ref_step_pct
+set vreg_enabled = $&vreg_enabled
+
+* start the core from the settled point with EN low
+alterparam kick_amp=$kick_new
+alterparam en_from=0
+reset
+tran 1p 6n 0 1p
+let vout = v(outp)-v(outn)
 meas tran vref_f_start find xdut.xopen.vref_f at=0
 meas tran vreg_start find xdut.vreg at=0
+meas tran vreg_end avg xdut.vreg from=5.5n to=6n
 let ref_err_mv = 1000*(vref_f_start-$vref_f_idle)
 let vreg_err_mv = 1000*(vreg_start-$vreg_idle)
+let vreg_sag_mv = 1000*($vreg_enabled - vreg_end)
 echo "vref_f_settle_mv = $&ref_err_mv"
 echo "vreg_settle_mv = $&vreg_err_mv"
+echo "vreg_sag_mv = $&vreg_sag_mv"
 
 * time runs from EN's 50% point
 meas tran vsup_start find vdd_src at=0
 let en_half = vsup_start/2
 meas tran t_en50 when en=en_half rise=1
-let t_start = 1e9*(t90-t_en50)
-let out_pk = 500*(vout_max-vout_min)
+
+* The 90% point is where the output's envelope last stands below 90% of the final amplitude: the end of
+* the last window of 45 ps, a little more than one period of the lowest frequency, whose half peak to peak
+* is under it. A start that sags below 90% again as the regulator droops therefore counts from its
+* recovery, and one that has not recovered by the run's end does not count.
+let target = 0.9*$ref_pk / 1000
+let window = 45p
+let t_end = 6n
+let t_low = t_en50
+let t_from = t_en50
+let t_to = t_from+window
+while t_to <= t_end
+  meas tran win_max max vout from=$&t_from to=$&t_to
+  meas tran win_min min vout from=$&t_from to=$&t_to
+  if (win_max-win_min)/2 < target
+    let t_low = t_to
+  end
+  let t_from = t_to
+  let t_to = t_from+window
+end
+meas tran out_max max vout from=5.5n to=6n
+meas tran out_min min vout from=5.5n to=6n
+let out_pk = 500*(out_max-out_min)
+let out_pct = 100*out_pk / $ref_pk
+let t_start = 1e9*(t_low-t_en50)
 echo "out_pk_mv = $&out_pk"
+echo "out_final_pct = $&out_pct"
 
 * judge the start
-* A circuit that never starts has a target near zero that the kick alone crosses, at about 0 ns. So the
-* figure stands only with at least 250 mV peak at the output at the end and a crossing after EN.
+* The figure stands only with a final amplitude of at least 250 mV peak that is steady within 2% over its
+* read window, and with an envelope that rose above 90% of it after EN and stayed there for the last 0.5 ns
+* of the run, so a start later than 5.5 ns prints failed.
 let settled = abs(ref_err_mv) <= 1 & abs(vreg_err_mv) <= 1 & abs($kick_mv - 1) <= 0.05
-let started = out_pk >= 250 & t90 > t_en50
-if settled & started
+let final_ok = $ref_pk >= 250 & abs($ref_step_pct) <= 2
+let started = t_low > t_en50 & t_low <= t_end-0.5n
+if settled & final_ok & started
   echo "startup_ns = $&t_start"
 else
   if settled
-    echo "startup: output under 250 mV peak at the end or no rise after EN, so the circuit did not start"
+    if final_ok
+      echo "startup: the output was not above 90% of its final amplitude for the run's last 0.5 ns"
+    else
+      echo "startup: no steady final amplitude of at least 250 mV peak from the enabled run"
+    end
   else
     echo "startup: reference, regulator or kick not as required, figure void"
   end

@@ -5,7 +5,7 @@ The plan of sousplit was reviewed before design by reviewers who had no part in 
 cases through the plan by hand, recomputed its budgets against the kit's model cards and reported only faults
 that they could show. A second reading of the plan and specification added case R1. After the first circuit
 landed, a reviewer who had no part in it read the amended plan and the first circuit's netlists and found DR11
-to DR15, and running the first circuit as a user would found cases C1 to C4. A review of the drawn core and
+to DR15, and running the circuit as a user would found cases C1 to C5. A review of the drawn core and
 the model found DR16 to DR22. The table keeps each finding, its
 fix and the run that covers it. "Schematic" means the run simulated the leaf cells' xschem netlists with
 estimated wire loads; "extracted" means the core came from its drawn layout, extracted for capacitance only
@@ -215,6 +215,12 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - The ldo_loop bench loads the LDO with the whole circuit at EN high and EN low as well as with 10% and
        150% ideal loads, and prints every margin under pm_deg.
      - Row ldo_stability.
+   * - C5
+     - With wire resistance the replica reached VREG, VSS and REP through 40 Ohm lanes, drew 2.0 mA against
+       5.5 mA, and VREG sagged after enable.
+     - breaks startup in silicon
+     - Sheets and via arrays on all three.
+     - Rows enable_step and startup_rc.
 
 Changes to the plan made during design
 --------------------------------------

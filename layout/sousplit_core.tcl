@@ -605,7 +605,7 @@ foreach net $lanes {
 foreach net $lanes {
     rect metal4 -$x_edge [expr {$lane($net)-0.2}] $x_edge [expr {$lane($net)+0.2}]
 }
-foreach net {VTUNE VREG EN RANGE} {
+foreach net {VTUNE EN RANGE} {
     pin $net metal4 -$x_edge [expr {$lane($net)-0.2}] [expr {-$x_edge+0.6}] [expr {$lane($net)+0.2}]
 }
 
@@ -778,23 +778,75 @@ foreach {name type w nf length upper lower gate_net ring} $logic {
     foreach {xv yv net} [list $x_upper $y_upper $upper $x_lower $y_lower $lower $x_ring $y_row $ring] {
         if {[info exists lane($net)]} { drop $xv $yv $net }
     }
-    set where_row($name) [list $x_lower $y_lower]
+    set where_row($name) [list $info $nf $y_upper $y_lower]
     set x [expr {$x+$width+4.2}]
 }
 
-# replica source node between its two devices
-set y_rep [expr {$y_row-[half $tallest]-1.3}]
-lassign $where_row(m4) x4 y4
-lassign $where_row(m5) x5 y5
-rect metal4 [expr {$x4-0.2}] [expr {$y_rep-0.2}] [expr {$x5+0.2}] [expr {$y_rep+0.2}]
-foreach xv [list $x4 $x5] yv [list $y4 $y5] {
-    rect metal5 [expr {$xv-0.2}] [expr {$y_rep-0.2}] [expr {$xv+0.2}] $yv
-    cut via4 $xv $y_rep 0.4
+# The replica carries the oscillating core's current, about 6.5 mA, so each of its three connections is a
+# sheet with a via on every strip: its 0.4 um tracks and lanes alone put about 40 Ohm in each (rc extraction)
+# and the replica drew 2 mA instead of 6.5 mA. Metal5 over the lower halves of M4 and M5 joins their REP
+# strips; metal5 over M4's upper half rises to a TopMetal1 band that runs to the VREG pin at the left edge,
+# and metal5 over M5's upper half rises to a TopMetal1 sheet that joins the VSS strap over the lanes.
+# Each strip also takes via2 and via3 along its own half of the device onto a metal4 plate that covers
+# that half and its track, and via4 on the plate over the guard ring as well as on the track.
+proc replica_sheet {where strips_y y1 y2} {
+    lassign $where info nf
+    lassign $info x0 spacing yc
+    set first [expr {$strips_y eq "upper" ? 0 : 1}]
+    set side [expr {$strips_y eq "upper" ? 1 : -1}]
+    set y_track [lindex $where [expr {$strips_y eq "upper" ? 2 : 3}]]
+    set reach 0.815
+    set y_ring [expr {$yc+$side*1.55}]
+    for {set k $first} {$k <= $nf} {incr k 2} {
+        set x [expr {$x0+$k*$spacing}]
+        rect via2 [expr {$x-0.1}] [expr {$yc+$side*0.3}] [expr {$x+0.1}] [expr {$yc+$side*$reach}]
+        rect via3 [expr {$x-0.1}] [expr {$yc+$side*0.3}] [expr {$x+0.1}] [expr {$yc+$side*$reach}]
+        cut via4 $x $y_track 0.4
+        cut via4 $x $y_ring 0.4
+    }
+    rect metal4 [expr {$x0-0.1}] [expr {$yc+$side*0.25}] [expr {$x0+$nf*$spacing+0.1}] [expr {$y_track+$side*0.2}]
+    set x1 [expr {$x0-0.3}]
+    set x2 [expr {$x0+$nf*$spacing+0.3}]
+    rect metal5 $x1 $y1 $x2 $y2
+    return [list $x1 $x2]
 }
+# TopVia1 from a metal5 sheet every 2.5 um along it, each its own area so that the extraction spreads them
+proc replica_vias {x1 x2 y1 y2} {
+    set count [expr {int(floor(($x2-$x1-1.0)/2.5))+1}]
+    set start [expr {($x1+$x2)/2.0-($count-1)*1.25}]
+    for {set k 0} {$k < $count} {incr k} {
+        set xv [expr {$start+$k*2.5}]
+        stack [expr {$xv-0.5}] $y1 [expr {$xv+0.5}] $y2 5 6
+    }
+}
+set y_half_low [expr {$y_row-0.6}]
+set y_half_high [expr {$y_row+0.6}]
+set y_track_low [expr {[lindex $where_row(m4) 3]-0.2}]
+set y_track_high [expr {[lindex $where_row(m4) 2]+0.2}]
+lassign [replica_sheet $where_row(m4) lower $y_track_low $y_half_low] x4_left
+lassign [replica_sheet $where_row(m5) lower $y_track_low $y_half_low] x5_left x5_right
+rect metal5 $x4_left $y_track_low $x5_right $y_half_low
+lassign [replica_sheet $where_row(m4) upper $y_half_high $y_track_high] x4_left x4_right
+lassign [replica_sheet $where_row(m5) upper $y_half_high $y_track_high] x5_left x5_right
+set y_via_low [expr {$y_half_high+0.45}]
+set y_via_high [expr {$y_track_high-0.45}]
+replica_vias $x4_left $x4_right $y_via_low $y_via_high
+replica_vias $x5_left $x5_right $y_via_low $y_via_high
+# TopMetal1 keeps 1.64 um from the VSS strap above, and the VREG pin sits on the band's left end
+set y_band_top [expr {[lindex $y_strap 0]-1.7}]
+set y_band_bottom [expr {$y_half_high+0.05}]
+rect metal6 -$x_edge $y_band_bottom [expr {$x4_right+0.35}] $y_band_top
+pin VREG metal6 -$x_edge $y_band_bottom [expr {-$x_edge+3.0}] $y_band_top
+rect metal6 [expr {$x5_left-0.35}] $y_band_bottom [expr {$x5_right+0.35}] [lindex $y_strap 0]
+# the VREG lane joins the band at the left edge, on metal5 over the lanes under it
+set x_join [expr {-$x_edge+1.5}]
+rect metal5 [expr {$x_join-0.65}] [expr {$y_band_bottom+0.5}] [expr {$x_join+0.65}] [expr {$lane(VREG)+0.2}]
+cut via4 $x_join $lane(VREG) 0.4
+stack [expr {$x_join-0.5}] [expr {$y_band_bottom+0.6}] [expr {$x_join+0.5}] [expr {$y_band_bottom+1.6}] 5 6
 
 # local lanes under the logic row, each joined once to its lane near the right edge
 set local {VREG T1 T2 VB1 VB2 VSS VTS}
-set y_local [expr {$y_rep-1.2}]
+set y_local [expr {$y_row-[half $tallest]-2.5}]
 set index 0
 foreach net $local {
     set lane(local_$net) [expr {$y_local-0.8*$index}]

@@ -43,7 +43,7 @@ def main():
         longest = max(timed, default=0.0)
         print(f"{bench:<12} {len(timed):>5} {sum(timed) / 60:>12.1f} {longest:>16.0f}")
         if untimed:
-            print(f"  {bench}: no run time in {len(untimed)} logs ({', '.join(untimed[:4])}), those runs ended early")
+            print(f"  {bench}: no ngspice run time in {len(untimed)} logs ({', '.join(untimed[:4])}): a command bench, or a deck that ended early")
     total = sum(sum(timed) for timed, _ in benches.values())
     print(f"{'total':<12} {'':>5} {total / 60:>12.1f}")
     print("Times are ngspice's run time per deck, one thread each, which ngspice prints as elapsed time.")

@@ -190,9 +190,12 @@ C {lab_pin.sym} 0 -100 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {replica 84u diode on VREG: 6.65 mA
 with EN low. The drawn core draws 6.49
 to 6.72 mA oscillating at the tuning
-ends (tt). Set a little above the middle
-to make up the 0.7 pC that the core is
-short while its oscillation builds} 100 -330 0 0 0.2 0.2 {}
+ends (tt, capacitance-only extraction).
+Set a little above the middle to make up
+the 0.7 pC that the core is short while
+its oscillation builds. With wire
+resistance: 5.79 mA against 5.48 mA
+(core alone, 0.9 V, tt)} 100 -330 0 0 0.2 0.2 {}
 T {76u: REP near 0.13 V} 100 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -160 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -40 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

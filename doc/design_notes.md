@@ -383,6 +383,30 @@ drawn core with the replica drawn, the tuning bench at tt read 0.0003 to 0.010 m
 **A metal5 notch in the logic row.** With the replica's four more fingers, the replica switch's supply drop
 landed 0.06 um from a metal5 drop beside it (M5.b). The logic row now starts 0.6 um further right.
 
+**Replica starved by its lanes.** The replica was set on the capacitance-only extraction, where its wiring
+has no resistance. On the core extracted with wire resistance, M4 and M5 reached VREG, VSS and their shared
+node REP through 0.4 um tracks and lanes and a single via on each strip: 39 Ohm from the VREG pin to M4's
+drains, 48 Ohm from M4's sources to M5's drains and 42 Ohm from M5's sources to the VSS pin (effective
+resistance with each group of strips joined, from the extracted netlist). With EN low the replica drew
+2.03 mA against 5.48 mA for the oscillating core (core_startup bench at tt and 1.08 V, VREG from a 0.9 V
+source: enable_step_ma = 3.453), so enabling the core stepped the regulator's load by about 3.5 mA. In the
+whole circuit on that extraction VREG sagged by 15 mV within 6 ns of enable, and the output stood at 87.8% of
+its settled amplitude at 5.5 to 6 ns (startup bench at tt and 1.08 V, no mismatch, in the core's
+configuration: failed). The capacitance-only runs could not see it, and the start-up bench read
+its target from the same sagging amplitude. Each of the three connections is now a metal5 sheet over the
+devices' halves, with via2 and via3 along every strip onto a metal4 plate and via4 over the track and the
+guard ring; M4's sheet rises to a TopMetal1 band that carries the VREG pin at the left edge, and M5's to a
+TopMetal1 sheet that joins the VSS strap. The three paths read 1.28, 2.63 and 1.52 Ohm, about half of it in
+the devices' own terminal resistance, which the extraction gives as 14.5 Ohm per strip. The replica now draws
+5.79 mA against 5.48 mA (enable_step_ma = -0.309 at tt). With the pair's own wiring the oscillating core draws
+0.74 mA less on the rc extraction than on the c one (5.48 against 6.22 mA at tt, core alone, hand runs of the
+core_startup deck), and the replica loses a similar 0.63 mA to its own terminals and sheets, so its size is
+kept: on the capacitance-only extraction it still draws 6.42 mA against 6.22 mA, and the whole circuit's
+power rows there keep their settling test. On the same hand runs the step reads +0.02 mA at ff_cold and
+-0.24 mA at ff_hot. At ss_cold the core alone on wire resistance has grown only to 37 mV across the taps
+5 ns after a 5 mV kick, and at ss_hot the kick decays, so there is no steady oscillating current to match
+there (the loss of loop gain that core_startup lists).
+
 ## Regulator and bias
 
 **OTA latched.** With 8 um mirror loads the LDO's operating point latched with VREG at 1.197 V, the mirror node
@@ -664,6 +688,23 @@ crossing lay at 0.0002 ps, before EN's 50% point at 21 ps), and a whole run of t
 failed at every corner with 0.34 to 0.50 nV. On the capacitance-only extraction the same bench printed 1.98 ns
 with 407 mV at tt and 1.08 V. The whole circuit's startup bench at tt and 1.2 V with no mismatch sample printed
 1.84 ns with 635 mV on the capacitance-only core, and failed with 5.6 nV at the output with wire resistance.
+
+**Start-up read against its own sagging amplitude.** The startup bench took its 90% target from the output
+of its own last nanosecond, 6 to 7 ns after EN, and read the first rise through it. When the regulator sagged
+after enable, the amplitude sagged with it, lowered its own target and still counted as started. The bench now
+reads the final amplitude from a second run that starts enabled, from the operating point with EN high and
+the regulator settled there, kicked by about 150 mV across the taps so that the last nanosecond of 2 ns reads
+a steady amplitude (within 2% between its halves, else void). The 90% point is the end of the last 45 ps
+window after EN whose half peak to peak is below 90% of that amplitude, so a start that falls back below it
+counts from its recovery, and the figure is void unless the output has stayed above it for the last 0.5 ns of
+the 6 ns run. On the landed core extracted with wire resistance (the core's configuration, tt, 1.08 V, no
+mismatch) the bench printed failed, with 442.1 mV final and 87.8% of it at the end; after the replica's
+repair it printed 3.465 ns with 437.3 mV final and 102.1% of it at the end. On the capacitance-only
+extraction it printed 2.16 ns at tt and 4.185 ns at ss_hot (whole circuit's configuration, no mismatch,
+with earlier read windows of this bench: a 7 ns run, and a 3 ns final run at tt). The core's configuration
+now runs this bench as the rows startup_rc (tt and the fast corners, 4 mismatch samples) and
+startup_rc_slow (the slow corners, no mismatch), and core_startup prints the load step at enable as
+enable_step_ma.
 
 **Record runs that called a miss a failed run.** `make crossings` on the redrawn core wrote "run failed" for
 the tuning bench at every crossing, because `signoff sim` exits with 1 when a row misses and the record's
