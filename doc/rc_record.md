@@ -6,16 +6,14 @@ signoff/sousplit_rc.toml), on the tuning bench (benches/tuning.sp) at tt with no
 frequency is counted over 80 periods of OUTP - OUTN from 10 ns, and the swing is the peak
 differential output between 10 ns and 14 ns. A difference is rc against c, as a share of c.
 A frequency reads failed where its run counted no 80 periods, and any figure where its run gave none.
-The core's layout is that of commit 8fc977a. You can make the record again with
+The core's layout is that of commit ced692e. You can make the record again with
 `make rc-record`, which runs both variants side by side.
 
-Over the 4 ends that oscillated in both runs, the frequencies differ by at most 1.06% (range 0, VTUNE 0.1 V).
-
-In the rc run VREG still moved by up to 2.27 mV over a read window, more than the 1 mV that the tuning bench allows, so the bench voided that run's figures; they are given here as they stood at 10 ns to 14 ns.
+Over the 4 ends that oscillated in both runs, the frequencies differ by at most 0.90% (range 0, VTUNE 0.1 V).
 
 | Range | VTUNE (V) | Frequency c (GHz) | Frequency rc (GHz) | Difference (%) | Swing c (mV) | Swing rc (mV) | Difference (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.1 | 23.215 | 22.969 | -1.06 | 636.7 | 351.6 | -44.78 |
-| 0 | 1.0 | 24.472 | 24.415 | -0.23 | 698.9 | 484.4 | -30.70 |
-| 1 | 0.1 | 23.946 | 23.760 | -0.78 | 739.8 | 483.6 | -34.64 |
-| 1 | 1.0 | 25.243 | 25.338 | +0.38 | 642.7 | 471.8 | -26.58 |
+| 0 | 0.1 | 23.215 | 23.005 | -0.90 | 636.9 | 448.3 | -29.62 |
+| 0 | 1.0 | 24.472 | 24.418 | -0.22 | 699.0 | 581.8 | -16.77 |
+| 1 | 0.1 | 23.947 | 23.785 | -0.68 | 739.9 | 587.3 | -20.62 |
+| 1 | 1.0 | 25.243 | 25.295 | +0.21 | 642.6 | 556.3 | -13.44 |
