@@ -35,30 +35,42 @@ sign-off extracts it with wire resistance to show that.
 
 ## Results
 
-The whole sign-off run of CI on a clean clone of commit b815e92 ends SIGNOFF PASS for the whole circuit
-(signoff/sousplit.toml) and SIGNOFF OPEN for the drawn core alone (signoff/sousplit_core.toml). In the whole
+The whole sign-off run of CI on a clean clone of commit 720a314 ends SIGNOFF PASS for the whole circuit
+(signoff/sousplit.toml) and SIGNOFF OPEN for the drawn core (signoff/sousplit_core.toml). In the whole
 circuit every row holds at every corner, the start-up row over 8 mismatch samples at each corner, and both
 planted faults are caught. The core is simulated there from its extracted layout with capacitance only (the
 lead inductance estimated at its pins), the other blocks from their schematics. The core's own configuration
-extracts it with wire resistance: DRC, LVS, the planted layout fault and every RF path row pass, and
-core_startup misses at the slow corners, which signoff/pending lists. The phase-noise rows are model figures
+extracts it with wire resistance: DRC, LVS, the planted layout fault and every RF path row pass; the whole
+circuit around that extraction starts within 3.56 ns at tt and the fast corners (startup_rc, 4 mismatch
+samples each in that run; the configuration now runs 2), and the load step at enable stays within 0.31 mA
+there (enable_step). At the slow corners the core on wire resistance does not start in time, so
+core_startup, startup_rc_slow and enable_step_slow miss there, which signoff/pending lists. Commit 4b54bc2,
+after that run, keeps core_startup's start-up figure when only its load step is void (in that run the
+figure printed 3.64 ns at tt, 2.07 and 2.45 ns at the fast corners and 9.50 ns at ss_cold, but signoff
+voided the ss_cold run with its load step, and that run's values.csv holds no core_startup figure) and cuts
+startup_rc to 2 samples; a one-bench run of core_startup at ss_cold checked the first change (9.50 ns,
+missed), and CI was not run again on it. The phase-noise rows are model figures
 (doc/model.md). The table gives the least and greatest value over the corners from that run, and
 doc/characteristics.md (`make characteristics`) gives every row.
 
 | Row | Limit | Least | Greatest | Bench | View |
 |---|---|---|---|---|---|
-| coverage_low, union bottom | at most 23.4 GHz | 22.97 GHz | 23.21 GHz | tuning | extracted, c |
+| coverage_low, union bottom | at most 23.4 GHz | 22.97 GHz | 23.22 GHz | tuning | extracted, c |
 | coverage_high, union top | at least 24.6 GHz | 24.84 GHz | 25.42 GHz | tuning | extracted, c |
 | coverage_overlap | at least 0 MHz | 342 MHz | 663 MHz | tuning | extracted, c |
 | span_range0, span_range1 | at least 1.1 GHz | 1.19 and 1.23 GHz | 1.33 and 1.46 GHz | tuning | extracted, c |
 | buffer_swing | at least 250 mV | 382 mV | 805 mV | tuning | extracted, c |
 | lo_typ (tt) | at least 250 mV | 700 mV | | vco | extracted, c |
 | power (tt, 1.2 V, range 0 mid-tune) | at most 12 mW | 11.00 mW | | vco | extracted, c |
-| power_tuning_ends (tt, 1.2 V, worst of four ends) | at most 12 mW | 11.58 mW | | tuning | extracted, c |
+| power_tuning_ends (tt, 1.2 V, worst of four ends) | at most 12 mW | 11.59 mW | | tuning | extracted, c |
 | ldo_regulation (1.08 V) | 0.882 to 0.918 V | 0.904 V | 0.909 V | vco | extracted, c |
-| pushing | at most 12 MHz | 2.0 MHz | 3.3 MHz | pushing | extracted, c |
-| startup (1.08 V, 40 runs) | at most 5 ns | 1.44 ns | 4.37 ns | startup | extracted, c |
-| core_startup (1.08 V) | at most 5 ns | 2.07 ns | failed at ss_hot, 9.63 ns at ss_cold | core_startup | extracted, rc |
+| pushing | at most 12 MHz | 2.0 MHz | 3.4 MHz | pushing | extracted, c |
+| startup (1.08 V, 40 runs) | at most 5 ns | 1.40 ns | 4.32 ns | startup | extracted, c |
+| core_startup (1.08 V) | at most 5 ns | 2.07 ns | failed at ss_hot, 9.50 ns at ss_cold (run logs) | core_startup | extracted, rc |
+| startup_rc (1.08 V, tt and fast corners, 12 runs) | at most 5 ns | 2.03 ns | 3.56 ns | startup | extracted, rc |
+| startup_rc_slow (1.08 V, ss corners) | at most 5 ns | failed at both | | startup | extracted, rc |
+| enable_step (tt and fast corners) | -0.5 to 0.5 mA | -0.31 mA | +0.02 mA | core_startup | extracted, rc |
+| enable_step_slow (ss corners) | -0.5 to 0.5 mA | failed at both | | core_startup | extracted, rc |
 | tap_balance, gate_end_balance | at most 1% | 0.066% and 0.284% | | tank_caps | extracted, rc |
 | rf_var1, rf_var2, rf_var_end (P to N channels) | at most 1 Ohm | 0 Ohm | | rc_paths | extracted, rc |
 | rf_bank, rf_cs | at most 1 Ohm | 0.94 and 0.89 Ohm | | rc_paths | extracted, rc |
@@ -72,7 +84,7 @@ doc/characteristics.md (`make characteristics`) gives every row.
 | phase_noise_stretch | at most -100 dBc/Hz (stretch) | met at no corner | | model | model |
 | model_agreement | at most 1% | 0.28% | 0.89% | model | model |
 
-Every corner keeps at least 185 MHz between the union's ends and the band's edges (23.21 GHz at tt against
+Every corner keeps at least 180 MHz between the union's ends and the band's edges (23.22 GHz at tt against
 23.4 GHz, 24.84 GHz at ff_cold against 24.6 GHz). The steepest Kvco at 0.1 V steps is 1.77 to 2.11 GHz/V
 over both ranges and every corner, within the design's 2.5 GHz/V (`make kvco`, doc/kvco.md, extracted core,
 c, run outside CI).
@@ -80,9 +92,12 @@ c, run outside CI).
 These stand open in signoff/pending, which CI prints:
 
 - core_startup: with its wire resistance the core alone does not start within 10 ns at ss_hot and takes
-  9.63 ns at ss_cold; three recorded attempts did not restore its loop gain, which needs a redesign of the
+  9.50 ns at ss_cold; three recorded attempts did not restore its loop gain, which needs a redesign of the
   pair (doc/design_notes.md, "Loop gain lost to the wiring").
-- whole_circuit_rc: at tt the core with wire resistance tunes up to 1.06% lower and swings 27% to 45% less
+- startup_rc_slow and enable_step_slow: for the same reason the whole circuit on the core's wire resistance
+  does not start at the slow corners, and the core alone does not oscillate steadily there, so the load step
+  at enable cannot be read.
+- whole_circuit_rc: at tt the core with wire resistance tunes up to 0.90% lower and swings 13% to 30% less
   than on its capacitance-only extraction (`make rc-record`, doc/rc_record.md), beyond the 0.5% and 5% within
   which the whole circuit may keep the capacitance-only extraction, so its figures above stand only until
   the core regains its loop gain and the whole circuit is extracted with wire resistance too.
@@ -93,6 +108,7 @@ These stand open in signoff/pending, which CI prints:
   it has not been run on the redrawn core.
 - model_per_point, model_vreg_at_offset, model_buffer_gate_term, model_pair_flicker_term: parts of the
   phase-noise model that are not built yet.
+- ci_time: the clean-clone CI run took 84 minutes against the specification's aim of 30 (see Commands).
 
 sousplit has no clocked logic: the enable and range inverters are part of the analog core, so it owes no
 logic bench, reset test or OpenROAD flow.
@@ -109,11 +125,15 @@ Run the tests (this installs the Python packages that they use):
 
 The whole sign-off is `make signoff` for the whole circuit and `signoff run signoff/sousplit_core.toml` for
 the drawn core. CI (`.ci/run`) builds everything from source, runs both sign-off configurations side by side,
-prints signoff/pending and each bench's run time, and then runs `make test`. With the core in RF mode and
-extracted, the whole-circuit run is long: on 8 cores the clean-clone run of commit b815e92 took 29 minutes
-from start to end, its transient benches' ngspice times added up to 153 CPU-minutes, and the model bench's
-own count came to 14 CPU-minutes over the five corners. The planted faults' reruns are not counted in CPU
-time; their step took 344 s of the whole circuit's run.
+prints signoff/pending and each configuration's bench run times, and then runs `make test`. With the core in
+RF mode and extracted, the run is long. On 8 cores the clean-clone run of commit 720a314 took 84 minutes from
+start to end, against 29 minutes for commit b815e92: the core's configuration now runs 14 whole-circuit
+start-ups on its wire-resistance extraction (about 4.3 minutes each when run alone at tt) beside its 5 core
+start-ups, the startup bench gained a 2 ns run for its final amplitude, and the two configurations side by
+side kept more ngspice runs going than there are cores. The ngspice times that CI prints are each run's
+elapsed time, so in that run they count the sharing too: 521 minutes for the whole circuit's decks and 198
+for the core's. Commit 4b54bc2 cuts the core's start-ups to 8; CI was not run on it. The time is over the 30
+minutes that the specification aims at, and signoff/pending lists it as ci_time.
 
 ## Tools
 

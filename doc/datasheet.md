@@ -22,19 +22,26 @@ because ngspice has no periodic noise analysis.
 
 ## Operation
 
-Apply VDD and VREF first and let the regulator settle, then raise EN. The output reaches 90% of its final
-swing within 4.4 ns of EN's 50% point at every corner and mismatch sample that sign-off ran (startup bench,
-core extracted c; with the core's wire resistance the slow corners start later or not at all, see
-Limitations). Pick the range with RANGE and steer within it with VTUNE from your PLL's loop filter. The two
-ranges overlap by at least 340 MHz at the sign-off corners, so a PLL that finds its channel near the edge of
-one range can always move to the other. The outputs sit at VDD and swing by about 0.38 V to 0.8 V peak
-differential at the tuning ends, so your LO port must be AC coupled.
+Apply VDD and VREF first and let the regulator settle, then raise EN. The output rises above 90% of the swing
+that it holds with the regulator settled, and stays there, within 4.4 ns of EN's 50% point at every corner and
+mismatch sample that sign-off ran (startup bench, core extracted c, at most 4.32 ns at ss_hot). With the
+core's wire resistance it does so within 3.6 ns at tt and the fast corners over 4 mismatch samples each in the
+CI run of commit 720a314 (startup_rc), and the slow corners do not start (see Limitations). Pick the range
+with RANGE and steer within it with VTUNE from your PLL's loop filter. The two ranges overlap by at least 340
+MHz at the sign-off corners, so a PLL that finds its channel near the edge of one range can always move to the
+other. The outputs sit at VDD and swing by about 0.38 V to 0.8 V peak differential at the tuning ends, so your
+LO port must be AC coupled.
 
 The regulator gives the core 0.9 V (VREG) from VREF, and every gate that touches the tank swings between VSS
 and VREG, so the external supply reaches the tank only through the regulator and the buffer. While EN is low,
-a replica of the core draws about the oscillating core's current from VREG, so enabling the core does not
-step the regulator's load. The enable inverters on VREG switch the pair's common-source device within a
-few hundred picoseconds, so the start-up kick meets a pair that already conducts.
+a replica of the core draws about the oscillating core's current from VREG, so enabling the core steps the
+regulator's load by little: on the core extracted with wire resistance the step is -0.31 mA at tt and -0.24 to
++0.02 mA at the fast corners (enable_step, core alone from a 0.9 V source, within the 0.5 mA that the design
+allows), and in the whole circuit on that extraction VREG moves by under 2 mV within 6 ns of EN (startup bench
+at tt and the fast corners, no mismatch, runs outside CI). At the slow corners the core with its wire
+resistance does not oscillate steadily, so no step is read there. The enable inverters on VREG switch the
+pair's common-source device within a few hundred picoseconds, so the start-up kick meets a pair that already
+conducts.
 
 The cross-coupled pair sits on a tapped coil, so each gate sees about twice the opposite drain's swing. Three
 groups of MOS varactors tune the tank. The first group (7 fingers of 3 um per side) sits on the coil's gate
@@ -46,14 +53,16 @@ near VTUNE 0.6 V and 0.8 V, above the gate-end group's, at every corner. VTUNE d
 and the gate-end varactors' channels, so it draws no DC current. RANGE switches a MIM bank onto the drain
 taps for range 0.
 
-The core is drawn with the pair interdigitated on a common centroid between dummies, its drain and gate
-tracks crossing over at the axis so that each net runs inner on one half and outer on the other, and the
-capacitor wings mirrored about the axis. Each varactor group is one row on the axis whose P and N fingers
-alternate over shared source-drain strips, so the tank's differential current through a group closes within
-the row. The bank switch sits between its two plates, the pair's drains and gates reach their pins on
-TopMetal1 bars with via arrays, and the pair's sources join on a metal2 band and a metal3 plate under the
-row. The lanes to VTS, VTUNE, the ladder taps and the supply carry DC only. The tap and gate-end pins sit on
-the top edge over the pair, where the coil attaches. The picture is made by `make layout-png` from the GDS.
+The core is drawn with the pair interdigitated on a common centroid between dummies, its drain and gate tracks
+crossing over at the axis so that each net runs inner on one half and outer on the other, and the capacitor
+wings mirrored about the axis. Each varactor group is one row on the axis whose P and N fingers alternate over
+shared source-drain strips, so the tank's differential current through a group closes within the row. The bank
+switch sits between its two plates, the pair's drains and gates reach their pins on TopMetal1 bars with via
+arrays, and the pair's sources join on a metal2 band and a metal3 plate under the row. The lanes to VTS,
+VTUNE, the ladder taps and the supply carry DC only. The replica, which carries about 6 mA with EN low,
+reaches VREG, VSS and its middle node through metal5 sheets with a via on every strip, and its VREG rises to a
+TopMetal1 band that carries the VREG pin at the left edge. The tap and gate-end pins sit on the top edge over
+the pair, where the coil attaches. The picture is made by `make layout-png` from the GDS.
 
 The core's own sign-off (signoff/sousplit_core.toml) extracts it with wire resistance, and its rc_paths
 bench holds each RF current path to 1 Ohm of wire. Those figures are in the table below.
@@ -76,27 +85,31 @@ bench holds each RF current path to 1 Ohm of wire. Those figures are in the tabl
 The table gives each row of the specification over every corner (tt; ss at -20 C and 85 C with 1.08 V; ff at
 -20 C and 85 C with 1.32 V; passives with the transistors), with the start-up row of the whole circuit over 8
 mismatch samples at each corner. The figures come from the whole sign-off run of CI on a clean clone of commit
-b815e92 (both configurations). In the whole circuit's rows the core is its extracted layout with capacitance
-only and the other blocks are schematics. The core's own rows (start-up of the core alone, the tank-pin
-balance) use its extraction with wire resistance. The phase noise and the model's frequency agreement are
+720a314 (both configurations). In the whole circuit's rows the core is its extracted layout with capacitance
+only and the other blocks are schematics. The core's own rows (start-up of the core alone, the load step at
+enable, the whole circuit's start-up on the core as drawn, the tank-pin balance) use its extraction with wire
+resistance. The phase noise and the model's frequency agreement are
 model figures. doc/characteristics.md holds the same table with every row's full wording, made by
 `make characteristics`.
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|---|
-| Lowest frequency of both ranges | at most 23.4 | 22.97 | 23.21 | 23.21 | GHz |
+| Lowest frequency of both ranges | at most 23.4 | 22.97 | 23.22 | 23.22 | GHz |
 | Highest frequency of both ranges | at least 24.6 | 24.84 | 25.24 | 25.42 | GHz |
 | Overlap of the ranges | at least 0 | 342 | 525 | 663 | MHz |
 | Span of range 0 | at least 1.1 | 1.19 | 1.26 | 1.33 | GHz |
 | Span of range 1 | at least 1.1 | 1.23 | 1.30 | 1.46 | GHz |
 | LO output, least of the four tuning ends, peak differential | at least 250 | 382 | 637 | 805 | mV |
 | LO output, range 0, mid-tune | at least 250 (tt) | | 700 | | mV |
-| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 2.0 | 2.0 | 3.3 | MHz |
-| Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.44 | 2.20 | 4.37 | ns |
-| Start-up of the core alone, 1.08 V (wire resistance) | at most 5 | 2.07 | 3.69 | failed at ss_hot | ns |
+| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 2.0 | 2.0 | 3.4 | MHz |
+| Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.40 | 2.16 | 4.32 | ns |
+| Start-up from EN, 1.08 V, core with wire resistance, tt and fast corners, 4 samples each | at most 5 | 2.03 | 3.46 | 3.56 | ns |
+| Start-up from EN, 1.08 V, core with wire resistance, slow corners | at most 5 | failed | | failed | ns |
+| Start-up of the core alone, 1.08 V (wire resistance; run logs) | at most 5 | 2.07 | 3.64 | failed at ss_hot | ns |
+| Load step at enable, core alone with wire resistance, tt and fast corners | -0.5 to 0.5 | -0.31 | -0.31 | +0.02 | mA |
 | VREG in steady oscillation, 1.08 V | 0.882 to 0.918 | 0.904 | 0.905 | 0.909 | V |
 | Total power, 1.2 V, range 0 mid-tune | at most 12 (tt) | | 11.00 | | mW |
-| Total power, 1.2 V, worst of the four tuning ends | at most 12 (tt) | | 11.58 | | mW |
+| Total power, 1.2 V, worst of the four tuning ends | at most 12 (tt) | | 11.59 | | mW |
 | Regulator phase margin, every load | at least 45 | 50.6 | 53.9 | 83.1 | deg |
 | Regulator rejection from VDD at 1 MHz | at least 30 | 30.4 | 35.9 | 38.5 | dB |
 | Common noise of the buffer's input gates at 1 MHz | at most 3 | 1.95 | 2.14 | 2.40 | nV/sqrt(Hz) |
@@ -107,9 +120,12 @@ model figures. doc/characteristics.md holds the same table with every row's full
 | Extracted gate-end capacitance, GP against GN | at most 1 | | 0.284 | | % |
 
 The start-up of the core alone misses its limit at the slow corners: with its wire resistance the core does
-not start within the bench's 10 ns at ss_hot and takes 9.63 ns at ss_cold (see Limitations). The phase noise
+not start within the bench's 10 ns at ss_hot and takes 9.50 ns at ss_cold, and the whole circuit on that
+extraction does not start there (see Limitations). In that CI run signoff voided the core alone's ss_cold run
+with its load step and kept no core_startup figure, so the core alone's figures here are read from the run
+logs; commit 4b54bc2 keeps the start-up figure in such a run. The phase noise
 misses the -100 dBc/Hz stretch goal at every corner (best -99.38 dBc/Hz, at ss_cold). The power is read after
-the supply current has settled: 0.42 mW under the limit at the worst tuning end.
+the supply current has settled: 0.41 mW under the limit at the worst tuning end.
 
 ## Tuning
 
@@ -143,13 +159,16 @@ taken as noiseless, so add your loop filter's noise through Kvco.
 ## Limitations
 
 - The drawn core does not keep its loop gain once its wire resistance is extracted. On that extraction the
-  core alone does not start within 10 ns at ss_hot and takes 9.63 ns at ss_cold, against 5 ns, while it
-  starts in 2.07 ns to 3.69 ns at tt and the fast corners (core_startup bench, CI run of commit b815e92).
+  core alone does not start within 10 ns at ss_hot and takes 9.50 ns at ss_cold, against 5 ns, while it
+  starts in 2.07 ns to 3.64 ns at tt and the fast corners (core_startup bench, CI run of commit 720a314).
+  The whole circuit on that extraction does not start at ss_cold and ss_hot: kicked from its enabled
+  operating point it settles at only 208 mV and 159 mV peak at the output, and 1 mV at enable leaves 65 mV
+  and 0.5 mV 6 ns later (startup bench, no mismatch, runs outside CI on this layout).
   The whole circuit's figures in this datasheet use the capacitance-only extraction. At tt the wire
-  resistance lowers the frequency by up to 1.06% and the output swing by 27% to 45% at the four tuning ends
+  resistance lowers the frequency by up to 0.90% and the output swing by 13% to 30% at the four tuning ends
   (`make rc-record`, doc/rc_record.md). Every whole-circuit figure above stands only until the core regains
   its loop gain, which needs a redesign of the pair; signoff/pending lists this.
-- The limit on total power applies at tt and 1.2 V, where the worst tuning end reads 11.58 mW. At the other
+- The limit on total power applies at tt and 1.2 V, where the worst tuning end reads 11.59 mW. At the other
   corners the circuit draws more with fast transistors and 1.32 V: the tuning bench read up to 16.04 mW at
   ff_cold and 1.32 V (range 1, VTUNE 1.0 V, same CI run). At ss_hot, ff_cold and ff_hot the supply current
   still moved by up to 0.046 mW over the read window, more than the 0.03 mW that the bench allows, so the

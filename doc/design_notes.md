@@ -706,6 +706,15 @@ now runs this bench as the rows startup_rc (tt and the fast corners, 4 mismatch 
 startup_rc_slow (the slow corners, no mismatch), and core_startup prints the load step at enable as
 enable_step_ma.
 
+**CI time with the whole circuit on the core's wire resistance.** The clean-clone CI run of commit 720a314
+took 84 minutes on 8 cores, against 29 minutes for commit b815e92. The core's configuration ran 14
+whole-circuit start-ups on its rc extraction (about 4.3 minutes each when run alone at tt, against about
+3 minutes for the same bench on the capacitance-only extraction) and 5 core start-ups, side by side with the
+whole circuit's configuration, so more ngspice runs were going than there are cores, and the whole circuit's
+pushing bench, whose runs are long, started late. The ngspice elapsed times added up to 521 minutes for the
+whole circuit's decks and 198 for the core's. startup_rc now runs 2 mismatch samples at each of its corners
+instead of 4 (8 rc start-ups in all); CI was not run again on that, and the time stays listed as ci_time.
+
 **Record runs that called a miss a failed run.** `make crossings` on the redrawn core wrote "run failed" for
 the tuning bench at every crossing, because `signoff sim` exits with 1 when a row misses and the record's
 runner took any exit but 0 as a run that gave nothing. The runner now reads the figures when the exit is 1
