@@ -782,10 +782,10 @@ foreach {name type w nf length upper lower gate_net ring} $logic {
     set x [expr {$x+$width+4.2}]
 }
 
-# The replica carries the oscillating core's current, about 6.5 mA, so each of its three connections is a
-# sheet with a via on every strip: its 0.4 um tracks and lanes alone put about 40 Ohm in each (rc extraction)
-# and the replica drew 2 mA instead of 6.5 mA. Metal5 over the lower halves of M4 and M5 joins their REP
-# strips; metal5 over M4's upper half rises to a TopMetal1 band that runs to the VREG pin at the left edge,
+# The replica carries about the oscillating core's current, near 6 mA, so each of its three connections is a
+# sheet with a via on every strip, which leaves 1.3 Ohm to VREG, 2.6 Ohm across REP and 1.5 Ohm to VSS on the
+# rc extraction, about half of it in the devices' own strip terminals. Metal5 over the lower halves of M4 and
+# M5 joins their REP strips; metal5 over M4's upper half rises to a TopMetal1 band that runs to the VREG pin at the left edge,
 # and metal5 over M5's upper half rises to a TopMetal1 sheet that joins the VSS strap over the lanes.
 # Each strip also takes via2 and via3 along its own half of the device onto a metal4 plate that covers
 # that half and its track, and via4 on the plate over the guard ring as well as on the track.
