@@ -702,7 +702,7 @@ mismatch) the bench printed failed, with 442.1 mV final and 87.8% of it at the e
 repair it printed 3.465 ns with 437.3 mV final and 102.1% of it at the end. On the capacitance-only
 extraction it printed 2.16 ns at tt and 4.185 ns at ss_hot (whole circuit's configuration, no mismatch,
 with earlier read windows of this bench: a 7 ns run, and a 3 ns final run at tt). The core's configuration
-now runs this bench as the rows startup_rc (tt and the fast corners, 4 mismatch samples) and
+now runs this bench as the rows startup_rc (tt and the fast corners, 2 mismatch samples each) and
 startup_rc_slow (the slow corners, no mismatch), and core_startup prints the load step at enable as
 enable_step_ma.
 
