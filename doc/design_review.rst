@@ -5,7 +5,7 @@ The plan of sousplit was reviewed before design by reviewers who had no part in 
 cases through the plan by hand, recomputed its budgets against the kit's model cards and reported only faults
 that they could show. A second reading of the plan and specification added case R1. After the first circuit
 landed, a reviewer who had no part in it read the amended plan and the first circuit's netlists and found DR11
-to DR15, and running the circuit as a user would found cases C1 to C5. A review of the drawn core and
+to DR15, and running the circuit as a user would found cases C1 to C6. A review of the drawn core and
 the model found DR16 to DR22. The table keeps each finding, its
 fix and the run that covers it. "Schematic" means the run simulated the leaf cells' xschem netlists with
 estimated wire loads; "extracted" means the core came from its drawn layout, extracted for capacitance only
@@ -221,6 +221,12 @@ estimated wire loads; "extracted" means the core came from its drawn layout, ext
      - breaks startup in silicon
      - Sheets and via arrays on all three.
      - Rows enable_step and startup_rc.
+   * - C6
+     - The datasheet gave capacitance-only swing, band and Kvco as the drawn core's, without the power-up wait;
+       with wire resistance range 0 holds 181 mV at ss_hot.
+     - misleads the LO chain's design
+     - The datasheet says so.
+     - Pending row whole_circuit_rc.
 
 Changes to the plan made during design
 --------------------------------------

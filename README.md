@@ -55,11 +55,11 @@ doc/characteristics.md (`make characteristics`) gives every row.
 
 | Row | Limit | Least | Greatest | Bench | View |
 |---|---|---|---|---|---|
-| coverage_low, union bottom | at most 23.4 GHz | 22.97 GHz | 23.22 GHz | tuning | extracted, c |
+| coverage_low, union bottom | at most 23.4 GHz | 22.97 GHz | 23.22 GHz | tuning | extracted, c; met on c only, fails with rc at ss_hot |
 | coverage_high, union top | at least 24.6 GHz | 24.84 GHz | 25.42 GHz | tuning | extracted, c |
 | coverage_overlap | at least 0 MHz | 342 MHz | 663 MHz | tuning | extracted, c |
 | span_range0, span_range1 | at least 1.1 GHz | 1.19 and 1.23 GHz | 1.33 and 1.46 GHz | tuning | extracted, c |
-| buffer_swing | at least 250 mV | 382 mV | 805 mV | tuning | extracted, c |
+| buffer_swing | at least 250 mV | 382 mV | 805 mV | tuning | extracted, c; met on c only, fails with rc at ss_hot and ss_cold |
 | lo_typ (tt) | at least 250 mV | 700 mV | | vco | extracted, c |
 | power (tt, 1.2 V, range 0 mid-tune) | at most 12 mW | 11.00 mW | | vco | extracted, c |
 | power_tuning_ends (tt, 1.2 V, worst of four ends) | at most 12 mW | 11.59 mW | | tuning | extracted, c |
@@ -84,10 +84,11 @@ doc/characteristics.md (`make characteristics`) gives every row.
 | phase_noise_stretch | at most -100 dBc/Hz (stretch) | met at no corner | | model | model |
 | model_agreement | at most 1% | 0.28% | 0.89% | model | model |
 
-Every corner keeps at least 180 MHz between the union's ends and the band's edges (23.22 GHz at tt against
-23.4 GHz, 24.84 GHz at ff_cold against 24.6 GHz). The steepest Kvco at 0.1 V steps is 1.77 to 2.11 GHz/V
-over both ranges and every corner, within the design's 2.5 GHz/V (`make kvco`, doc/kvco.md, extracted core,
-c, run outside CI).
+On the capacitance-only extraction every corner keeps at least 180 MHz between the union's ends and the band's
+edges (23.22 GHz at tt against 23.4 GHz, 24.84 GHz at ff_cold against 24.6 GHz). The steepest Kvco at 0.1 V
+steps is 1.77 to 2.11 GHz/V over both ranges and every corner, within the design's 2.5 GHz/V (`make kvco`,
+doc/kvco.md, extracted core, c, run outside CI); with the core's wire resistance the ranges span 12% and 17%
+more at tt, so Kvco is steeper by about as much (doc/datasheet.md, Tuning).
 
 These stand open in signoff/pending, which CI prints:
 
@@ -99,8 +100,11 @@ These stand open in signoff/pending, which CI prints:
   at enable cannot be read.
 - whole_circuit_rc: at tt the core with wire resistance tunes up to 0.90% lower and swings 13% to 30% less
   than on its capacitance-only extraction (`make rc-record`, doc/rc_record.md), beyond the 0.5% and 5% within
-  which the whole circuit may keep the capacitance-only extraction, so its figures above stand only until
-  the core regains its loop gain and the whole circuit is extracted with wire resistance too.
+  which the whole circuit may keep the capacitance-only extraction, so its figures above stand only until the
+  core regains its loop gain and the whole circuit is extracted with wire resistance too. With the wire
+  resistance the LO output fails 250 mV in range 0 at VTUNE 0.1 V at the slow corners (181 mV at ss_hot, 222
+  mV at ss_cold), and at ss_hot range 0 does not start within 6 ns of EN at VTUNE 0.1, 0.45 or 0.55 V and
+  holds under 250 mV up to 0.45 V, so the band's bottom fails there (doc/datasheet.md, Limitations).
 - crossed_corner_coverage: at the crossed corners, which sign-off does not run, the union's bottom is
   23.49 GHz (ss transistors, -20 C, fast passives) and its top 24.59 GHz (ff transistors, 85 C, 1.08 V, slow
   passives) (`make crossings`, doc/crossings.md, extracted core, c).

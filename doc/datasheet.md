@@ -2,7 +2,8 @@
 
 sousplit is a 24 GHz LC VCO hard macro for the LO chain of a 24 GHz ISM transceiver on IHP SG13G2. It runs
 from a single 1.08 V to 1.32 V supply and a 0.9 V reference, tunes over two overlapping ranges that cover
-23.4 GHz to 24.6 GHz at every sign-off corner, and drives the switch gates of a mixer's LO port
+23.4 GHz to 24.6 GHz at every sign-off corner on the core's capacitance-only extraction (with the core's wire
+resistance the band's bottom fails at ss_hot, see Limitations), and drives the switch gates of a mixer's LO port
 differentially. The oscillator core is drawn, and every figure of the tank comes from its extracted layout
 with the kit's RF device models: capacitance only in the whole circuit's figures, with wire resistance in the
 core's own (see Limitations for what the wire resistance changes). The phase noise is a model estimate,
@@ -22,15 +23,22 @@ because ngspice has no periodic noise analysis.
 
 ## Operation
 
-Apply VDD and VREF first and let the regulator settle, then raise EN. The output rises above 90% of the swing
-that it holds with the regulator settled, and stays there, within 4.4 ns of EN's 50% point at every corner and
+Apply VDD and VREF first and let the regulator settle, then raise EN. VREF reaches the regulator through its
+noise filter, so after a cold start VREG takes about a hundred microseconds to settle, and EN must wait for
+it: with VDD and VREF rising together from 0 V in 1 us and EN low, VREG was 0.847 V at tt and 1.2 V, 0.814 V
+at ss_hot and 0.753 V at ss_cold 60 us later, and came within 10 mV of its settled value at 98 us, 118 us and
+149 us (transients run by hand on the whole circuit, the core extracted with wire resistance and the other
+blocks from their schematics, no mismatch; no bench of the project holds this run, and the fast corners were
+not run). EN raised earlier starts the core on a low VREG. The output rises above 90% of the swing that it
+holds with the regulator settled, and stays there, within 4.4 ns of EN's 50% point at every corner and
 mismatch sample that sign-off ran (startup bench, core extracted c, at most 4.32 ns at ss_hot). With the
 core's wire resistance it does so within 3.6 ns at tt and the fast corners over 4 mismatch samples each in the
 CI run of commit 720a314 (startup_rc), and the slow corners do not start (see Limitations). Pick the range
 with RANGE and steer within it with VTUNE from your PLL's loop filter. The two ranges overlap by at least 340
 MHz at the sign-off corners, so a PLL that finds its channel near the edge of one range can always move to the
-other. The outputs sit at VDD and swing by about 0.38 V to 0.8 V peak differential at the tuning ends, so your
-LO port must be AC coupled.
+other. The outputs sit at VDD and swing by about 0.38 V to 0.8 V peak differential at the tuning ends on the
+core's capacitance-only extraction (less with its wire resistance, see Limitations), so your LO port must be
+AC coupled.
 
 The regulator gives the core 0.9 V (VREG) from VREF, and every gate that touches the tank swings between VSS
 and VREG, so the external supply reaches the tank only through the regulator and the buffer. While EN is low,
@@ -136,7 +144,11 @@ the 2.5 GHz/V that the design plan allows, and the curve rises over the whole of
 corner. The gate-end group carries the lower half of the range and the two tap groups, whose channels follow
 VTUNE one threshold lower, the upper half. Kvco is least in the first and last 0.1 V (0.70 to 1.31 GHz/V),
 which your loop's design should allow for. Those points are read 3 ns to 4 ns after EN, so they can differ
-from the tuning bench by a few MHz.
+from the tuning bench by a few MHz. All of these slopes come from the capacitance-only extraction. With the
+core's wire resistance the ranges are wider: in the rc-against-c record at tt (doc/rc_record.md) range 0 spans
+1.413 GHz against 1.257 GHz (12% wider) and range 1 1.510 GHz against 1.296 GHz (17% wider) from VTUNE 0.1 V
+to 1.0 V, so Kvco on the core as drawn is steeper by about as much, near 2.1 and 2.3 GHz/V at its steepest at
+tt if every step widens alike (not simulated at 0.1 V steps). Your PLL's loop design must allow for it.
 
 ![Tuning curves at every corner (core extracted c, make kvco)](kvco.png)
 
@@ -163,11 +175,23 @@ taken as noiseless, so add your loop filter's noise through Kvco.
   starts in 2.07 ns to 3.64 ns at tt and the fast corners (core_startup bench, CI run of commit 720a314).
   The whole circuit on that extraction does not start at ss_cold and ss_hot: kicked from its enabled
   operating point it settles at only 208 mV and 159 mV peak at the output, and 1 mV at enable leaves 65 mV
-  and 0.5 mV 6 ns later (startup bench, no mismatch, runs outside CI on this layout).
+  and 0.2 mV 6 ns later (startup bench, no mismatch, runs outside CI on this layout).
   The whole circuit's figures in this datasheet use the capacitance-only extraction. At tt the wire
   resistance lowers the frequency by up to 0.90% and the output swing by 13% to 30% at the four tuning ends
   (`make rc-record`, doc/rc_record.md). Every whole-circuit figure above stands only until the core regains
   its loop gain, which needs a redesign of the pair; signoff/pending lists this.
+- With the core's wire resistance the LO output fails the specification's 250 mV at the slow corners: in
+  range 0 at VTUNE 0.1 V the tuning bench reads 181 mV at ss_hot and 222 mV at ss_cold, while the other
+  three tuning ends hold 327 to 370 mV, and at mid-tune the vco bench reads 267 mV at ss_hot (whole circuit
+  on that extraction, signoff/sousplit_rc.toml, no mismatch, runs outside CI on this layout). The least LO
+  output of 382 mV in Characteristics holds on the capacitance-only extraction only.
+- With the core's wire resistance the band's bottom fails at ss_hot. Range 0 does not start within 6 ns of EN
+  from 1 mV across the taps at VTUNE 0.1 V, 0.45 V or 0.55 V (the startup bench of the core's configuration,
+  its VTUNE set by hand in copies of its deck: 0.2 mV, 1.0 mV and 3.2 mV peak at the output near 6 ns), and
+  once kicked it holds under 250 mV at the output up to VTUNE 0.45 V (194 mV at 22.92 GHz with VTUNE 0.3 V,
+  239 mV at 23.35 GHz with 0.45 V, 255 mV at 23.47 GHz with 0.5 V; tuning bench, VTUNE set the same way).
+  Range 1's bottom there is 23.75 GHz. So at ss_hot no frequency near 23.4 GHz both starts from EN within 5 ns
+  and holds 250 mV at the output.
 - The limit on total power applies at tt and 1.2 V, where the worst tuning end reads 11.59 mW. At the other
   corners the circuit draws more with fast transistors and 1.32 V: the tuning bench read up to 16.04 mW at
   ff_cold and 1.32 V (range 1, VTUNE 1.0 V, same CI run). At ss_hot, ff_cold and ff_hot the supply current
