@@ -35,21 +35,18 @@ sign-off extracts it with wire resistance to show that.
 
 ## Results
 
-The whole sign-off run of CI on a clean clone of commit 720a314 ends SIGNOFF PASS for the whole circuit
-(signoff/sousplit.toml) and SIGNOFF OPEN for the drawn core (signoff/sousplit_core.toml). In the whole
-circuit every row holds at every corner, the start-up row over 8 mismatch samples at each corner, and both
-planted faults are caught. The core is simulated there from its extracted layout with capacitance only (the
-lead inductance estimated at its pins), the other blocks from their schematics. The core's own configuration
+The whole sign-off run of CI on a clean clone of commit 8554e1d ends SIGNOFF PASS for the whole circuit
+(signoff/sousplit.toml) and SIGNOFF OPEN for the drawn core (signoff/sousplit_core.toml). In the whole circuit
+every row holds at every corner, the start-up row over 8 mismatch samples at each corner, and both planted
+faults are caught. The core is simulated there from its extracted layout with capacitance only (the lead
+inductance estimated at its pins), the other blocks from their schematics. The core's own configuration
 extracts it with wire resistance: DRC, LVS, the planted layout fault and every RF path row pass; the whole
-circuit around that extraction starts within 3.56 ns at tt and the fast corners (startup_rc, 4 mismatch
-samples each in that run; the configuration now runs 2), and the load step at enable stays within 0.31 mA
-there (enable_step). At the slow corners the core on wire resistance does not start in time, so
-core_startup, startup_rc_slow and enable_step_slow miss there, which signoff/pending lists. Commit 4b54bc2,
-after that run, keeps core_startup's start-up figure when only its load step is void (in that run the
-figure printed 3.64 ns at tt, 2.07 and 2.45 ns at the fast corners and 9.50 ns at ss_cold, but signoff
-voided the ss_cold run with its load step, and that run's values.csv holds no core_startup figure) and cuts
-startup_rc to 2 samples; a one-bench run of core_startup at ss_cold checked the first change (9.50 ns,
-missed), and CI was not run again on it. The phase-noise rows are model figures
+circuit around that extraction starts within 3.56 ns at tt and the fast corners (startup_rc, 2 mismatch
+samples each), and the load step at enable stays within 0.31 mA there (enable_step). At the slow corners the
+core on wire resistance does not start in time, so core_startup, startup_rc_slow and enable_step_slow miss
+there, which signoff/pending lists. core_startup printed 3.64 ns at tt, 2.07 and 2.45 ns at the fast corners,
+9.50 ns at ss_cold and failed at ss_hot; signoff keeps no core_startup figure in that run's values.csv,
+because the ss_hot run gave none, so these are read from the run logs. The phase-noise rows are model figures
 (doc/model.md). The table gives the least and greatest value over the corners from that run, and
 doc/characteristics.md (`make characteristics`) gives every row.
 
@@ -67,7 +64,7 @@ doc/characteristics.md (`make characteristics`) gives every row.
 | pushing | at most 12 MHz | 2.0 MHz | 3.4 MHz | pushing | extracted, c |
 | startup (1.08 V, 40 runs) | at most 5 ns | 1.40 ns | 4.32 ns | startup | extracted, c |
 | core_startup (1.08 V) | at most 5 ns | 2.07 ns | failed at ss_hot, 9.50 ns at ss_cold (run logs) | core_startup | extracted, rc |
-| startup_rc (1.08 V, tt and fast corners, 12 runs) | at most 5 ns | 2.03 ns | 3.56 ns | startup | extracted, rc |
+| startup_rc (1.08 V, tt and fast corners, 6 runs) | at most 5 ns | 2.03 ns | 3.56 ns | startup | extracted, rc |
 | startup_rc_slow (1.08 V, ss corners) | at most 5 ns | failed at both | | startup | extracted, rc |
 | enable_step (tt and fast corners) | -0.5 to 0.5 mA | -0.31 mA | +0.02 mA | core_startup | extracted, rc |
 | enable_step_slow (ss corners) | -0.5 to 0.5 mA | failed at both | | core_startup | extracted, rc |
@@ -130,14 +127,14 @@ Run the tests (this installs the Python packages that they use):
 The whole sign-off is `make signoff` for the whole circuit and `signoff run signoff/sousplit_core.toml` for
 the drawn core. CI (`.ci/run`) builds everything from source, runs both sign-off configurations side by side,
 prints signoff/pending and each configuration's bench run times, and then runs `make test`. With the core in
-RF mode and extracted, the run is long. On 8 cores the clean-clone run of commit 720a314 took 84 minutes from
-start to end, against 29 minutes for commit b815e92: the core's configuration now runs 14 whole-circuit
-start-ups on its wire-resistance extraction (about 4.3 minutes each when run alone at tt) beside its 5 core
-start-ups, the startup bench gained a 2 ns run for its final amplitude, and the two configurations side by
-side kept more ngspice runs going than there are cores. The ngspice times that CI prints are each run's
-elapsed time, so in that run they count the sharing too: 521 minutes for the whole circuit's decks and 198
-for the core's. Commit 4b54bc2 cuts the core's start-ups to 8; CI was not run on it. The time is over the 30
-minutes that the specification aims at, and signoff/pending lists it as ci_time.
+RF mode and extracted, the run is long. On 8 cores the clean-clone run of commit 8554e1d took 84 minutes from
+start to end, against 29 minutes for commit b815e92, and the whole circuit's spec checks alone took 4479 s (75
+minutes) of them. The startup bench gained a 2 ns run for its final amplitude, which the whole circuit's 40
+start-ups each make, the core's configuration runs 8 whole-circuit start-ups on its wire-resistance extraction
+(about 4.3 minutes each when run alone at tt) beside its 5 core start-ups, and the two configurations side by
+side keep more ngspice runs going than there are cores. The ngspice times that CI prints are each run's
+elapsed time, so they count the sharing too: 520 minutes for the whole circuit's decks and 128 for the core's.
+The time is over the 30 minutes that the specification aims at, and signoff/pending lists it as ci_time.
 
 ## Tools
 

@@ -713,7 +713,10 @@ whole-circuit start-ups on its rc extraction (about 4.3 minutes each when run al
 whole circuit's configuration, so more ngspice runs were going than there are cores, and the whole circuit's
 pushing bench, whose runs are long, started late. The ngspice elapsed times added up to 521 minutes for the
 whole circuit's decks and 198 for the core's. startup_rc now runs 2 mismatch samples at each of its corners
-instead of 4 (8 rc start-ups in all); CI was not run again on that, and the time stays listed as ci_time.
+instead of 4 (8 rc start-ups in all). The clean-clone run of commit 8554e1d, with those 8, took 84 minutes as
+well, and the whole circuit's spec checks alone took 4479 s of it, so the time lies mostly in the whole circuit's
+configuration (its 40 start-ups, each with the 2 ns run, its tuning and its pushing), not in the core's
+start-ups. The time stays listed as ci_time.
 
 **Record runs that called a miss a failed run.** `make crossings` on the redrawn core wrote "run failed" for
 the tuning bench at every crossing, because `signoff sim` exits with 1 when a row misses and the record's
