@@ -99,9 +99,7 @@ These stand open in signoff/pending, which CI prints:
   than on its capacitance-only extraction (`make rc-record`, doc/rc_record.md), beyond the 0.5% and 5% within
   which the whole circuit may keep the capacitance-only extraction, so its figures above stand only until the
   core regains its loop gain and the whole circuit is extracted with wire resistance too. With the wire
-  resistance the LO output fails 250 mV in range 0 at VTUNE 0.1 V at the slow corners (181 mV at ss_hot, 222
-  mV at ss_cold), and at ss_hot range 0 does not start within 6 ns of EN at VTUNE 0.1, 0.45 or 0.55 V and
-  holds under 250 mV up to 0.45 V, so the band's bottom fails there (doc/datasheet.md, Limitations).
+  resistance the LO output and the band's bottom fail at the slow corners (doc/datasheet.md, Limitations).
 - crossed_corner_coverage: at the crossed corners, which sign-off does not run, the union's bottom is
   23.49 GHz (ss transistors, -20 C, fast passives) and its top 24.59 GHz (ff transistors, 85 C, 1.08 V, slow
   passives) (`make crossings`, doc/crossings.md, extracted core, c).

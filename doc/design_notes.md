@@ -702,7 +702,7 @@ mismatch) the bench printed failed, with 442.1 mV final and 87.8% of it at the e
 repair it printed 3.465 ns with 437.3 mV final and 102.1% of it at the end. On the capacitance-only
 extraction it printed 2.16 ns at tt and 4.185 ns at ss_hot (whole circuit's configuration, no mismatch,
 with earlier read windows of this bench: a 7 ns run, and a 3 ns final run at tt). The core's configuration
-now runs this bench as the rows startup_rc (tt and the fast corners, 2 mismatch samples each) and
+now runs this bench as the rows startup_rc (tt and the fast corners, 4 mismatch samples each) and
 startup_rc_slow (the slow corners, no mismatch), and core_startup prints the load step at enable as
 enable_step_ma.
 
@@ -712,11 +712,12 @@ whole-circuit start-ups on its rc extraction (about 4.3 minutes each when run al
 3 minutes for the same bench on the capacitance-only extraction) and 5 core start-ups, side by side with the
 whole circuit's configuration, so more ngspice runs were going than there are cores, and the whole circuit's
 pushing bench, whose runs are long, started late. The ngspice elapsed times added up to 521 minutes for the
-whole circuit's decks and 198 for the core's. startup_rc now runs 2 mismatch samples at each of its corners
-instead of 4 (8 rc start-ups in all). The clean-clone run of commit 8554e1d, with those 8, took 84 minutes as
-well, and the whole circuit's spec checks alone took 4479 s of it, so the time lies mostly in the whole circuit's
-configuration (its 40 start-ups, each with the 2 ns run, its tuning and its pushing), not in the core's
-start-ups. The time stays listed as ci_time.
+whole circuit's decks and 198 for the core's. Cutting startup_rc to 2 mismatch samples at each of its
+corners (8 rc start-ups in all) did not shorten the run: the clean-clone run of commit 8554e1d took 84 minutes
+as well, and the whole circuit's spec checks alone took 4479 s of it, so the time lies mostly in the whole
+circuit's configuration (its 40 start-ups, each with the 2 ns run, its tuning and its pushing). A cut that
+buys no time only thins the row's mismatch cover, so startup_rc runs 4 samples again. The time stays listed
+as ci_time.
 
 **Record runs that called a miss a failed run.** `make crossings` on the redrawn core wrote "run failed" for
 the tuning bench at every crossing, because `signoff sim` exits with 1 when a row misses and the record's
