@@ -33,7 +33,7 @@ a run that gave none, and signoff/pending says why.
 | buffer_gate_noise | Common noise of the buffer's two input gates at 1 MHz, whole circuit enabled at its operating point | at most 3 | 1.951 | 2.141 | 2.396 | nV/sqrt(Hz) | 5 |
 | enable_step | Core alone from a settled 0.9 V supply: the oscillating core's mean current from VREG less the current with EN low, which the replica carries; the regulator's load step at enable, budgeted at 0.5 mA by the architecture | -0.5 to 0.5 | -0.3094 | -0.3094 | 0.02484 | mA | 3 |
 | enable_step_slow | As enable_step, at the slow corners | -0.5 to 0.5 | no figure | | | mA | 0 |
-| startup_rc | Whole circuit with the core extracted with wire resistance: start-up from enable, 1.08 V, to 90% of the amplitude that the circuit reaches from its settled enabled operating point, staying above it to the run's end | at most 5 | 2.025 | 3.465 | 3.555 | ns | 6 |
+| startup_rc | Whole circuit with the core extracted with wire resistance: start-up from enable, 1.08 V, to 90% of the amplitude that the circuit reaches from its settled enabled operating point, staying above it to the run's end | at most 5 | 2.025 | 3.375 | 3.555 | ns | 12 |
 | startup_rc_slow | As startup_rc, at the slow corners, without mismatch | at most 5 | no figure | | | ns | 0 |
 | tap_balance | Extracted wiring capacitance at DP against DN, difference as a share of the smaller | at most 1 | 0.066 | 0.066 | 0.066 | % | 5 |
 | gate_end_balance | Extracted wiring capacitance at GP against GN, difference as a share of the smaller | at most 1 | 0.284 | 0.284 | 0.284 | % | 5 |

@@ -32,8 +32,8 @@ blocks from their schematics, no mismatch; no bench of the project holds this ru
 not run). EN raised earlier starts the core on a low VREG. The output rises above 90% of the swing that it
 holds with the regulator settled, and stays there, within 4.4 ns of EN's 50% point at every corner and
 mismatch sample that sign-off ran (startup bench, core extracted c, at most 4.32 ns at ss_hot). With the
-core's wire resistance it does so within 3.6 ns at tt and the fast corners over 2 mismatch samples each in the
-CI run of commit 8554e1d (startup_rc), and the slow corners do not start (see Limitations). Pick the range
+core's wire resistance it does so within 3.6 ns at tt and the fast corners over 4 mismatch samples each in the
+CI run of commit 06f57b0 (startup_rc), and the slow corners do not start (see Limitations). Pick the range
 with RANGE and steer within it with VTUNE from your PLL's loop filter. The two ranges overlap by at least 340
 MHz at the sign-off corners, so a PLL that finds its channel near the edge of one range can always move to the
 other. The outputs sit at VDD and swing by about 0.38 V to 0.8 V peak differential at the tuning ends on the
@@ -44,12 +44,13 @@ The regulator gives the core 0.9 V (VREG) from VREF, and every gate that touches
 and VREG, so the external supply reaches the tank only through the regulator and the buffer. While EN is low,
 a replica of the core draws about the oscillating core's current from VREG, so enabling the core steps the
 regulator's load by little: on the core extracted with wire resistance the step is -0.31 mA at tt and -0.24 to
-+0.02 mA at the fast corners (enable_step, core alone from a 0.9 V source, within the 0.5 mA that the design
-allows), and in the whole circuit on that extraction VREG moves by under 2 mV within 6 ns of EN (startup bench
-at tt and the fast corners, no mismatch, runs outside CI). At the slow corners the core with its wire
-resistance does not oscillate steadily, so no step is read there. The enable inverters on VREG switch the
-pair's common-source device within a few hundred picoseconds, so the start-up kick meets a pair that already
-conducts.
++0.02 mA at the fast corners (enable_step, core alone from a 0.9 V source, range 0 at VTUNE 0.1 V, within the
+0.5 mA that the design allows; at range 1 and VTUNE 1.0 V it is +0.03 mA at tt and +0.29 mA at ff_cold in
+copies of the core_startup deck run by hand, outside CI), and in the whole circuit on that extraction VREG
+moves by under 2 mV within 6 ns of EN (startup bench at tt and the fast corners, no mismatch, runs outside
+CI). At the slow corners the core with its wire resistance does not oscillate steadily, so no step is read
+there. The enable inverters on VREG switch the pair's common-source device within a few hundred picoseconds,
+so the start-up kick meets a pair that already conducts.
 
 The cross-coupled pair sits on a tapped coil, so each gate sees about twice the opposite drain's swing. Three
 groups of MOS varactors tune the tank. The first group (7 fingers of 3 um per side) sits on the coil's gate
@@ -93,7 +94,7 @@ bench holds each RF current path to 1 Ohm of wire. Those figures are in the tabl
 The table gives each row of the specification over every corner (tt; ss at -20 C and 85 C with 1.08 V; ff at
 -20 C and 85 C with 1.32 V; passives with the transistors), with the start-up row of the whole circuit over 8
 mismatch samples at each corner. The figures come from the whole sign-off run of CI on a clean clone of commit
-8554e1d (both configurations). In the whole circuit's rows the core is its extracted layout with capacitance
+06f57b0 (both configurations). In the whole circuit's rows the core is its extracted layout with capacitance
 only and the other blocks are schematics. The core's own rows (start-up of the core alone, the load step at
 enable, the whole circuit's start-up on the core as drawn, the tank-pin balance) use its extraction with wire
 resistance. The phase noise and the model's frequency agreement are model figures. doc/characteristics.md
@@ -110,7 +111,7 @@ holds the same table with every row's full wording, made by `make characteristic
 | LO output, range 0, mid-tune | at least 250 (tt) | | 700 | | mV |
 | Frequency pushing, 1.08 V to 1.32 V | at most 12 | 2.0 | 2.0 | 3.4 | MHz |
 | Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.40 | 2.16 | 4.32 | ns |
-| Start-up from EN, 1.08 V, core with wire resistance, tt and fast corners, 2 samples each | at most 5 | 2.03 | 3.47 | 3.56 | ns |
+| Start-up from EN, 1.08 V, core with wire resistance, tt and fast corners, 4 samples each (typ: median of the 4 tt samples) | at most 5 | 2.03 | 3.51 | 3.56 | ns |
 | Start-up from EN, 1.08 V, core with wire resistance, slow corners | at most 5 | failed | | failed | ns |
 | Start-up of the core alone, 1.08 V (wire resistance; run logs) | at most 5 | 2.07 | 3.64 | failed at ss_hot | ns |
 | Load step at enable, core alone with wire resistance, tt and fast corners | -0.5 to 0.5 | -0.31 | -0.31 | +0.02 | mA |
@@ -170,7 +171,7 @@ taken as noiseless, so add your loop filter's noise through Kvco.
 
 - The drawn core does not keep its loop gain once its wire resistance is extracted. On that extraction the
   core alone does not start within 10 ns at ss_hot and takes 9.50 ns at ss_cold, against 5 ns, while it
-  starts in 2.07 ns to 3.64 ns at tt and the fast corners (core_startup bench, CI run of commit 8554e1d).
+  starts in 2.07 ns to 3.64 ns at tt and the fast corners (core_startup bench, CI run of commit 06f57b0).
   The whole circuit on that extraction does not start at ss_cold and ss_hot: kicked from its enabled
   operating point it settles at only 208 mV and 159 mV peak at the output, and 1 mV at enable leaves 65 mV
   and 0.2 mV 6 ns later (startup bench, no mismatch, runs outside CI on this layout).

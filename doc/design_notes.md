@@ -708,16 +708,16 @@ enable_step_ma.
 
 **CI time with the whole circuit on the core's wire resistance.** The clean-clone CI run of commit 720a314
 took 84 minutes on 8 cores, against 29 minutes for commit b815e92. The core's configuration ran 14
-whole-circuit start-ups on its rc extraction (about 4.3 minutes each when run alone at tt, against about
-3 minutes for the same bench on the capacitance-only extraction) and 5 core start-ups, side by side with the
+whole-circuit start-ups on its rc extraction (about 4.3 minutes each when run alone at tt, against about 3
+minutes for the same bench on the capacitance-only extraction) and 5 core start-ups, side by side with the
 whole circuit's configuration, so more ngspice runs were going than there are cores, and the whole circuit's
 pushing bench, whose runs are long, started late. The ngspice elapsed times added up to 521 minutes for the
-whole circuit's decks and 198 for the core's. Cutting startup_rc to 2 mismatch samples at each of its
-corners (8 rc start-ups in all) did not shorten the run: the clean-clone run of commit 8554e1d took 84 minutes
-as well, and the whole circuit's spec checks alone took 4479 s of it, so the time lies mostly in the whole
+whole circuit's decks and 198 for the core's. Cutting startup_rc to 2 mismatch samples at each of its corners
+(8 rc start-ups in all) did not shorten the run: the clean-clone run of commit 8554e1d took 84 minutes as
+well, and the whole circuit's spec checks alone took 4479 s of it, so the time lies mostly in the whole
 circuit's configuration (its 40 start-ups, each with the 2 ns run, its tuning and its pushing). A cut that
-buys no time only thins the row's mismatch cover, so startup_rc runs 4 samples again. The time stays listed
-as ci_time.
+buys no time only thins the row's mismatch cover, so startup_rc runs 4 samples again; the clean-clone run of
+commit 06f57b0, with 14 rc start-ups, took 77 minutes. The time stays listed as ci_time.
 
 **Record runs that called a miss a failed run.** `make crossings` on the redrawn core wrote "run failed" for
 the tuning bench at every crossing, because `signoff sim` exits with 1 when a row misses and the record's
