@@ -407,6 +407,15 @@ power rows there keep their settling test. On the same hand runs the step reads 
 5 ns after a 5 mV kick, and at ss_hot the kick decays, so there is no steady oscillating current to match
 there (the loss of loop gain that core_startup lists).
 
+**Filter capacitor plates too close for wide metal5.** The tap filter and VTS capacitor units stood 1.6 um
+apart in their columns and between columns. Each unit's metal5 bottom plate is 30.2 um wide, so neighbouring
+plates were 0.4 um apart along runs of 30 um: ten places under the 0.6 um that metal5 needs beside a line
+wider than 10 um over a run of more than 10 um (M5.f). The sign-off's DRC passed, and so did the kit's KLayout
+deck run by hand on the GDS with every table but density, in deep and in flat mode. A metal5 space check by hand
+in KLayout, with a projection over 10 um and one side on a part wider than 10 um, found the same ten places.
+The units now stand 1.8 um apart, which leaves 0.6 um between plates; that check finds none, and DRC, LVS and
+extraction pass (core configuration, `--only drc,lvs,pex`).
+
 ## Regulator and bias
 
 **OTA latched.** With 8 um mirror loads the LDO's operating point latched with VREG at 1.197 V, the mirror node
