@@ -35,13 +35,13 @@ sign-off extracts it with wire resistance to show that.
 
 ## Results
 
-The whole sign-off run of CI on a clean clone of commit 06f57b0 ends SIGNOFF PASS for the whole circuit
+The whole sign-off run of CI on a clean clone of commit 9b2d8e7 ends SIGNOFF PASS for the whole circuit
 (signoff/sousplit.toml) and SIGNOFF OPEN for the drawn core (signoff/sousplit_core.toml). In the whole circuit
 every row holds at every corner, the start-up row over 8 mismatch samples at each corner, and both planted
 faults are caught. The core is simulated there from its extracted layout with capacitance only (the lead
 inductance estimated at its pins), the other blocks from their schematics. The core's own configuration
 extracts it with wire resistance: DRC, LVS, the planted layout fault and every RF path row pass; the whole
-circuit around that extraction starts within 3.56 ns at tt and the fast corners (startup_rc, 4 mismatch
+circuit around that extraction starts within 3.60 ns at tt and the fast corners (startup_rc, 4 mismatch
 samples each), and the load step at enable stays within 0.31 mA there (enable_step). At the slow corners the
 core on wire resistance does not start in time, so core_startup, startup_rc_slow and enable_step_slow miss
 there, which signoff/pending lists. core_startup printed 3.64 ns at tt, 2.07 and 2.45 ns at the fast corners,
@@ -61,10 +61,10 @@ doc/characteristics.md (`make characteristics`) gives every row.
 | power (tt, 1.2 V, range 0 mid-tune) | at most 12 mW | 11.00 mW | | vco | extracted, c |
 | power_tuning_ends (tt, 1.2 V, worst of four ends) | at most 12 mW | 11.59 mW | | tuning | extracted, c |
 | ldo_regulation (1.08 V) | 0.882 to 0.918 V | 0.904 V | 0.909 V | vco | extracted, c |
-| pushing | at most 12 MHz | 2.0 MHz | 3.4 MHz | pushing | extracted, c |
+| pushing | at most 12 MHz | 2.2 MHz | 3.4 MHz | pushing | extracted, c |
 | startup (1.08 V, 40 runs) | at most 5 ns | 1.40 ns | 4.32 ns | startup | extracted, c |
 | core_startup (1.08 V) | at most 5 ns | 2.07 ns | failed at ss_hot, 9.50 ns at ss_cold (run logs) | core_startup | extracted, rc |
-| startup_rc (1.08 V, tt and fast corners, 12 runs) | at most 5 ns | 2.03 ns | 3.56 ns | startup | extracted, rc |
+| startup_rc (1.08 V, tt and fast corners, 12 runs) | at most 5 ns | 1.98 ns | 3.60 ns | startup | extracted, rc |
 | startup_rc_slow (1.08 V, ss corners) | at most 5 ns | failed at both | | startup | extracted, rc |
 | enable_step (tt and fast corners) | -0.5 to 0.5 mA | -0.31 mA | +0.02 mA | core_startup | extracted, rc |
 | enable_step_slow (ss corners) | -0.5 to 0.5 mA | failed at both | | core_startup | extracted, rc |
@@ -109,7 +109,7 @@ These stand open in signoff/pending, which CI prints:
   it has not been run on the redrawn core.
 - model_per_point, model_vreg_at_offset, model_buffer_gate_term, model_pair_flicker_term: parts of the
   phase-noise model that are not built yet.
-- ci_time: the clean-clone CI run took 77 minutes against the specification's aim of 30 (see Commands).
+- ci_time: the clean-clone CI run took 82 minutes against the specification's aim of 30 (see Commands).
 
 sousplit has no clocked logic: the enable and range inverters are part of the analog core, so it owes no
 logic bench, reset test or OpenROAD flow.
@@ -127,14 +127,14 @@ Run the tests (this installs the Python packages that they use):
 The whole sign-off is `make signoff` for the whole circuit and `signoff run signoff/sousplit_core.toml` for
 the drawn core. CI (`.ci/run`) builds everything from source, runs both sign-off configurations side by side,
 prints signoff/pending and each configuration's bench run times, and then runs `make test`. With the core in
-RF mode and extracted, the run is long. On 8 cores the clean-clone run of commit 06f57b0 took 77 minutes from
-start to end, against 29 minutes for commit b815e92, and the whole circuit's spec checks alone took 4120 s (69
+RF mode and extracted, the run is long. On 8 cores the clean-clone run of commit 9b2d8e7 took 82 minutes from
+start to end, against 29 minutes for commit b815e92, and the whole circuit's spec checks alone took 4233 s (71
 minutes) of them. The startup bench gained a 2 ns run for its final amplitude, which the whole circuit's 40
 start-ups each make, the core's configuration runs 14 whole-circuit start-ups on its wire-resistance
 extraction (about 4.3 minutes each when run alone at tt) beside its 5 core start-ups, and the two
 configurations side by side keep more ngspice runs going than there are cores. The ngspice times that CI
-prints are each run's elapsed time, so they count the sharing too: 491 minutes for the whole circuit's decks
-and 218 for the core's. The time is over the 30 minutes that the specification aims at, and signoff/pending
+prints are each run's elapsed time, so they count the sharing too: 490 minutes for the whole circuit's decks
+and 183 for the core's. The time is over the 30 minutes that the specification aims at, and signoff/pending
 lists it as ci_time.
 
 ## Tools

@@ -19,21 +19,21 @@ a run that gave none, and signoff/pending says why.
 | bias_stability | Phase margin of the bias block's source-follower loop around its reference PMOS | at least 45 | 71.69 | 73.66 | 74.97 | deg | 5 |
 | coverage_low | Lowest frequency of the union of both ranges | at most 23.4 | 22.97 | 23.22 | 23.22 | GHz | 5 |
 | coverage_high | Highest frequency of the union of both ranges | at least 24.6 | 24.84 | 25.24 | 25.42 | GHz | 5 |
-| coverage_overlap | Overlap of the two ranges, so that their union has no hole | at least 0 | 342 | 525.1 | 663.1 | MHz | 5 |
-| span_range0 | Tuning span of range 0 over vtune_min to vtune_max | at least 1.1 | 1.188 | 1.257 | 1.327 | GHz | 5 |
-| span_range1 | Tuning span of range 1 over vtune_min to vtune_max | at least 1.1 | 1.234 | 1.296 | 1.456 | GHz | 5 |
-| pushing | Frequency change as the external supply moves from 1.08 V to 1.32 V | at most 12 | 2.004 | 2.004 | 3.447 | MHz | 5 |
+| coverage_overlap | Overlap of the two ranges, so that their union has no hole | at least 0 | 342 | 524.9 | 663 | MHz | 5 |
+| span_range0 | Tuning span of range 0 over vtune_min to vtune_max | at least 1.1 | 1.189 | 1.257 | 1.327 | GHz | 5 |
+| span_range1 | Tuning span of range 1 over vtune_min to vtune_max | at least 1.1 | 1.233 | 1.296 | 1.456 | GHz | 5 |
+| pushing | Frequency change as the external supply moves from 1.08 V to 1.32 V | at most 12 | 2.17 | 2.17 | 3.352 | MHz | 5 |
 | power | Total power at 1.2 V | at most 12 | 11 | 11 | 11 | mW | 1 |
-| phase_noise | Phase noise at 1 MHz offset, model estimate from block simulations at the same corner | at most -95 | -99.38 | -98.75 | -96.37 | dBc/Hz | 5 |
-| phase_noise_stretch | Phase noise at 1 MHz offset, stretch goal, model estimate | at most -100 | -99.38 | -98.75 | -96.37 | dBc/Hz | 5 |
+| phase_noise | Phase noise at 1 MHz offset, model estimate from block simulations at the same corner | at most -95 | -99.38 | -98.73 | -96.37 | dBc/Hz | 5 |
+| phase_noise_stretch | Phase noise at 1 MHz offset, stretch goal, model estimate | at most -100 | -99.38 | -98.73 | -96.37 | dBc/Hz | 5 |
 | model_agreement | Model oscillation frequency against the transistors, magnitude of the difference | at most 1 | 0.281 | 0.689 | 0.893 | % | 5 |
 | core_startup | Start-up of the core alone on its tank coil, from enable to 90% of final amplitude, 1.08 V, regulator replaced by a settled 0.9 V bench supply, 1 mV differential initial condition, at the least loop gain setting | at most 5 | no figure | | | ns | 0 |
 | ldo_psrr | Rejection from VDD to VREG at 1 MHz, whole circuit enabled at its operating point | at least 30 | 30.37 | 35.89 | 38.48 | dB | 5 |
 | power_tuning_ends | Total power at 1.2 V, worst of the four tuning ends, supply current settled over the read window | at most 12 | 11.59 | 11.59 | 11.59 | mW | 1 |
 | buffer_gate_noise | Common noise of the buffer's two input gates at 1 MHz, whole circuit enabled at its operating point | at most 3 | 1.951 | 2.141 | 2.396 | nV/sqrt(Hz) | 5 |
-| enable_step | Core alone from a settled 0.9 V supply: the oscillating core's mean current from VREG less the current with EN low, which the replica carries; the regulator's load step at enable, budgeted at 0.5 mA by the architecture | -0.5 to 0.5 | -0.3094 | -0.3094 | 0.02484 | mA | 3 |
+| enable_step | Core alone from a settled 0.9 V supply: the oscillating core's mean current from VREG less the current with EN low, which the replica carries; the regulator's load step at enable, budgeted at 0.5 mA by the architecture | -0.5 to 0.5 | -0.3094 | -0.3094 | 0.02486 | mA | 3 |
 | enable_step_slow | As enable_step, at the slow corners | -0.5 to 0.5 | no figure | | | mA | 0 |
-| startup_rc | Whole circuit with the core extracted with wire resistance: start-up from enable, 1.08 V, to 90% of the amplitude that the circuit reaches from its settled enabled operating point, staying above it to the run's end | at most 5 | 2.025 | 3.375 | 3.555 | ns | 12 |
+| startup_rc | Whole circuit with the core extracted with wire resistance: start-up from enable, 1.08 V, to 90% of the amplitude that the circuit reaches from its settled enabled operating point, staying above it to the run's end | at most 5 | 1.98 | 3.375 | 3.6 | ns | 12 |
 | startup_rc_slow | As startup_rc, at the slow corners, without mismatch | at most 5 | no figure | | | ns | 0 |
 | tap_balance | Extracted wiring capacitance at DP against DN, difference as a share of the smaller | at most 1 | 0.066 | 0.066 | 0.066 | % | 5 |
 | gate_end_balance | Extracted wiring capacitance at GP against GN, difference as a share of the smaller | at most 1 | 0.284 | 0.284 | 0.284 | % | 5 |

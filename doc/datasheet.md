@@ -33,7 +33,7 @@ not run). EN raised earlier starts the core on a low VREG. The output rises abov
 holds with the regulator settled, and stays there, within 4.4 ns of EN's 50% point at every corner and
 mismatch sample that sign-off ran (startup bench, core extracted c, at most 4.32 ns at ss_hot). With the
 core's wire resistance it does so within 3.6 ns at tt and the fast corners over 4 mismatch samples each in the
-CI run of commit 06f57b0 (startup_rc), and the slow corners do not start (see Limitations). Pick the range
+CI run of commit 9b2d8e7 (startup_rc), and the slow corners do not start (see Limitations). Pick the range
 with RANGE and steer within it with VTUNE from your PLL's loop filter. The two ranges overlap by at least 340
 MHz at the sign-off corners, so a PLL that finds its channel near the edge of one range can always move to the
 other. The outputs sit at VDD and swing by about 0.38 V to 0.8 V peak differential at the tuning ends on the
@@ -94,7 +94,7 @@ bench holds each RF current path to 1 Ohm of wire. Those figures are in the tabl
 The table gives each row of the specification over every corner (tt; ss at -20 C and 85 C with 1.08 V; ff at
 -20 C and 85 C with 1.32 V; passives with the transistors), with the start-up row of the whole circuit over 8
 mismatch samples at each corner. The figures come from the whole sign-off run of CI on a clean clone of commit
-06f57b0 (both configurations). In the whole circuit's rows the core is its extracted layout with capacitance
+9b2d8e7 (both configurations). In the whole circuit's rows the core is its extracted layout with capacitance
 only and the other blocks are schematics. The core's own rows (start-up of the core alone, the load step at
 enable, the whole circuit's start-up on the core as drawn, the tank-pin balance) use its extraction with wire
 resistance. The phase noise and the model's frequency agreement are model figures. doc/characteristics.md
@@ -109,9 +109,9 @@ holds the same table with every row's full wording, made by `make characteristic
 | Span of range 1 | at least 1.1 | 1.23 | 1.30 | 1.46 | GHz |
 | LO output, least of the four tuning ends, peak differential | at least 250 | 382 | 637 | 805 | mV |
 | LO output, range 0, mid-tune | at least 250 (tt) | | 700 | | mV |
-| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 2.0 | 2.0 | 3.4 | MHz |
+| Frequency pushing, 1.08 V to 1.32 V | at most 12 | 2.2 | 2.2 | 3.4 | MHz |
 | Start-up from EN, 1.08 V (typ: median of the 8 tt samples) | at most 5 | 1.40 | 2.16 | 4.32 | ns |
-| Start-up from EN, 1.08 V, core with wire resistance, tt and fast corners, 4 samples each (typ: median of the 4 tt samples) | at most 5 | 2.03 | 3.51 | 3.56 | ns |
+| Start-up from EN, 1.08 V, core with wire resistance, tt and fast corners, 4 samples each (typ: median of the 4 tt samples) | at most 5 | 1.98 | 3.56 | 3.60 | ns |
 | Start-up from EN, 1.08 V, core with wire resistance, slow corners | at most 5 | failed | | failed | ns |
 | Start-up of the core alone, 1.08 V (wire resistance; run logs) | at most 5 | 2.07 | 3.64 | failed at ss_hot | ns |
 | Load step at enable, core alone with wire resistance, tt and fast corners | -0.5 to 0.5 | -0.31 | -0.31 | +0.02 | mA |
@@ -122,7 +122,7 @@ holds the same table with every row's full wording, made by `make characteristic
 | Regulator rejection from VDD at 1 MHz | at least 30 | 30.4 | 35.9 | 38.5 | dB |
 | Common noise of the buffer's input gates at 1 MHz | at most 3 | 1.95 | 2.14 | 2.40 | nV/sqrt(Hz) |
 | Bias loop phase margin | at least 45 | 71.7 | 73.7 | 75.0 | deg |
-| Phase noise at 1 MHz, worst point (model) | at most -95 | -99.38 | -98.75 | -96.37 | dBc/Hz |
+| Phase noise at 1 MHz, worst point (model) | at most -95 | -99.38 | -98.73 | -96.37 | dBc/Hz |
 | Model frequency against the transistors (model) | at most 1 | 0.28 | 0.69 | 0.89 | % |
 | Extracted tap capacitance, DP against DN | at most 1 | | 0.066 | | % |
 | Extracted gate-end capacitance, GP against GN | at most 1 | | 0.284 | | % |
@@ -171,7 +171,7 @@ taken as noiseless, so add your loop filter's noise through Kvco.
 
 - The drawn core does not keep its loop gain once its wire resistance is extracted. On that extraction the
   core alone does not start within 10 ns at ss_hot and takes 9.50 ns at ss_cold, against 5 ns, while it
-  starts in 2.07 ns to 3.64 ns at tt and the fast corners (core_startup bench, CI run of commit 06f57b0).
+  starts in 2.07 ns to 3.64 ns at tt and the fast corners (core_startup bench, CI run of commit 9b2d8e7).
   The whole circuit on that extraction does not start at ss_cold and ss_hot: kicked from its enabled
   operating point it settles at only 208 mV and 159 mV peak at the output, and 1 mV at enable leaves 65 mV
   and 0.2 mV 6 ns later (startup bench, no mismatch, runs outside CI on this layout).
