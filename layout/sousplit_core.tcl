@@ -914,8 +914,8 @@ foreach {name from to total} $ladder {
 }
 
 # tap filter capacitors and the VTS capacitor as columns of units under their chains, bottom plates
-# joined on VSS. Each bottom plate reaches 0.6 um past its unit, and neighbouring plates keep 0.6 um apart,
-# the space that metal5 needs beside a line wider than 10 um over a run of more than 10 um.
+# joined on VSS. Each bottom plate reaches 0.6 um past its unit, and neighbouring plates keep at least
+# 0.6 um apart, the space that metal5 needs beside a line wider than 10 um over a run of more than 10 um.
 set y_unit [expr {$y_chain_bottom-3.0-$filter_unit/2.0}]
 set pitch [expr {$filter_unit+1.8}]
 set x_free -1e9
