@@ -914,17 +914,19 @@ foreach {name from to total} $ladder {
 }
 
 # tap filter capacitors and the VTS capacitor as columns of units under their chains, bottom plates
-# joined on VSS. Each bottom plate reaches 0.6 um past its unit, and neighbouring plates keep at least
-# 0.6 um apart, the space that metal5 needs beside a line wider than 10 um over a run of more than 10 um.
+# joined on VSS. Each bottom plate reaches 0.6 um past its unit, so units 1.8 um apart keep neighbouring
+# plates at least 0.6 um apart, the space that metal5 needs beside a line wider than 10 um over a run of
+# more than 10 um.
+set unit_gap 1.8
 set y_unit [expr {$y_chain_bottom-3.0-$filter_unit/2.0}]
-set pitch [expr {$filter_unit+1.8}]
+set pitch [expr {$filter_unit+$unit_gap}]
 set x_free -1e9
 foreach {net units} [list VB1 $filter_units VB2 $filter_units VTS 1] {
     lassign $chain_end($net) x_last y_last x_centre
     # a column under a short chain moves right, clear of the column before it
     set x_centre [expr {max($x_centre, $x_free+$filter_unit/2.0)}]
     set chain_end($net) [list $x_last $y_last $x_centre]
-    set x_free [expr {$x_centre+$filter_unit/2.0+1.8}]
+    set x_free [expr {$x_centre+$filter_unit/2.0+$unit_gap}]
     for {set k 0} {$k < $units} {incr k} {
         mim f$net$k $x_centre [expr {$y_unit-$k*$pitch}] $filter_unit
     }
