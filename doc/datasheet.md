@@ -173,8 +173,8 @@ taken as noiseless, so add your loop filter's noise through Kvco.
   core alone does not start within 10 ns at ss_hot and takes 9.50 ns at ss_cold, against 5 ns, while it
   starts in 2.07 ns to 3.64 ns at tt and the fast corners (core_startup bench, CI run of commit 9b2d8e7).
   The whole circuit on that extraction does not start at ss_cold and ss_hot: kicked from its enabled
-  operating point it settles at only 208 mV and 159 mV peak at the output, and 1 mV at enable leaves 65 mV
-  and 0.2 mV 6 ns later (startup bench, no mismatch, runs outside CI on this layout).
+  operating point it settles at only 208 mV and 159 mV peak at the output, and 1 mV at enable leaves 12 mV
+  and 0.2 mV 6 ns later (startup bench, no mismatch, run logs of the CI run of commit 9b2d8e7).
   The whole circuit's figures in this datasheet use the capacitance-only extraction. At tt the wire
   resistance lowers the frequency by up to 0.90% and the output swing by 13% to 30% at the four tuning ends
   (`make rc-record`, doc/rc_record.md). Every whole-circuit figure above stands only until the core regains

@@ -413,8 +413,8 @@ plates were 0.4 um apart along runs of 30 um: ten places under the 0.6 um that m
 wider than 10 um over a run of more than 10 um (M5.f). The sign-off's DRC passed, and so did the kit's KLayout
 deck run by hand on the GDS with every table but density, in deep and in flat mode. A metal5 space check by hand
 in KLayout, with a projection over 10 um and one side on a part wider than 10 um, found the same ten places.
-The units now stand 1.8 um apart, which leaves 0.6 um between plates; that check finds none, and DRC, LVS and
-extraction pass (core configuration, `--only drc,lvs,pex`).
+The units now stand 1.8 um apart, which leaves at least 0.6 um between plates; that check finds none, and
+DRC, LVS and extraction pass (core configuration, `--only drc,lvs,pex`).
 
 ## Regulator and bias
 
